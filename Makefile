@@ -10,11 +10,15 @@ CORNER ?= tt
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics sim main test signoff clean
+.PHONY: all deps netlists schematics sim main test signoff check plots clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(SCHEMATICS) $(BLOCKS:%=xschem/%.sym)
 
 all: netlists
+
+# PYTHON PACKAGES THE MEASUREMENTS AND TESTS IMPORT
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # SCHEMATICS FROM THE BLOCK SOURCES
 schematics: $(SCHEMATICS)
@@ -37,15 +41,26 @@ sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # MAIN JOB: THE WHOLE CIRCUIT AT TYPICAL
-main: netlists
+main: deps netlists
 	signoff sim $(CONFIG) function --corner tt
 
 # TESTS
-test: netlists
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
+# SIGN-OFF OF EVERY CONFIGURATION
 signoff: netlists
-	signoff run $(CONFIG)
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config; done
+
+check: test signoff
+
+# DATASHEET PLOTS FROM TYPICAL RUNS (needs matplotlib)
+plots: netlists
+	signoff sim $(CONFIG) function handover --corner tt
+	$(PYTHON) scripts/plot_datasheet.py --source "signoff sim at tt" \
+		build/signoff/olocomparator.sim.function+handover/spec/function/tt/function.dat \
+		build/signoff/olocomparator.sim.function+handover/spec/handover/tt/handover.dat
 
 clean:
 	rm -rf build

@@ -25,6 +25,10 @@ vtpa tpas 0 pwl(0 {mid + 0.02} 70.465u {mid + 0.02} 70.466u {mid - 0.02} 70.665u
 vtpb tpbs 0 {mid}
 vtest tests 0 pwl(0 0 70.375u 0 70.38u {vdd})
 
+* POWER-UP: THE SR LATCH'S DC SOLUTION IS ITS METASTABLE POINT, WHICH NO REAL POWER-UP HOLDS UNTIL
+* THE FIRST CLOCK, SO IT STARTS IN ONE OF ITS TWO STATES
+.ic v(q)=0 v(qb)={vdd}
+
 .control
 tran 0.5n 71.25u 0 5n
 let clk = v(clk)

@@ -10,8 +10,10 @@ T {Generated file: edit blocks/apc.spice and type out again.} 0 -185 0 0 0.3 0.3
 T {CLOCK BUFFER} 320 -125 0 0 0.4 0.4 {layer=4}
 T {minimum size keeps the pin under} 560 -30 0 0 0.3 0.3 {}
 T {5 fF} 560 -10 0 0 0.3 0.3 {}
-T {minimum size keeps the pin under} 560 150 0 0 0.3 0.3 {}
-T {5 fF} 560 170 0 0 0.3 0.3 {}
+T {minimum width keeps the pin} 560 150 0 0 0.3 0.3 {}
+T {under 5 fF; L=0.25 because a} 560 170 0 0 0.3 0.3 {}
+T {0.15 um PMOS leaks 50 nA/um at} 560 190 0 0 0.3 0.3 {}
+T {ff_hot} 560 210 0 0 0.3 0.3 {}
 T {drives the NAND3 and the latch's} 560 330 0 0 0.3 0.3 {}
 T {delay line} 560 350 0 0 0.3 0.3 {}
 T {drives the NAND3 and the latch's} 560 510 0 0 0.3 0.3 {}
@@ -102,7 +104,7 @@ C {devices/lab_pin.sym} 400 70 0 1 {name=l3 lab=VSSD}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l4 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 380 180 0 0 {name=MCP1
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -126,7 +128,7 @@ C {devices/lab_pin.sym} 400 430 0 1 {name=l11 lab=VSSD}
 C {devices/lab_pin.sym} 460 360 0 1 {name=l12 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 380 540 0 0 {name=MCP2
 W=1.68
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -174,7 +176,7 @@ C {devices/lab_pin.sym} 1030 430 0 1 {name=l27 lab=VSSD}
 C {devices/lab_pin.sym} 1090 360 0 1 {name=l28 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 1010 540 0 0 {name=MAP1
 W=1
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -186,7 +188,7 @@ C {devices/lab_pin.sym} 1030 470 0 1 {name=l31 lab=VDDD}
 C {devices/lab_pin.sym} 1090 540 0 1 {name=l32 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1010 720 0 0 {name=MAP2
 W=1
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -198,7 +200,7 @@ C {devices/lab_pin.sym} 1030 650 0 1 {name=l35 lab=VDDD}
 C {devices/lab_pin.sym} 1090 720 0 1 {name=l36 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1010 900 0 0 {name=MAP3
 W=1
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -222,7 +224,7 @@ C {devices/lab_pin.sym} 1640 70 0 1 {name=l43 lab=VSSD}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l44 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 180 0 0 {name=MEP
 W=2
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8

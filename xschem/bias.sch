@@ -15,12 +15,12 @@ T {always on, a few hundred kOhm} 570 150 0 0 0.3 0.3 {}
 T {that keeps the tails' kick off} 570 170 0 0 0.3 0.3 {}
 T {the bias pin} 570 190 0 0 0.3 0.3 {}
 T {about 140 fF on NB} 570 330 0 0 0.3 0.3 {}
-T {PB BRANCH} 940 -125 0 0 0.4 0.4 {layer=4}
-T {1/38 of the diode, about 13 nA,} 1180 -30 0 0 0.3 0.3 {}
-T {always on; L no longer than the} 1180 -10 0 0 0.3 0.3 {}
-T {models bin} 1180 10 0 0 0.3 0.3 {}
-T {1/150 of the PMOS tail, which} 1180 150 0 0 0.3 0.3 {}
-T {then takes about 2 uA} 1180 170 0 0 0.3 0.3 {}
+T {PB BRANCH, ALWAYS ON} 940 -125 0 0 0.4 0.4 {layer=4}
+T {35 to 57 nA over the corners,} 1180 -30 0 0 0.3 0.3 {}
+T {always on, under 1 % of the VDDA} 1180 -10 0 0 0.3 0.3 {}
+T {current with one pair on} 1180 10 0 0 0.3 0.3 {}
+T {one unit of the PMOS tail, which} 1180 150 0 0 0.3 0.3 {}
+T {copies it 48 times} 1180 170 0 0 0.3 0.3 {}
 T {about 140 fF to VDDA holds PB} 1180 330 0 0 0.3 0.3 {}
 T {against the tail switch's kick} 1180 350 0 0 0.3 0.3 {}
 N 410 -30 410 -70 {lab=IBIAS}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 410 430 0 1 {name=l11 lab=VSSA}
 C {devices/lab_pin.sym} 470 360 0 1 {name=l12 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNP
 W=0.42
-L=8
+L=7
 nf=1
 mult=1
 model=nfet_01v8
@@ -101,8 +101,8 @@ C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=NB}
 C {devices/lab_pin.sym} 1020 70 0 1 {name=l15 lab=VSSA}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l16 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 180 0 0 {name=MPB
-W=0.42
-L=8
+W=1
+L=1
 nf=1
 mult=1
 model=pfet_01v8

@@ -5,6 +5,10 @@ K {}
 V {}
 S {}
 E {}
+T {Pull-down: the preamplifier's folded currents are the only pull-down of OP and ON until a split detector fires;} 0 -325 0 0 0.5 0.5 {}
+T {the NMOS halves of the cross-coupled inverters reach VSSD only through the foot XMNF, on from the split until the} 0 -295 0 0 0.5 0.5 {}
+T {reset returns, so nothing conducts from VDDD to VSSD in reset. Split detectors: XMTN1/XMTP1 and XMTN2/XMTP2, equal} 0 -265 0 0 0.5 0.5 {}
+T {inverters with a weak PMOS whose trip lies well under the latch's metastable level, then buffers to LP and LN.} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/latch.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/latch.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {RESET RELEASE DELAY} 320 -125 0 0 0.4 0.4 {layer=4}
@@ -236,7 +240,7 @@ C {devices/lab_pin.sym} 400 610 0 1 {name=l15 lab=VSSD}
 C {devices/lab_pin.sym} 460 540 0 1 {name=l16 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 380 720 0 0 {name=MD2P
 W=1.68
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -248,7 +252,7 @@ C {devices/lab_pin.sym} 400 650 0 1 {name=l19 lab=VDDD}
 C {devices/lab_pin.sym} 460 720 0 1 {name=l20 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1010 0 0 0 {name=MR1
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -260,7 +264,7 @@ C {devices/lab_pin.sym} 1030 -70 0 1 {name=l23 lab=VDDD}
 C {devices/lab_pin.sym} 1090 0 0 1 {name=l24 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1010 180 0 0 {name=MR2
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -344,7 +348,7 @@ C {devices/lab_pin.sym} 2250 70 0 1 {name=l51 lab=VSSD}
 C {devices/lab_pin.sym} 2310 0 0 1 {name=l52 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 2230 180 0 0 {name=MTP1
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -368,7 +372,7 @@ C {devices/lab_pin.sym} 2250 430 0 1 {name=l59 lab=VSSD}
 C {devices/lab_pin.sym} 2310 360 0 1 {name=l60 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 2230 540 0 0 {name=MBP1
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -392,7 +396,7 @@ C {devices/lab_pin.sym} 2250 790 0 1 {name=l67 lab=VSSD}
 C {devices/lab_pin.sym} 2310 720 0 1 {name=l68 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 2230 900 0 0 {name=MTP2
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -416,7 +420,7 @@ C {devices/lab_pin.sym} 2250 1150 0 1 {name=l75 lab=VSSD}
 C {devices/lab_pin.sym} 2310 1080 0 1 {name=l76 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 2230 1260 0 0 {name=MBP2
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -452,7 +456,7 @@ C {devices/lab_pin.sym} 2870 250 0 1 {name=l87 lab=VSSD}
 C {devices/lab_pin.sym} 2930 180 0 1 {name=l88 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 360 0 0 {name=MSP1
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -464,7 +468,7 @@ C {devices/lab_pin.sym} 2870 290 0 1 {name=l91 lab=VDDD}
 C {devices/lab_pin.sym} 2930 360 0 1 {name=l92 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 540 0 0 {name=MSP2
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -500,7 +504,7 @@ C {devices/lab_pin.sym} 2870 970 0 1 {name=l103 lab=VSSD}
 C {devices/lab_pin.sym} 2930 900 0 1 {name=l104 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 1080 0 0 {name=MHP1
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -512,7 +516,7 @@ C {devices/lab_pin.sym} 2870 1010 0 1 {name=l107 lab=VDDD}
 C {devices/lab_pin.sym} 2930 1080 0 1 {name=l108 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2850 1260 0 0 {name=MHP2
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -536,7 +540,7 @@ C {devices/lab_pin.sym} 3480 70 0 1 {name=l115 lab=VSSD}
 C {devices/lab_pin.sym} 3540 0 0 1 {name=l116 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 3460 180 0 0 {name=MHP3
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8

@@ -5,52 +5,59 @@ K {}
 V {}
 S {}
 E {}
+T {Headroom at ss_cold (1.62 V, -40 C), figures from the delay bench on this schematic:} 0 -355 0 0 0.5 0.5 {}
+T {NMOS pair at the top, VDDA - Vsg(XMPD) - (vcm - Vgs(XMN1)) >= Vdsat + 50 mV: Vds - Vdsat of XMN1 is 124 mV at cm = 1.} 0 -325 0 0 0.5 0.5 {}
+T {PMOS pair at the bottom, (vcm + Vsg(XMP1)) - Vgs(XMND) >= Vsdsat + 50 mV: Vsd - Vsdsat of XMP1 is 182 mV at cm = 0.} 0 -295 0 0 0.5 0.5 {}
+T {Handover, Vgs(XMN1) + Vsg(XMP1) + Vds(XMNT) + Vsd(XMPT) + two switch drops <= VDDA - 100 mV: the pairs overlap,} 0 -265 0 0 0.5 0.5 {}
+T {and the differential current at 1 mV never falls below 0.34 of its peak across the input range (handover bench).} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/preamp.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/preamp.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {PMOS PAIR} 310 -125 0 0 0.4 0.4 {layer=4}
 T {lvt for handover headroom, 10} 550 -30 0 0 0.3 0.3 {}
 T {um2 for offset} 550 -10 0 0 0.3 0.3 {}
 T {matched to XMP1} 550 150 0 0 0.3 0.3 {}
-T {3 uA tail, 300 times the PB} 550 330 0 0 0.3 0.3 {}
-T {diode} 550 350 0 0 0.3 0.3 {}
+T {48 units of the PB diode, 1.7 to} 550 330 0 0 0.3 0.3 {}
+T {2.6 uA; equal fingers because} 550 350 0 0 0.3 0.3 {}
+T {weak-inversion Vt moves with} 550 370 0 0 0.3 0.3 {}
+T {finger width} 550 390 0 0 0.3 0.3 {}
 T {APC switch on the tail's drain} 550 510 0 0 0.3 0.3 {}
 T {side, drop under 20 mV} 550 530 0 0 0.3 0.3 {}
-T {NMOS PAIR} 910 -125 0 0 0.4 0.4 {layer=4}
-T {lvt for handover headroom, 10} 1150 -30 0 0 0.3 0.3 {}
-T {um2 for offset} 1150 -10 0 0 0.3 0.3 {}
-T {matched to XMN1} 1150 150 0 0 0.3 0.3 {}
-T {APC switch on the tail's drain} 1150 330 0 0 0.3 0.3 {}
-T {side} 1150 350 0 0 0.3 0.3 {}
-T {3 uA tail, six times the NB} 1150 510 0 0 0.3 0.3 {}
-T {diode} 1150 530 0 0 0.3 0.3 {}
-T {NMOS PAIR LOADS} 1500 -125 0 0 0.4 0.4 {layer=4}
-T {wide lvt diode keeps the pair's} 1740 -30 0 0 0.3 0.3 {}
-T {drain high} 1740 -10 0 0 0.3 0.3 {}
-T {matched to XMPD1} 1740 150 0 0 0.3 0.3 {}
-T {NMOS PAIR LOAD BLEED} 2100 -125 0 0 0.4 0.4 {layer=4}
-T {APC switch of the bleed} 2340 -30 0 0 0.3 0.3 {}
-T {1 uA keeps a diode line defined} 2340 150 0 0 0.3 0.3 {}
-T {when the NMOS pair is off, so a} 2340 170 0 0 0.3 0.3 {}
-T {line never holds an old decision} 2340 190 0 0 0.3 0.3 {}
-T {matched to XMBS1} 2340 330 0 0 0.3 0.3 {}
-T {matched to XMBL1} 2340 510 0 0 0.3 0.3 {}
-T {FOLD MIRRORS} 2720 -125 0 0 0.4 0.4 {layer=4}
-T {1:1 copy of the NMOS pair's} 2960 -30 0 0 0.3 0.3 {}
-T {side-1 current} 2960 -10 0 0 0.3 0.3 {}
-T {APC switch, folds into the other} 2960 150 0 0 0.3 0.3 {}
-T {side's sum} 2960 170 0 0 0.3 0.3 {}
-T {matched to XMPM1} 2960 330 0 0 0.3 0.3 {}
-T {matched to XMPF1} 2960 510 0 0 0.3 0.3 {}
-T {SUMMING DIODES, NO SWITCH ON THE LINE SO NO NODE KEEPS AN OLD DECISION} 3330 -125 0 0 0.4 0.4 {layer=4}
-T {wide lvt diode keeps the PMOS} 3570 -30 0 0 0.3 0.3 {}
-T {pair's drain low} 3570 -10 0 0 0.3 0.3 {}
-T {matched to XMND1} 3570 150 0 0 0.3 0.3 {}
-T {LATCH SINKS} 4250 -125 0 0 0.4 0.4 {layer=4}
-T {1:1 copy of the side-1 sum pulls} 4490 -30 0 0 0.3 0.3 {}
-T {OP} 4490 -10 0 0 0.3 0.3 {}
-T {APC switch on the sink's drain} 4490 150 0 0 0.3 0.3 {}
-T {matched to XMNK1} 4490 330 0 0 0.3 0.3 {}
-T {matched to XMNL1} 4490 510 0 0 0.3 0.3 {}
+T {NMOS PAIR} 930 -125 0 0 0.4 0.4 {layer=4}
+T {lvt for handover headroom, 10} 1170 -30 0 0 0.3 0.3 {}
+T {um2 for offset} 1170 -10 0 0 0.3 0.3 {}
+T {matched to XMN1} 1170 150 0 0 0.3 0.3 {}
+T {APC switch on the tail's drain} 1170 330 0 0 0.3 0.3 {}
+T {side} 1170 350 0 0 0.3 0.3 {}
+T {3 uA tail, six times the NB} 1170 510 0 0 0.3 0.3 {}
+T {diode} 1170 530 0 0 0.3 0.3 {}
+T {NMOS PAIR LOADS} 1520 -125 0 0 0.4 0.4 {layer=4}
+T {wide lvt diode keeps the pair's} 1760 -30 0 0 0.3 0.3 {}
+T {drain high} 1760 -10 0 0 0.3 0.3 {}
+T {matched to XMPD1} 1760 150 0 0 0.3 0.3 {}
+T {NMOS PAIR LOAD BLEED} 2120 -125 0 0 0.4 0.4 {layer=4}
+T {APC switch of the bleed} 2360 -30 0 0 0.3 0.3 {}
+T {1 uA keeps a diode line defined} 2360 150 0 0 0.3 0.3 {}
+T {when the NMOS pair is off, so a} 2360 170 0 0 0.3 0.3 {}
+T {line never holds an old decision} 2360 190 0 0 0.3 0.3 {}
+T {matched to XMBS1} 2360 330 0 0 0.3 0.3 {}
+T {matched to XMBL1} 2360 510 0 0 0.3 0.3 {}
+T {FOLD MIRRORS} 2740 -125 0 0 0.4 0.4 {layer=4}
+T {1:1 copy of the NMOS pair's} 2980 -30 0 0 0.3 0.3 {}
+T {side-1 current} 2980 -10 0 0 0.3 0.3 {}
+T {APC switch, folds into the other} 2980 150 0 0 0.3 0.3 {}
+T {side's sum} 2980 170 0 0 0.3 0.3 {}
+T {matched to XMPM1} 2980 330 0 0 0.3 0.3 {}
+T {matched to XMPF1} 2980 510 0 0 0.3 0.3 {}
+T {SUMMING DIODES, NO SWITCH ON THE LINE SO NO NODE KEEPS AN OLD DECISION} 3350 -125 0 0 0.4 0.4 {layer=4}
+T {wide lvt diode keeps the PMOS} 3590 -30 0 0 0.3 0.3 {}
+T {pair's drain low} 3590 -10 0 0 0.3 0.3 {}
+T {matched to XMND1} 3590 150 0 0 0.3 0.3 {}
+T {LATCH SINKS} 4270 -125 0 0 0.4 0.4 {layer=4}
+T {1:1 copy of the side-1 sum pulls} 4510 -30 0 0 0.3 0.3 {}
+T {OP} 4510 -10 0 0 0.3 0.3 {}
+T {APC switch on the sink's drain} 4510 150 0 0 0.3 0.3 {}
+T {matched to XMNK1} 4510 330 0 0 0.3 0.3 {}
+T {matched to XMNL1} 4510 510 0 0 0.3 0.3 {}
 N 390 30 390 70 {lab=G1}
 N 350 0 310 0 {lab=INP}
 N 390 -30 390 -70 {lab=SP}
@@ -67,86 +74,86 @@ N 390 570 390 610 {lab=SP}
 N 350 540 310 540 {lab=ENB}
 N 390 510 390 470 {lab=TP}
 N 390 540 450 540 {lab=VDDA}
-N 990 -30 990 -70 {lab=H1}
-N 950 0 910 0 {lab=INP}
-N 990 30 990 70 {lab=SN}
-N 990 0 1050 0 {lab=VSSA}
-N 990 150 990 110 {lab=H2}
-N 950 180 910 180 {lab=INN}
-N 990 210 990 250 {lab=SN}
-N 990 180 1050 180 {lab=VSSA}
-N 990 330 990 290 {lab=SN}
-N 950 360 910 360 {lab=EN}
-N 990 390 990 430 {lab=TN}
-N 990 360 1050 360 {lab=VSSA}
-N 990 510 990 470 {lab=TN}
-N 950 540 910 540 {lab=NB}
-N 990 570 990 610 {lab=VSSA}
-N 990 540 1050 540 {lab=VSSA}
-N 1580 30 1580 70 {lab=H1}
-N 1540 0 1500 0 {lab=H1}
-N 1580 -30 1580 -70 {lab=VDDA}
-N 1580 0 1640 0 {lab=VDDA}
-N 1580 210 1580 250 {lab=H2}
-N 1540 180 1500 180 {lab=H2}
-N 1580 150 1580 110 {lab=VDDA}
-N 1580 180 1640 180 {lab=VDDA}
-N 2180 -30 2180 -70 {lab=H1}
-N 2140 0 2100 0 {lab=EN}
-N 2180 30 2180 70 {lab=BL1}
-N 2180 0 2240 0 {lab=VSSA}
-N 2180 150 2180 110 {lab=BL1}
-N 2140 180 2100 180 {lab=NB}
-N 2180 210 2180 250 {lab=VSSA}
-N 2180 180 2240 180 {lab=VSSA}
-N 2180 330 2180 290 {lab=H2}
-N 2140 360 2100 360 {lab=EN}
-N 2180 390 2180 430 {lab=BL2}
-N 2180 360 2240 360 {lab=VSSA}
-N 2180 510 2180 470 {lab=BL2}
-N 2140 540 2100 540 {lab=NB}
-N 2180 570 2180 610 {lab=VSSA}
-N 2180 540 2240 540 {lab=VSSA}
-N 2800 30 2800 70 {lab=F1}
-N 2760 0 2720 0 {lab=H1}
-N 2800 -30 2800 -70 {lab=VDDA}
-N 2800 0 2860 0 {lab=VDDA}
-N 2800 210 2800 250 {lab=G2}
-N 2760 180 2720 180 {lab=ENB}
-N 2800 150 2800 110 {lab=F1}
-N 2800 180 2860 180 {lab=VDDA}
-N 2800 390 2800 430 {lab=F2}
-N 2760 360 2720 360 {lab=H2}
-N 2800 330 2800 290 {lab=VDDA}
-N 2800 360 2860 360 {lab=VDDA}
-N 2800 570 2800 610 {lab=G1}
-N 2760 540 2720 540 {lab=ENB}
-N 2800 510 2800 470 {lab=F2}
-N 2800 540 2860 540 {lab=VDDA}
-N 3410 -30 3410 -70 {lab=G1}
-N 3370 0 3330 0 {lab=G1}
-N 3410 30 3410 70 {lab=VSSA}
-N 3410 0 3470 0 {lab=VSSA}
-N 3410 150 3410 110 {lab=G2}
-N 3370 180 3330 180 {lab=G2}
-N 3410 210 3410 250 {lab=VSSA}
-N 3410 180 3470 180 {lab=VSSA}
-N 4330 -30 4330 -70 {lab=K1}
-N 4290 0 4250 0 {lab=G1}
-N 4330 30 4330 70 {lab=VSSA}
-N 4330 0 4390 0 {lab=VSSA}
-N 4330 150 4330 110 {lab=OP}
-N 4290 180 4250 180 {lab=EN}
-N 4330 210 4330 250 {lab=K1}
-N 4330 180 4390 180 {lab=VSSA}
-N 4330 330 4330 290 {lab=K2}
-N 4290 360 4250 360 {lab=G2}
-N 4330 390 4330 430 {lab=VSSA}
-N 4330 360 4390 360 {lab=VSSA}
-N 4330 510 4330 470 {lab=ON}
-N 4290 540 4250 540 {lab=EN}
-N 4330 570 4330 610 {lab=K2}
-N 4330 540 4390 540 {lab=VSSA}
+N 1010 -30 1010 -70 {lab=H1}
+N 970 0 930 0 {lab=INP}
+N 1010 30 1010 70 {lab=SN}
+N 1010 0 1070 0 {lab=VSSA}
+N 1010 150 1010 110 {lab=H2}
+N 970 180 930 180 {lab=INN}
+N 1010 210 1010 250 {lab=SN}
+N 1010 180 1070 180 {lab=VSSA}
+N 1010 330 1010 290 {lab=SN}
+N 970 360 930 360 {lab=EN}
+N 1010 390 1010 430 {lab=TN}
+N 1010 360 1070 360 {lab=VSSA}
+N 1010 510 1010 470 {lab=TN}
+N 970 540 930 540 {lab=NB}
+N 1010 570 1010 610 {lab=VSSA}
+N 1010 540 1070 540 {lab=VSSA}
+N 1600 30 1600 70 {lab=H1}
+N 1560 0 1520 0 {lab=H1}
+N 1600 -30 1600 -70 {lab=VDDA}
+N 1600 0 1660 0 {lab=VDDA}
+N 1600 210 1600 250 {lab=H2}
+N 1560 180 1520 180 {lab=H2}
+N 1600 150 1600 110 {lab=VDDA}
+N 1600 180 1660 180 {lab=VDDA}
+N 2200 -30 2200 -70 {lab=H1}
+N 2160 0 2120 0 {lab=EN}
+N 2200 30 2200 70 {lab=BL1}
+N 2200 0 2260 0 {lab=VSSA}
+N 2200 150 2200 110 {lab=BL1}
+N 2160 180 2120 180 {lab=NB}
+N 2200 210 2200 250 {lab=VSSA}
+N 2200 180 2260 180 {lab=VSSA}
+N 2200 330 2200 290 {lab=H2}
+N 2160 360 2120 360 {lab=EN}
+N 2200 390 2200 430 {lab=BL2}
+N 2200 360 2260 360 {lab=VSSA}
+N 2200 510 2200 470 {lab=BL2}
+N 2160 540 2120 540 {lab=NB}
+N 2200 570 2200 610 {lab=VSSA}
+N 2200 540 2260 540 {lab=VSSA}
+N 2820 30 2820 70 {lab=F1}
+N 2780 0 2740 0 {lab=H1}
+N 2820 -30 2820 -70 {lab=VDDA}
+N 2820 0 2880 0 {lab=VDDA}
+N 2820 210 2820 250 {lab=G2}
+N 2780 180 2740 180 {lab=ENB}
+N 2820 150 2820 110 {lab=F1}
+N 2820 180 2880 180 {lab=VDDA}
+N 2820 390 2820 430 {lab=F2}
+N 2780 360 2740 360 {lab=H2}
+N 2820 330 2820 290 {lab=VDDA}
+N 2820 360 2880 360 {lab=VDDA}
+N 2820 570 2820 610 {lab=G1}
+N 2780 540 2740 540 {lab=ENB}
+N 2820 510 2820 470 {lab=F2}
+N 2820 540 2880 540 {lab=VDDA}
+N 3430 -30 3430 -70 {lab=G1}
+N 3390 0 3350 0 {lab=G1}
+N 3430 30 3430 70 {lab=VSSA}
+N 3430 0 3490 0 {lab=VSSA}
+N 3430 150 3430 110 {lab=G2}
+N 3390 180 3350 180 {lab=G2}
+N 3430 210 3430 250 {lab=VSSA}
+N 3430 180 3490 180 {lab=VSSA}
+N 4350 -30 4350 -70 {lab=K1}
+N 4310 0 4270 0 {lab=G1}
+N 4350 30 4350 70 {lab=VSSA}
+N 4350 0 4410 0 {lab=VSSA}
+N 4350 150 4350 110 {lab=OP}
+N 4310 180 4270 180 {lab=EN}
+N 4350 210 4350 250 {lab=K1}
+N 4350 180 4410 180 {lab=VSSA}
+N 4350 330 4350 290 {lab=K2}
+N 4310 360 4270 360 {lab=G2}
+N 4350 390 4350 430 {lab=VSSA}
+N 4350 360 4410 360 {lab=VSSA}
+N 4350 510 4350 470 {lab=ON}
+N 4310 540 4270 540 {lab=EN}
+N 4350 570 4350 610 {lab=K2}
+N 4350 540 4410 540 {lab=VSSA}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=INP}
@@ -182,9 +189,9 @@ C {devices/lab_pin.sym} 310 180 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 390 110 0 1 {name=l7 lab=SP}
 C {devices/lab_pin.sym} 450 180 0 1 {name=l8 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 370 360 0 0 {name=MPT
-W=4
-L=0.5
-nf=1
+W=48
+L=1
+nf=48
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -195,7 +202,7 @@ C {devices/lab_pin.sym} 390 290 0 1 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 450 360 0 1 {name=l12 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 370 540 0 0 {name=MPS
 W=4
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -205,7 +212,7 @@ C {devices/lab_pin.sym} 390 610 0 1 {name=l13 lab=SP}
 C {devices/lab_pin.sym} 310 540 0 0 {name=l14 lab=ENB}
 C {devices/lab_pin.sym} 390 470 0 1 {name=l15 lab=TP}
 C {devices/lab_pin.sym} 450 540 0 1 {name=l16 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 970 0 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 990 0 0 0 {name=MN1
 W=10
 L=1
 nf=2
@@ -213,11 +220,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 990 -70 0 1 {name=l17 lab=H1}
-C {devices/lab_pin.sym} 910 0 0 0 {name=l18 lab=INP}
-C {devices/lab_pin.sym} 990 70 0 1 {name=l19 lab=SN}
-C {devices/lab_pin.sym} 1050 0 0 1 {name=l20 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 970 180 0 0 {name=MN2
+C {devices/lab_pin.sym} 1010 -70 0 1 {name=l17 lab=H1}
+C {devices/lab_pin.sym} 930 0 0 0 {name=l18 lab=INP}
+C {devices/lab_pin.sym} 1010 70 0 1 {name=l19 lab=SN}
+C {devices/lab_pin.sym} 1070 0 0 1 {name=l20 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 990 180 0 0 {name=MN2
 W=10
 L=1
 nf=2
@@ -225,11 +232,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 990 110 0 1 {name=l21 lab=H2}
-C {devices/lab_pin.sym} 910 180 0 0 {name=l22 lab=INN}
-C {devices/lab_pin.sym} 990 250 0 1 {name=l23 lab=SN}
-C {devices/lab_pin.sym} 1050 180 0 1 {name=l24 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 970 360 0 0 {name=MNS
+C {devices/lab_pin.sym} 1010 110 0 1 {name=l21 lab=H2}
+C {devices/lab_pin.sym} 930 180 0 0 {name=l22 lab=INN}
+C {devices/lab_pin.sym} 1010 250 0 1 {name=l23 lab=SN}
+C {devices/lab_pin.sym} 1070 180 0 1 {name=l24 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 990 360 0 0 {name=MNS
 W=2
 L=0.15
 nf=1
@@ -237,11 +244,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 990 290 0 1 {name=l25 lab=SN}
-C {devices/lab_pin.sym} 910 360 0 0 {name=l26 lab=EN}
-C {devices/lab_pin.sym} 990 430 0 1 {name=l27 lab=TN}
-C {devices/lab_pin.sym} 1050 360 0 1 {name=l28 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 970 540 0 0 {name=MNT
+C {devices/lab_pin.sym} 1010 290 0 1 {name=l25 lab=SN}
+C {devices/lab_pin.sym} 930 360 0 0 {name=l26 lab=EN}
+C {devices/lab_pin.sym} 1010 430 0 1 {name=l27 lab=TN}
+C {devices/lab_pin.sym} 1070 360 0 1 {name=l28 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 990 540 0 0 {name=MNT
 W=12
 L=2
 nf=2
@@ -249,11 +256,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 990 470 0 1 {name=l29 lab=TN}
-C {devices/lab_pin.sym} 910 540 0 0 {name=l30 lab=NB}
-C {devices/lab_pin.sym} 990 610 0 1 {name=l31 lab=VSSA}
-C {devices/lab_pin.sym} 1050 540 0 1 {name=l32 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MPD1
+C {devices/lab_pin.sym} 1010 470 0 1 {name=l29 lab=TN}
+C {devices/lab_pin.sym} 930 540 0 0 {name=l30 lab=NB}
+C {devices/lab_pin.sym} 1010 610 0 1 {name=l31 lab=VSSA}
+C {devices/lab_pin.sym} 1070 540 0 1 {name=l32 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 0 0 0 {name=MPD1
 W=4
 L=0.5
 nf=1
@@ -261,11 +268,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 70 0 1 {name=l33 lab=H1}
-C {devices/lab_pin.sym} 1500 0 0 0 {name=l34 lab=H1}
-C {devices/lab_pin.sym} 1580 -70 0 1 {name=l35 lab=VDDA}
-C {devices/lab_pin.sym} 1640 0 0 1 {name=l36 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 180 0 0 {name=MPD2
+C {devices/lab_pin.sym} 1600 70 0 1 {name=l33 lab=H1}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l34 lab=H1}
+C {devices/lab_pin.sym} 1600 -70 0 1 {name=l35 lab=VDDA}
+C {devices/lab_pin.sym} 1660 0 0 1 {name=l36 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 180 0 0 {name=MPD2
 W=4
 L=0.5
 nf=1
@@ -273,11 +280,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 250 0 1 {name=l37 lab=H2}
-C {devices/lab_pin.sym} 1500 180 0 0 {name=l38 lab=H2}
-C {devices/lab_pin.sym} 1580 110 0 1 {name=l39 lab=VDDA}
-C {devices/lab_pin.sym} 1640 180 0 1 {name=l40 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=MBS1
+C {devices/lab_pin.sym} 1600 250 0 1 {name=l37 lab=H2}
+C {devices/lab_pin.sym} 1520 180 0 0 {name=l38 lab=H2}
+C {devices/lab_pin.sym} 1600 110 0 1 {name=l39 lab=VDDA}
+C {devices/lab_pin.sym} 1660 180 0 1 {name=l40 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 0 0 0 {name=MBS1
 W=1
 L=0.15
 nf=1
@@ -285,11 +292,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2180 -70 0 1 {name=l41 lab=H1}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l42 lab=EN}
-C {devices/lab_pin.sym} 2180 70 0 1 {name=l43 lab=BL1}
-C {devices/lab_pin.sym} 2240 0 0 1 {name=l44 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 180 0 0 {name=MBL1
+C {devices/lab_pin.sym} 2200 -70 0 1 {name=l41 lab=H1}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l42 lab=EN}
+C {devices/lab_pin.sym} 2200 70 0 1 {name=l43 lab=BL1}
+C {devices/lab_pin.sym} 2260 0 0 1 {name=l44 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 180 0 0 {name=MBL1
 W=4
 L=2
 nf=1
@@ -297,11 +304,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2180 110 0 1 {name=l45 lab=BL1}
-C {devices/lab_pin.sym} 2100 180 0 0 {name=l46 lab=NB}
-C {devices/lab_pin.sym} 2180 250 0 1 {name=l47 lab=VSSA}
-C {devices/lab_pin.sym} 2240 180 0 1 {name=l48 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 360 0 0 {name=MBS2
+C {devices/lab_pin.sym} 2200 110 0 1 {name=l45 lab=BL1}
+C {devices/lab_pin.sym} 2120 180 0 0 {name=l46 lab=NB}
+C {devices/lab_pin.sym} 2200 250 0 1 {name=l47 lab=VSSA}
+C {devices/lab_pin.sym} 2260 180 0 1 {name=l48 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 360 0 0 {name=MBS2
 W=1
 L=0.15
 nf=1
@@ -309,11 +316,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2180 290 0 1 {name=l49 lab=H2}
-C {devices/lab_pin.sym} 2100 360 0 0 {name=l50 lab=EN}
-C {devices/lab_pin.sym} 2180 430 0 1 {name=l51 lab=BL2}
-C {devices/lab_pin.sym} 2240 360 0 1 {name=l52 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 540 0 0 {name=MBL2
+C {devices/lab_pin.sym} 2200 290 0 1 {name=l49 lab=H2}
+C {devices/lab_pin.sym} 2120 360 0 0 {name=l50 lab=EN}
+C {devices/lab_pin.sym} 2200 430 0 1 {name=l51 lab=BL2}
+C {devices/lab_pin.sym} 2260 360 0 1 {name=l52 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 540 0 0 {name=MBL2
 W=4
 L=2
 nf=1
@@ -321,11 +328,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2180 470 0 1 {name=l53 lab=BL2}
-C {devices/lab_pin.sym} 2100 540 0 0 {name=l54 lab=NB}
-C {devices/lab_pin.sym} 2180 610 0 1 {name=l55 lab=VSSA}
-C {devices/lab_pin.sym} 2240 540 0 1 {name=l56 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 0 0 0 {name=MPM1
+C {devices/lab_pin.sym} 2200 470 0 1 {name=l53 lab=BL2}
+C {devices/lab_pin.sym} 2120 540 0 0 {name=l54 lab=NB}
+C {devices/lab_pin.sym} 2200 610 0 1 {name=l55 lab=VSSA}
+C {devices/lab_pin.sym} 2260 540 0 1 {name=l56 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MPM1
 W=4
 L=0.5
 nf=1
@@ -333,23 +340,23 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2800 70 0 1 {name=l57 lab=F1}
-C {devices/lab_pin.sym} 2720 0 0 0 {name=l58 lab=H1}
-C {devices/lab_pin.sym} 2800 -70 0 1 {name=l59 lab=VDDA}
-C {devices/lab_pin.sym} 2860 0 0 1 {name=l60 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 180 0 0 {name=MPF1
+C {devices/lab_pin.sym} 2820 70 0 1 {name=l57 lab=F1}
+C {devices/lab_pin.sym} 2740 0 0 0 {name=l58 lab=H1}
+C {devices/lab_pin.sym} 2820 -70 0 1 {name=l59 lab=VDDA}
+C {devices/lab_pin.sym} 2880 0 0 1 {name=l60 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 180 0 0 {name=MPF1
 W=2
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2800 250 0 1 {name=l61 lab=G2}
-C {devices/lab_pin.sym} 2720 180 0 0 {name=l62 lab=ENB}
-C {devices/lab_pin.sym} 2800 110 0 1 {name=l63 lab=F1}
-C {devices/lab_pin.sym} 2860 180 0 1 {name=l64 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 360 0 0 {name=MPM2
+C {devices/lab_pin.sym} 2820 250 0 1 {name=l61 lab=G2}
+C {devices/lab_pin.sym} 2740 180 0 0 {name=l62 lab=ENB}
+C {devices/lab_pin.sym} 2820 110 0 1 {name=l63 lab=F1}
+C {devices/lab_pin.sym} 2880 180 0 1 {name=l64 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 360 0 0 {name=MPM2
 W=4
 L=0.5
 nf=1
@@ -357,23 +364,23 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2800 430 0 1 {name=l65 lab=F2}
-C {devices/lab_pin.sym} 2720 360 0 0 {name=l66 lab=H2}
-C {devices/lab_pin.sym} 2800 290 0 1 {name=l67 lab=VDDA}
-C {devices/lab_pin.sym} 2860 360 0 1 {name=l68 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 540 0 0 {name=MPF2
+C {devices/lab_pin.sym} 2820 430 0 1 {name=l65 lab=F2}
+C {devices/lab_pin.sym} 2740 360 0 0 {name=l66 lab=H2}
+C {devices/lab_pin.sym} 2820 290 0 1 {name=l67 lab=VDDA}
+C {devices/lab_pin.sym} 2880 360 0 1 {name=l68 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 540 0 0 {name=MPF2
 W=2
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2800 610 0 1 {name=l69 lab=G1}
-C {devices/lab_pin.sym} 2720 540 0 0 {name=l70 lab=ENB}
-C {devices/lab_pin.sym} 2800 470 0 1 {name=l71 lab=F2}
-C {devices/lab_pin.sym} 2860 540 0 1 {name=l72 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3390 0 0 0 {name=MND1
+C {devices/lab_pin.sym} 2820 610 0 1 {name=l69 lab=G1}
+C {devices/lab_pin.sym} 2740 540 0 0 {name=l70 lab=ENB}
+C {devices/lab_pin.sym} 2820 470 0 1 {name=l71 lab=F2}
+C {devices/lab_pin.sym} 2880 540 0 1 {name=l72 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3410 0 0 0 {name=MND1
 W=2
 L=1
 nf=1
@@ -381,11 +388,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3410 -70 0 1 {name=l73 lab=G1}
-C {devices/lab_pin.sym} 3330 0 0 0 {name=l74 lab=G1}
-C {devices/lab_pin.sym} 3410 70 0 1 {name=l75 lab=VSSA}
-C {devices/lab_pin.sym} 3470 0 0 1 {name=l76 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3390 180 0 0 {name=MND2
+C {devices/lab_pin.sym} 3430 -70 0 1 {name=l73 lab=G1}
+C {devices/lab_pin.sym} 3350 0 0 0 {name=l74 lab=G1}
+C {devices/lab_pin.sym} 3430 70 0 1 {name=l75 lab=VSSA}
+C {devices/lab_pin.sym} 3490 0 0 1 {name=l76 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3410 180 0 0 {name=MND2
 W=2
 L=1
 nf=1
@@ -393,11 +400,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3410 110 0 1 {name=l77 lab=G2}
-C {devices/lab_pin.sym} 3330 180 0 0 {name=l78 lab=G2}
-C {devices/lab_pin.sym} 3410 250 0 1 {name=l79 lab=VSSA}
-C {devices/lab_pin.sym} 3470 180 0 1 {name=l80 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4310 0 0 0 {name=MNK1
+C {devices/lab_pin.sym} 3430 110 0 1 {name=l77 lab=G2}
+C {devices/lab_pin.sym} 3350 180 0 0 {name=l78 lab=G2}
+C {devices/lab_pin.sym} 3430 250 0 1 {name=l79 lab=VSSA}
+C {devices/lab_pin.sym} 3490 180 0 1 {name=l80 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4330 0 0 0 {name=MNK1
 W=2
 L=1
 nf=1
@@ -405,11 +412,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4330 -70 0 1 {name=l81 lab=K1}
-C {devices/lab_pin.sym} 4250 0 0 0 {name=l82 lab=G1}
-C {devices/lab_pin.sym} 4330 70 0 1 {name=l83 lab=VSSA}
-C {devices/lab_pin.sym} 4390 0 0 1 {name=l84 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 4310 180 0 0 {name=MNL1
+C {devices/lab_pin.sym} 4350 -70 0 1 {name=l81 lab=K1}
+C {devices/lab_pin.sym} 4270 0 0 0 {name=l82 lab=G1}
+C {devices/lab_pin.sym} 4350 70 0 1 {name=l83 lab=VSSA}
+C {devices/lab_pin.sym} 4410 0 0 1 {name=l84 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4330 180 0 0 {name=MNL1
 W=1
 L=0.15
 nf=1
@@ -417,11 +424,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4330 110 0 1 {name=l85 lab=OP}
-C {devices/lab_pin.sym} 4250 180 0 0 {name=l86 lab=EN}
-C {devices/lab_pin.sym} 4330 250 0 1 {name=l87 lab=K1}
-C {devices/lab_pin.sym} 4390 180 0 1 {name=l88 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4310 360 0 0 {name=MNK2
+C {devices/lab_pin.sym} 4350 110 0 1 {name=l85 lab=OP}
+C {devices/lab_pin.sym} 4270 180 0 0 {name=l86 lab=EN}
+C {devices/lab_pin.sym} 4350 250 0 1 {name=l87 lab=K1}
+C {devices/lab_pin.sym} 4410 180 0 1 {name=l88 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4330 360 0 0 {name=MNK2
 W=2
 L=1
 nf=1
@@ -429,11 +436,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4330 290 0 1 {name=l89 lab=K2}
-C {devices/lab_pin.sym} 4250 360 0 0 {name=l90 lab=G2}
-C {devices/lab_pin.sym} 4330 430 0 1 {name=l91 lab=VSSA}
-C {devices/lab_pin.sym} 4390 360 0 1 {name=l92 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 4310 540 0 0 {name=MNL2
+C {devices/lab_pin.sym} 4350 290 0 1 {name=l89 lab=K2}
+C {devices/lab_pin.sym} 4270 360 0 0 {name=l90 lab=G2}
+C {devices/lab_pin.sym} 4350 430 0 1 {name=l91 lab=VSSA}
+C {devices/lab_pin.sym} 4410 360 0 1 {name=l92 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4330 540 0 0 {name=MNL2
 W=1
 L=0.15
 nf=1
@@ -441,7 +448,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4330 470 0 1 {name=l93 lab=ON}
-C {devices/lab_pin.sym} 4250 540 0 0 {name=l94 lab=EN}
-C {devices/lab_pin.sym} 4330 610 0 1 {name=l95 lab=K2}
-C {devices/lab_pin.sym} 4390 540 0 1 {name=l96 lab=VSSA}
+C {devices/lab_pin.sym} 4350 470 0 1 {name=l93 lab=ON}
+C {devices/lab_pin.sym} 4270 540 0 0 {name=l94 lab=EN}
+C {devices/lab_pin.sym} 4350 610 0 1 {name=l95 lab=K2}
+C {devices/lab_pin.sym} 4410 540 0 1 {name=l96 lab=VSSA}

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 380 250 0 1 {name=l7 lab=VSSD}
 C {devices/lab_pin.sym} 440 180 0 1 {name=l8 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 360 360 0 0 {name=MQP1
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 380 290 0 1 {name=l11 lab=VDDD}
 C {devices/lab_pin.sym} 440 360 0 1 {name=l12 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 360 540 0 0 {name=MQP2
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 970 250 0 1 {name=l23 lab=VSSD}
 C {devices/lab_pin.sym} 1030 180 0 1 {name=l24 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 950 360 0 0 {name=MBP1
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 970 290 0 1 {name=l27 lab=VDDD}
 C {devices/lab_pin.sym} 1030 360 0 1 {name=l28 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 950 540 0 0 {name=MBP2
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8

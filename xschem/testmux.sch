@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 400 70 0 1 {name=l3 lab=VSSD}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l4 lab=VSSD}
 C {sky130_fd_pr/pfet_01v8.sym} 380 180 0 0 {name=MIP
 W=0.84
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8

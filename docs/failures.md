@@ -1,0 +1,51 @@
+# Design failures
+
+Each failure below was met while the first cut was built, all on the schematic at the typical corner unless a corner is named.
+
+## Fold lines too slow, the old decision repeated
+
+The first preamplifier used 10 um2 and 20 um2 diodes and mirror devices for matching. Their gate lines held 300 to 350 fF and needed more than 5 ns to follow a new input, so a ±5 mV step after the opposite decision was decided as the previous one. We cut the diode and mirror devices to 2 um2 (nfet_01v8_lvt W=2 L=1, pfet_01v8_lvt W=4 L=0.5). This costs offset, which the offset row measures.
+
+## Reset released before the fold lines settled
+
+The latch's reset was released 0.5 ns after EN. The folded currents still carried the last decision's imbalance, and -4 mV after a +500 mV decision came out high. The latch now holds its reset for about 5 ns after EN at typical (one long-L inverter loaded by 35 fF). This follows the suggested fix of the plan's second review, case 1.
+
+## Floating drain nodes kept the previous decision
+
+The first cut had an APC switch between each pair's drain and its diode line. With the tails off, those drain nodes floated at the voltages the last decision left (0.13 V and 1.53 V on the NMOS side), and dumped that charge into the lines at the next rising edge. The trip point after a high history and after a low history differed by 9.7 mV at cm = 0.165. No current can flow in those branches once the tails are off, so we removed the four switches. The difference fell to 0.3 mV at that point and 1.8 mV at cm = 1.
+
+## NMOS-pair load lines undefined at low common mode
+
+Below about 0.4 V the NMOS pair carries no current, so its load diodes had no current to set their lines, and a line kept the value of the last decision made at a high common mode for microseconds. Each load diode now carries a 1 uA bleed from NB through its own APC switch, which keeps both lines defined in every evaluation. The bleed folds into both sums equally.
+
+## Minimum-length PMOS leaked at ff_hot
+
+The clock-low current at ff_hot (1.98 V, 85 C) was 475 nA against the specification's 200 nA, 384 nA of it from VDDD. A pfet_01v8 of L = 0.15 um leaks about 50 nA per um of width there, against 3 pA at L = 0.25 um, and every logic gate had one such PMOS off in reset. All logic PMOS and PMOS switches are now L = 0.25 um, and the figure is 50 nA (idle bench, ff_hot, schematic).
+
+## PMOS tail far from its mirror ratio
+
+The PMOS tail (W=4 L=0.5) copied a W=0.42 L=16 diode at a ratio of 300 on paper, but both work in weak inversion, where the threshold moves with finger width and length, and the tail took 0.5 uA at ss_cold instead of 3 uA. The PB diode is now one W=1 L=1 unit and the tail 48 equal fingers of it, which holds the ratio within 48 to 50 at every corner (1.7 to 2.6 uA).
+
+## Off-current against memory of the fold lines
+
+With no switch on the fold lines, each diode line decays through its own diode once the tails are off, and that decay still draws 2 to 8 % of the evaluation current from VDDA 5 ns after the split (preamp_off row). We tried APC switches on the diodes' sources, so that every line holds its voltage while off, as the plan's fault R6 asks. The off-current fell to 2 % at typical, but the lines then carried the last decision into the next one, the trip points after a high and a low history moved 3 to 4 mV apart, and the 1 mV decisions of the delay bench failed at typical. We kept the unswitched lines, so the delay and function rows hold, and preamp_off stays open (signoff/pending).
+
+## PB branch out of its model's range at ss_hot
+
+The PB branch's NMOS was W=0.42 L=20. At ss, 1.62 V and 85 C it conducted 292 nA and left PB at 0.1 V, so the PMOS tail took 24 uA and every transient at ss_hot stopped at the first clock edge. Both devices of the branch are now L=8.
+
+## Simulation: the regeneration stepped over
+
+With ngspice's trapezoidal integration and a largest step of 1 to 5 ns, the latch's regeneration was taken in one or two steps and the simulated decision was wrong. We set method=gear for every bench and compared one decision against a run with a 50 ps largest step; the node voltages agreed within a few millivolts.
+
+## Simulation: corners of sources on clock edges
+
+A PWL corner at 70.35 us fell on a clock edge that the PULSE source computes as 70 us + 0.3 us + 50 ns. The two breakpoints came out 1e-21 s apart and ngspice stopped with 'timestep too small'. Every PWL corner of the benches now lies 65 ns after a rising edge.
+
+## Bench: the offset runs depended on the delay measures
+
+The offset and delay rows first shared one deck, so an offset sample whose 1 mV decision came out wrong lost its trip point too (11 of 150 runs gave no value). The trip-point search is now one control file that both decks include, and the offset deck measures nothing else.
+
+## Bench: ramp returned during an evaluation
+
+The function bench's ramp was a PULSE with no pulse width, which held the top for about 150 ns and returned during the next evaluation. The decision at that edge was judged against the pin voltage at the edge while the ramp was falling by 34 mV/ns, and counted as an error. The ramp now returns in the clock-low half.
