@@ -15,7 +15,25 @@ olocomparator is a rail-to-rail clocked comparator macro for the column-parallel
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/olocomparator.toml`, the CI run of 2026-12-25, on the schematic netlists (no layout is drawn yet), at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The verdict is SIGNOFF OPEN; every unmet row stands in signoff/pending with its reason.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| Average power, 10 MHz, full-scale ramp, bias included | 12 uW | 10.66 uW | tt | met |
+| Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 12.0 ns | ss_hot, cm = 0 | met |
+| Preamplifier current 5 ns after the split, share of evaluation | 1 % | 11.4 % | ss_cold | missed |
+| Supply current with the clock low, bias excluded | 200 nA | 49.7 nA | ff_hot | met |
+| Offset sigma from mismatch, 30 samples | 5 mV | 20.8 mV | tt, cm = 0 | missed |
+| Kickback at either input, 20 kOhm and 1 pF | 5 mV | 9.4 mV | ss_cold, 1.6 V | missed |
+| Whole circuit, wrong decisions at typical | 0 | 0 | tt | met |
+| Whole circuit, wrong decisions at every corner | 0 | 0 | all four | met |
+| Trip points after a high and a low history (project row) | 0.1 mV | 0.79 mV | tt, cm = 1 | missed |
+| Power (stretch) | 6 uW | 10.66 uW | tt | missed |
+| Input-referred noise, .noise estimate (stretch) | 300 uV | 925 uV | ss_hot | missed |
+
+The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted fault (test pins wired crosswise) is caught by the function row.
+
+![Ramp crossing at typical](docs/function_crossing.png)
 
 ## Use
 
@@ -26,7 +44,7 @@ make main
 make check
 ```
 
-Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing. `make check` takes about CHECK_MINUTES minutes on 8 cores.
+Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` takes about 12 minutes on 8 cores, most of it the 150 offset samples and 44 delay points.
 
 `signoff` is the project's sign-off tool and this project needs it. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, where each unmet row is listed with its figure and reason.
 

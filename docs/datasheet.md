@@ -25,6 +25,14 @@ CLK rises and EN follows within 0.5 ns, turning on the tails, the fold mirrors' 
 
 With TEST high, INP and INN come from TPA and TPB through the same transmission gates as the normal path, so a tester sweeping TPA - TPB across the trip point measures every column's offset and noise from the count of high decisions.
 
+## Curves
+
+Both plots come from `make plots` (`signoff sim` at tt on the schematic netlists). The first shows a ramp crossing of the function bench: Q falls at the first rising edge after RAMP passes COL, and the ticks on COL and RAMP are the kickback at each clock edge. The second shows the preamplifier's differential output current at 1 mV against common mode: the PMOS pair alone below about 0.35 V, both pairs from 0.5 to 1.3 V, the NMOS pair alone at the top.
+
+![Ramp crossing](function_crossing.png)
+
+![Handover](handover.png)
+
 ## Results
 
 See the table in the README. Rows that are not met stand in signoff/pending with their figures and reasons.
