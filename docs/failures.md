@@ -36,7 +36,7 @@ The PB branch's NMOS was W=0.42 L=20. At ss, 1.62 V and 85 C it conducted 292 nA
 
 ## Simulation: the regeneration stepped over
 
-With ngspice's trapezoidal integration and a largest step of 1 to 5 ns, the latch's regeneration was taken in one or two steps and the simulated decision was wrong. We set method=gear for every bench and compared one decision against a run with a 50 ps largest step; the node voltages agreed within a few millivolts.
+With ngspice's trapezoidal integration and a largest step of 1 to 5 ns, the latch's regeneration was taken in one or two steps and the simulated decision was wrong. We set method=gear for every bench and compared one decision (tt, -4 mV after a +500 mV decision) against a trapezoidal run with a 50 ps largest step: both decided alike within 0.2 ns, and the latch nodes differed by up to 0.1 V only during the regeneration itself.
 
 ## Simulation: corners of sources on clock edges
 

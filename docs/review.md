@@ -1,6 +1,6 @@
 # Design review
 
-The plan was reviewed before any circuit existed (faults R1 to R9), and a second reading of the plan and the specification gave two more cases (S1, S2). Figures are from `signoff run signoff/olocomparator.toml` on the schematic netlists, at every corner its row names, unless the row says otherwise. Each fault is listed with the run that keeps it covered and its status on the current schematic.
+Before any circuit existed, a review of the plan found faults R1 to R9, and a second reading of the plan and the specification found two more cases (S1, S2). Figures are from `signoff run signoff/olocomparator.toml` on the schematic netlists, at every corner its row names, unless the row says otherwise. Each fault is listed with the run that keeps it covered and its status on the current schematic.
 
 | | failing case | severity | fix | covered by | status |
 |---|---|---|---|---|---|
