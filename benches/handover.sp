@@ -1,28 +1,10 @@
 * handover: the preamplifier's differential current at 1 mV across the common-mode range
 .param vdd=1.8
-.param vhold={vdd - 0.3}
+.include preamp_held.inc
 
-* SUPPLIES AND BIAS, EACH ON ITS OWN SOURCE
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vbias vbias 0 {vdd}
-ibias vbias ibias 0.5u
-xbias vdda vssa ibias nb pb bias
-
-* EVALUATION: EN HIGH, ENB LOW
-ven en 0 {vdd}
-venb enb 0 0
-
-* INPUTS: +1 MV ABOUT THE SWEPT COMMON MODE
+* COMMON MODE AND DIFFERENCE
 vc cm 0 0.9
-einp inp cm d 0 0.5
-einn inn cm d 0 -0.5
 vd d 0 1m
-
-* PREAMPLIFIER, LATCH NODES HELD
-xpre vdda vssa inp inn nb pb en enb op on preamp
-vop op 0 {vhold}
-von on 0 {vhold}
 
 .control
 save v(vdda) v(cm) i(vop) i(von)

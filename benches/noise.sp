@@ -7,29 +7,11 @@
 * reads as offset within one 256-clock tally.
 .param vdd=1.8 cm=0.5
 .param vcm={0.05 + cm * (vdd - 0.1)}
-.param vhold={vdd - 0.3}
+.include preamp_held.inc
 
-* SUPPLIES AND BIAS, EACH ON ITS OWN SOURCE
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vbias vbias 0 {vdd}
-ibias vbias ibias 0.5u
-xbias vdda vssa ibias nb pb bias
-
-* EVALUATION: EN HIGH, ENB LOW
-ven en 0 {vdd}
-venb enb 0 0
-
-* INPUTS: ONE DIFFERENTIAL SOURCE, SPLIT ABOUT VCM BY NOISELESS GAINS
+* COMMON MODE AND DIFFERENCE
 vc cm 0 {vcm}
 vd d 0 dc 0 ac 1
-einp inp cm d 0 0.5
-einn inn cm d 0 -0.5
-
-* PREAMPLIFIER, LATCH NODES HELD
-xpre vdda vssa inp inn nb pb en enb op on preamp
-vop op 0 {vhold}
-von on 0 {vhold}
 
 * DIFFERENTIAL OUTPUT CURRENT AS A VOLTAGE, 1 V PER A
 hout iout 0 vop 1

@@ -13,7 +13,7 @@ XMD2P CLKR D1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 nf=1 $ sharpens th
 XMR1 OP CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 $ restores OP within the low half, holds it against the sinks for the settling delay
 XMR2 ON CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 $ matched to XMR1
 * CROSS-COUPLED INVERTERS
-XMP5 OP ON VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ lvt puts the metastable level high, 0.35 um2 keeps the latch share of offset near 1 mV
+XMP5 OP ON VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ lvt puts the metastable level high, 0.35 um2 for an estimated latch share of offset near 1 mV
 XMP6 ON OP VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ matched to XMP5
 XMN7 OP ON FT VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ acts only after a detector fires, so minimum size
 XMN8 ON OP FT VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ matched to XMN7

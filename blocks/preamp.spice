@@ -15,11 +15,11 @@ XMN2 H2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 $ matched to XMN1
 XMNS SN EN TN VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 $ APC switch on the tail's drain side
 XMNT TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=12 L=2 nf=2 $ 3 uA tail, six times the NB diode
 * NMOS PAIR LOADS
-XMPD1 H1 H1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 $ wide lvt diode keeps the pair's drain high
+XMPD1 H1 H1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 $ lvt diode keeps the pair's drain high; 2 um2 so its line follows a new input within the reset hold
 XMPD2 H2 H2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 $ matched to XMPD1
 * NMOS PAIR LOAD BLEED
 XMBS1 H1 EN BL1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ APC switch of the bleed
-XMBL1 BL1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 $ 1 uA keeps a diode line defined when the NMOS pair is off, so a line never holds an old decision
+XMBL1 BL1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 $ 1 uA keeps a load line defined when the NMOS pair is off at low common mode
 XMBS2 H2 EN BL2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ matched to XMBS1
 XMBL2 BL2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 $ matched to XMBL1
 * FOLD MIRRORS
@@ -28,7 +28,7 @@ XMPF1 G2 ENB F1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 $ APC switch, folds
 XMPM2 F2 H2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 $ matched to XMPM1
 XMPF2 G1 ENB F2 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 $ matched to XMPF1
 * SUMMING DIODES, NO SWITCH ON THE LINE SO NO NODE KEEPS AN OLD DECISION
-XMND1 G1 G1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 $ wide lvt diode keeps the PMOS pair's drain low
+XMND1 G1 G1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 $ lvt diode keeps the PMOS pair's drain low; 2 um2 so its line settles within the reset hold
 XMND2 G2 G2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 $ matched to XMND1
 * LATCH SINKS
 XMNK1 K1 G1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 $ 1:1 copy of the side-1 sum pulls OP

@@ -1,7 +1,7 @@
 .subckt testmux VDDD VSSD TEST COL RAMP TPA TPB INP INN
 * TEST INVERTER
 XMIN TESTB TEST VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ minimum, TEST moves only in reset
-XMIP TESTB TEST VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 $ minimum, TEST moves only in reset
+XMIP TESTB TEST VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 $ small, TEST moves only in reset; L=0.25 for ff_hot leakage
 * NORMAL PATH
 XMGN1 COL TESTB INP VSSD sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 $ lvt so the gate conducts at mid-rail at 1.62 V cold
 XMGP1 COL TEST INP VDDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 $ lvt so the gate conducts at mid-rail at 1.62 V cold

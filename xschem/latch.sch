@@ -29,40 +29,40 @@ T {the settling delay} 1190 10 0 0 0.3 0.3 {}
 T {matched to XMR1} 1190 150 0 0 0.3 0.3 {}
 T {CROSS-COUPLED INVERTERS} 1580 -125 0 0 0.4 0.4 {layer=4}
 T {lvt puts the metastable level} 1820 -30 0 0 0.3 0.3 {}
-T {high, 0.35 um2 keeps the latch} 1820 -10 0 0 0.3 0.3 {}
-T {share of offset near 1 mV} 1820 10 0 0 0.3 0.3 {}
+T {high, 0.35 um2 for an estimated} 1820 -10 0 0 0.3 0.3 {}
+T {latch share of offset near 1 mV} 1820 10 0 0 0.3 0.3 {}
 T {matched to XMP5} 1820 150 0 0 0.3 0.3 {}
 T {acts only after a detector} 1820 330 0 0 0.3 0.3 {}
 T {fires, so minimum size} 1820 350 0 0 0.3 0.3 {}
 T {matched to XMN7} 1820 510 0 0 0.3 0.3 {}
 T {foot, on from the split until} 1820 690 0 0 0.3 0.3 {}
 T {the reset returns} 1820 710 0 0 0.3 0.3 {}
-T {SPLIT DETECTORS} 2170 -125 0 0 0.4 0.4 {layer=4}
-T {weak PMOS puts the trip well} 2410 -30 0 0 0.3 0.3 {}
-T {under the metastable level} 2410 -10 0 0 0.3 0.3 {}
-T {weak PMOS puts the trip well} 2410 150 0 0 0.3 0.3 {}
-T {under the metastable level} 2410 170 0 0 0.3 0.3 {}
-T {buffer, drives the SR latch and} 2410 330 0 0 0.3 0.3 {}
-T {the APC gate} 2410 350 0 0 0.3 0.3 {}
-T {buffer, drives the SR latch and} 2410 510 0 0 0.3 0.3 {}
-T {the APC gate} 2410 530 0 0 0.3 0.3 {}
-T {matched to XMTN1} 2410 690 0 0 0.3 0.3 {}
-T {matched to XMTP1} 2410 870 0 0 0.3 0.3 {}
-T {matched to XMBN1} 2410 1050 0 0 0.3 0.3 {}
-T {matched to XMBP1} 2410 1230 0 0 0.3 0.3 {}
-T {FOOT CONTROL} 2790 -125 0 0 0.4 0.4 {layer=4}
-T {NAND of the detectors, high once} 3030 -30 0 0 0.3 0.3 {}
-T {either fired} 3030 -10 0 0 0.3 0.3 {}
-T {NAND of the detectors} 3030 150 0 0 0.3 0.3 {}
-T {NAND of the detectors} 3030 330 0 0 0.3 0.3 {}
-T {NAND of the detectors} 3030 510 0 0 0.3 0.3 {}
-T {NAND with the delayed clock, so} 3030 690 0 0 0.3 0.3 {}
-T {the foot is off in reset} 3030 710 0 0 0.3 0.3 {}
-T {NAND with the delayed clock} 3030 870 0 0 0.3 0.3 {}
-T {NAND with the delayed clock} 3030 1050 0 0 0.3 0.3 {}
-T {NAND with the delayed clock} 3030 1230 0 0 0.3 0.3 {}
-T {foot driver} 3640 -30 0 0 0.3 0.3 {}
-T {foot driver} 3640 150 0 0 0.3 0.3 {}
+T {SPLIT DETECTORS} 2180 -125 0 0 0.4 0.4 {layer=4}
+T {weak PMOS puts the trip well} 2420 -30 0 0 0.3 0.3 {}
+T {under the metastable level} 2420 -10 0 0 0.3 0.3 {}
+T {weak PMOS puts the trip well} 2420 150 0 0 0.3 0.3 {}
+T {under the metastable level} 2420 170 0 0 0.3 0.3 {}
+T {buffer, drives the SR latch and} 2420 330 0 0 0.3 0.3 {}
+T {the APC gate} 2420 350 0 0 0.3 0.3 {}
+T {buffer, drives the SR latch and} 2420 510 0 0 0.3 0.3 {}
+T {the APC gate} 2420 530 0 0 0.3 0.3 {}
+T {matched to XMTN1} 2420 690 0 0 0.3 0.3 {}
+T {matched to XMTP1} 2420 870 0 0 0.3 0.3 {}
+T {matched to XMBN1} 2420 1050 0 0 0.3 0.3 {}
+T {matched to XMBP1} 2420 1230 0 0 0.3 0.3 {}
+T {FOOT CONTROL} 2800 -125 0 0 0.4 0.4 {layer=4}
+T {NAND of the detectors, high once} 3040 -30 0 0 0.3 0.3 {}
+T {either fired} 3040 -10 0 0 0.3 0.3 {}
+T {NAND of the detectors} 3040 150 0 0 0.3 0.3 {}
+T {NAND of the detectors} 3040 330 0 0 0.3 0.3 {}
+T {NAND of the detectors} 3040 510 0 0 0.3 0.3 {}
+T {NAND with the delayed clock, so} 3040 690 0 0 0.3 0.3 {}
+T {the foot is off in reset} 3040 710 0 0 0.3 0.3 {}
+T {NAND with the delayed clock} 3040 870 0 0 0.3 0.3 {}
+T {NAND with the delayed clock} 3040 1050 0 0 0.3 0.3 {}
+T {NAND with the delayed clock} 3040 1230 0 0 0.3 0.3 {}
+T {foot driver} 3650 -30 0 0 0.3 0.3 {}
+T {foot driver} 3650 150 0 0 0.3 0.3 {}
 N 400 -30 400 -70 {lab=D1}
 N 360 0 320 0 {lab=CLKI}
 N 400 30 400 70 {lab=VSSD}
@@ -111,78 +111,78 @@ N 1660 690 1660 650 {lab=FT}
 N 1620 720 1580 720 {lab=HOLD}
 N 1660 750 1660 790 {lab=VSSD}
 N 1660 720 1720 720 {lab=VSSD}
-N 2250 -30 2250 -70 {lab=DP}
-N 2210 0 2170 0 {lab=OP}
-N 2250 30 2250 70 {lab=VSSD}
-N 2250 0 2310 0 {lab=VSSD}
-N 2250 210 2250 250 {lab=DP}
-N 2210 180 2170 180 {lab=OP}
-N 2250 150 2250 110 {lab=VDDD}
-N 2250 180 2310 180 {lab=VDDD}
-N 2250 330 2250 290 {lab=LP}
-N 2210 360 2170 360 {lab=DP}
-N 2250 390 2250 430 {lab=VSSD}
-N 2250 360 2310 360 {lab=VSSD}
-N 2250 570 2250 610 {lab=LP}
-N 2210 540 2170 540 {lab=DP}
-N 2250 510 2250 470 {lab=VDDD}
-N 2250 540 2310 540 {lab=VDDD}
-N 2250 690 2250 650 {lab=DN}
-N 2210 720 2170 720 {lab=ON}
-N 2250 750 2250 790 {lab=VSSD}
-N 2250 720 2310 720 {lab=VSSD}
-N 2250 930 2250 970 {lab=DN}
-N 2210 900 2170 900 {lab=ON}
-N 2250 870 2250 830 {lab=VDDD}
-N 2250 900 2310 900 {lab=VDDD}
-N 2250 1050 2250 1010 {lab=LN}
-N 2210 1080 2170 1080 {lab=DN}
-N 2250 1110 2250 1150 {lab=VSSD}
-N 2250 1080 2310 1080 {lab=VSSD}
-N 2250 1290 2250 1330 {lab=LN}
-N 2210 1260 2170 1260 {lab=DN}
-N 2250 1230 2250 1190 {lab=VDDD}
-N 2250 1260 2310 1260 {lab=VDDD}
-N 2870 -30 2870 -70 {lab=SPL}
-N 2830 0 2790 0 {lab=LP}
-N 2870 30 2870 70 {lab=SX}
-N 2870 0 2930 0 {lab=VSSD}
-N 2870 150 2870 110 {lab=SX}
-N 2830 180 2790 180 {lab=LN}
-N 2870 210 2870 250 {lab=VSSD}
-N 2870 180 2930 180 {lab=VSSD}
-N 2870 390 2870 430 {lab=SPL}
-N 2830 360 2790 360 {lab=LP}
-N 2870 330 2870 290 {lab=VDDD}
-N 2870 360 2930 360 {lab=VDDD}
-N 2870 570 2870 610 {lab=SPL}
-N 2830 540 2790 540 {lab=LN}
-N 2870 510 2870 470 {lab=VDDD}
-N 2870 540 2930 540 {lab=VDDD}
-N 2870 690 2870 650 {lab=HB}
-N 2830 720 2790 720 {lab=CLKR}
-N 2870 750 2870 790 {lab=HX}
-N 2870 720 2930 720 {lab=VSSD}
-N 2870 870 2870 830 {lab=HX}
-N 2830 900 2790 900 {lab=SPL}
-N 2870 930 2870 970 {lab=VSSD}
-N 2870 900 2930 900 {lab=VSSD}
-N 2870 1110 2870 1150 {lab=HB}
-N 2830 1080 2790 1080 {lab=CLKR}
-N 2870 1050 2870 1010 {lab=VDDD}
-N 2870 1080 2930 1080 {lab=VDDD}
-N 2870 1290 2870 1330 {lab=HB}
-N 2830 1260 2790 1260 {lab=SPL}
-N 2870 1230 2870 1190 {lab=VDDD}
-N 2870 1260 2930 1260 {lab=VDDD}
-N 3480 -30 3480 -70 {lab=HOLD}
-N 3440 0 3400 0 {lab=HB}
-N 3480 30 3480 70 {lab=VSSD}
-N 3480 0 3540 0 {lab=VSSD}
-N 3480 210 3480 250 {lab=HOLD}
-N 3440 180 3400 180 {lab=HB}
-N 3480 150 3480 110 {lab=VDDD}
-N 3480 180 3540 180 {lab=VDDD}
+N 2260 -30 2260 -70 {lab=DP}
+N 2220 0 2180 0 {lab=OP}
+N 2260 30 2260 70 {lab=VSSD}
+N 2260 0 2320 0 {lab=VSSD}
+N 2260 210 2260 250 {lab=DP}
+N 2220 180 2180 180 {lab=OP}
+N 2260 150 2260 110 {lab=VDDD}
+N 2260 180 2320 180 {lab=VDDD}
+N 2260 330 2260 290 {lab=LP}
+N 2220 360 2180 360 {lab=DP}
+N 2260 390 2260 430 {lab=VSSD}
+N 2260 360 2320 360 {lab=VSSD}
+N 2260 570 2260 610 {lab=LP}
+N 2220 540 2180 540 {lab=DP}
+N 2260 510 2260 470 {lab=VDDD}
+N 2260 540 2320 540 {lab=VDDD}
+N 2260 690 2260 650 {lab=DN}
+N 2220 720 2180 720 {lab=ON}
+N 2260 750 2260 790 {lab=VSSD}
+N 2260 720 2320 720 {lab=VSSD}
+N 2260 930 2260 970 {lab=DN}
+N 2220 900 2180 900 {lab=ON}
+N 2260 870 2260 830 {lab=VDDD}
+N 2260 900 2320 900 {lab=VDDD}
+N 2260 1050 2260 1010 {lab=LN}
+N 2220 1080 2180 1080 {lab=DN}
+N 2260 1110 2260 1150 {lab=VSSD}
+N 2260 1080 2320 1080 {lab=VSSD}
+N 2260 1290 2260 1330 {lab=LN}
+N 2220 1260 2180 1260 {lab=DN}
+N 2260 1230 2260 1190 {lab=VDDD}
+N 2260 1260 2320 1260 {lab=VDDD}
+N 2880 -30 2880 -70 {lab=SPL}
+N 2840 0 2800 0 {lab=LP}
+N 2880 30 2880 70 {lab=SX}
+N 2880 0 2940 0 {lab=VSSD}
+N 2880 150 2880 110 {lab=SX}
+N 2840 180 2800 180 {lab=LN}
+N 2880 210 2880 250 {lab=VSSD}
+N 2880 180 2940 180 {lab=VSSD}
+N 2880 390 2880 430 {lab=SPL}
+N 2840 360 2800 360 {lab=LP}
+N 2880 330 2880 290 {lab=VDDD}
+N 2880 360 2940 360 {lab=VDDD}
+N 2880 570 2880 610 {lab=SPL}
+N 2840 540 2800 540 {lab=LN}
+N 2880 510 2880 470 {lab=VDDD}
+N 2880 540 2940 540 {lab=VDDD}
+N 2880 690 2880 650 {lab=HB}
+N 2840 720 2800 720 {lab=CLKR}
+N 2880 750 2880 790 {lab=HX}
+N 2880 720 2940 720 {lab=VSSD}
+N 2880 870 2880 830 {lab=HX}
+N 2840 900 2800 900 {lab=SPL}
+N 2880 930 2880 970 {lab=VSSD}
+N 2880 900 2940 900 {lab=VSSD}
+N 2880 1110 2880 1150 {lab=HB}
+N 2840 1080 2800 1080 {lab=CLKR}
+N 2880 1050 2880 1010 {lab=VDDD}
+N 2880 1080 2940 1080 {lab=VDDD}
+N 2880 1290 2880 1330 {lab=HB}
+N 2840 1260 2800 1260 {lab=SPL}
+N 2880 1230 2880 1190 {lab=VDDD}
+N 2880 1260 2940 1260 {lab=VDDD}
+N 3490 -30 3490 -70 {lab=HOLD}
+N 3450 0 3410 0 {lab=HB}
+N 3490 30 3490 70 {lab=VSSD}
+N 3490 0 3550 0 {lab=VSSD}
+N 3490 210 3490 250 {lab=HOLD}
+N 3450 180 3410 180 {lab=HB}
+N 3490 150 3490 110 {lab=VDDD}
+N 3490 180 3550 180 {lab=VDDD}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDDD}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSSD}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=CLKI}
@@ -334,7 +334,7 @@ C {devices/lab_pin.sym} 1660 650 0 1 {name=l45 lab=FT}
 C {devices/lab_pin.sym} 1580 720 0 0 {name=l46 lab=HOLD}
 C {devices/lab_pin.sym} 1660 790 0 1 {name=l47 lab=VSSD}
 C {devices/lab_pin.sym} 1720 720 0 1 {name=l48 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 2230 0 0 0 {name=MTN1
+C {sky130_fd_pr/nfet_01v8.sym} 2240 0 0 0 {name=MTN1
 W=0.42
 L=0.15
 nf=1
@@ -342,11 +342,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 -70 0 1 {name=l49 lab=DP}
-C {devices/lab_pin.sym} 2170 0 0 0 {name=l50 lab=OP}
-C {devices/lab_pin.sym} 2250 70 0 1 {name=l51 lab=VSSD}
-C {devices/lab_pin.sym} 2310 0 0 1 {name=l52 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 2230 180 0 0 {name=MTP1
+C {devices/lab_pin.sym} 2260 -70 0 1 {name=l49 lab=DP}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l50 lab=OP}
+C {devices/lab_pin.sym} 2260 70 0 1 {name=l51 lab=VSSD}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l52 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 180 0 0 {name=MTP1
 W=0.42
 L=0.25
 nf=1
@@ -354,11 +354,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 250 0 1 {name=l53 lab=DP}
-C {devices/lab_pin.sym} 2170 180 0 0 {name=l54 lab=OP}
-C {devices/lab_pin.sym} 2250 110 0 1 {name=l55 lab=VDDD}
-C {devices/lab_pin.sym} 2310 180 0 1 {name=l56 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2230 360 0 0 {name=MBN1
+C {devices/lab_pin.sym} 2260 250 0 1 {name=l53 lab=DP}
+C {devices/lab_pin.sym} 2180 180 0 0 {name=l54 lab=OP}
+C {devices/lab_pin.sym} 2260 110 0 1 {name=l55 lab=VDDD}
+C {devices/lab_pin.sym} 2320 180 0 1 {name=l56 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 360 0 0 {name=MBN1
 W=0.42
 L=0.15
 nf=1
@@ -366,11 +366,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 290 0 1 {name=l57 lab=LP}
-C {devices/lab_pin.sym} 2170 360 0 0 {name=l58 lab=DP}
-C {devices/lab_pin.sym} 2250 430 0 1 {name=l59 lab=VSSD}
-C {devices/lab_pin.sym} 2310 360 0 1 {name=l60 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 2230 540 0 0 {name=MBP1
+C {devices/lab_pin.sym} 2260 290 0 1 {name=l57 lab=LP}
+C {devices/lab_pin.sym} 2180 360 0 0 {name=l58 lab=DP}
+C {devices/lab_pin.sym} 2260 430 0 1 {name=l59 lab=VSSD}
+C {devices/lab_pin.sym} 2320 360 0 1 {name=l60 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 540 0 0 {name=MBP1
 W=0.84
 L=0.25
 nf=1
@@ -378,11 +378,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 610 0 1 {name=l61 lab=LP}
-C {devices/lab_pin.sym} 2170 540 0 0 {name=l62 lab=DP}
-C {devices/lab_pin.sym} 2250 470 0 1 {name=l63 lab=VDDD}
-C {devices/lab_pin.sym} 2310 540 0 1 {name=l64 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2230 720 0 0 {name=MTN2
+C {devices/lab_pin.sym} 2260 610 0 1 {name=l61 lab=LP}
+C {devices/lab_pin.sym} 2180 540 0 0 {name=l62 lab=DP}
+C {devices/lab_pin.sym} 2260 470 0 1 {name=l63 lab=VDDD}
+C {devices/lab_pin.sym} 2320 540 0 1 {name=l64 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 720 0 0 {name=MTN2
 W=0.42
 L=0.15
 nf=1
@@ -390,11 +390,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 650 0 1 {name=l65 lab=DN}
-C {devices/lab_pin.sym} 2170 720 0 0 {name=l66 lab=ON}
-C {devices/lab_pin.sym} 2250 790 0 1 {name=l67 lab=VSSD}
-C {devices/lab_pin.sym} 2310 720 0 1 {name=l68 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 2230 900 0 0 {name=MTP2
+C {devices/lab_pin.sym} 2260 650 0 1 {name=l65 lab=DN}
+C {devices/lab_pin.sym} 2180 720 0 0 {name=l66 lab=ON}
+C {devices/lab_pin.sym} 2260 790 0 1 {name=l67 lab=VSSD}
+C {devices/lab_pin.sym} 2320 720 0 1 {name=l68 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 900 0 0 {name=MTP2
 W=0.42
 L=0.25
 nf=1
@@ -402,11 +402,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 970 0 1 {name=l69 lab=DN}
-C {devices/lab_pin.sym} 2170 900 0 0 {name=l70 lab=ON}
-C {devices/lab_pin.sym} 2250 830 0 1 {name=l71 lab=VDDD}
-C {devices/lab_pin.sym} 2310 900 0 1 {name=l72 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2230 1080 0 0 {name=MBN2
+C {devices/lab_pin.sym} 2260 970 0 1 {name=l69 lab=DN}
+C {devices/lab_pin.sym} 2180 900 0 0 {name=l70 lab=ON}
+C {devices/lab_pin.sym} 2260 830 0 1 {name=l71 lab=VDDD}
+C {devices/lab_pin.sym} 2320 900 0 1 {name=l72 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1080 0 0 {name=MBN2
 W=0.42
 L=0.15
 nf=1
@@ -414,11 +414,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 1010 0 1 {name=l73 lab=LN}
-C {devices/lab_pin.sym} 2170 1080 0 0 {name=l74 lab=DN}
-C {devices/lab_pin.sym} 2250 1150 0 1 {name=l75 lab=VSSD}
-C {devices/lab_pin.sym} 2310 1080 0 1 {name=l76 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 2230 1260 0 0 {name=MBP2
+C {devices/lab_pin.sym} 2260 1010 0 1 {name=l73 lab=LN}
+C {devices/lab_pin.sym} 2180 1080 0 0 {name=l74 lab=DN}
+C {devices/lab_pin.sym} 2260 1150 0 1 {name=l75 lab=VSSD}
+C {devices/lab_pin.sym} 2320 1080 0 1 {name=l76 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 1260 0 0 {name=MBP2
 W=0.84
 L=0.25
 nf=1
@@ -426,11 +426,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2250 1330 0 1 {name=l77 lab=LN}
-C {devices/lab_pin.sym} 2170 1260 0 0 {name=l78 lab=DN}
-C {devices/lab_pin.sym} 2250 1190 0 1 {name=l79 lab=VDDD}
-C {devices/lab_pin.sym} 2310 1260 0 1 {name=l80 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 0 0 0 {name=MSN1
+C {devices/lab_pin.sym} 2260 1330 0 1 {name=l77 lab=LN}
+C {devices/lab_pin.sym} 2180 1260 0 0 {name=l78 lab=DN}
+C {devices/lab_pin.sym} 2260 1190 0 1 {name=l79 lab=VDDD}
+C {devices/lab_pin.sym} 2320 1260 0 1 {name=l80 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 0 0 0 {name=MSN1
 W=0.42
 L=0.15
 nf=1
@@ -438,11 +438,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2870 -70 0 1 {name=l81 lab=SPL}
-C {devices/lab_pin.sym} 2790 0 0 0 {name=l82 lab=LP}
-C {devices/lab_pin.sym} 2870 70 0 1 {name=l83 lab=SX}
-C {devices/lab_pin.sym} 2930 0 0 1 {name=l84 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 180 0 0 {name=MSN2
+C {devices/lab_pin.sym} 2880 -70 0 1 {name=l81 lab=SPL}
+C {devices/lab_pin.sym} 2800 0 0 0 {name=l82 lab=LP}
+C {devices/lab_pin.sym} 2880 70 0 1 {name=l83 lab=SX}
+C {devices/lab_pin.sym} 2940 0 0 1 {name=l84 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 180 0 0 {name=MSN2
 W=0.42
 L=0.15
 nf=1
@@ -450,11 +450,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2870 110 0 1 {name=l85 lab=SX}
-C {devices/lab_pin.sym} 2790 180 0 0 {name=l86 lab=LN}
-C {devices/lab_pin.sym} 2870 250 0 1 {name=l87 lab=VSSD}
-C {devices/lab_pin.sym} 2930 180 0 1 {name=l88 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 360 0 0 {name=MSP1
+C {devices/lab_pin.sym} 2880 110 0 1 {name=l85 lab=SX}
+C {devices/lab_pin.sym} 2800 180 0 0 {name=l86 lab=LN}
+C {devices/lab_pin.sym} 2880 250 0 1 {name=l87 lab=VSSD}
+C {devices/lab_pin.sym} 2940 180 0 1 {name=l88 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 360 0 0 {name=MSP1
 W=0.42
 L=0.25
 nf=1
@@ -462,11 +462,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2870 430 0 1 {name=l89 lab=SPL}
-C {devices/lab_pin.sym} 2790 360 0 0 {name=l90 lab=LP}
-C {devices/lab_pin.sym} 2870 290 0 1 {name=l91 lab=VDDD}
-C {devices/lab_pin.sym} 2930 360 0 1 {name=l92 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 540 0 0 {name=MSP2
+C {devices/lab_pin.sym} 2880 430 0 1 {name=l89 lab=SPL}
+C {devices/lab_pin.sym} 2800 360 0 0 {name=l90 lab=LP}
+C {devices/lab_pin.sym} 2880 290 0 1 {name=l91 lab=VDDD}
+C {devices/lab_pin.sym} 2940 360 0 1 {name=l92 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 540 0 0 {name=MSP2
 W=0.42
 L=0.25
 nf=1
@@ -474,11 +474,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2870 610 0 1 {name=l93 lab=SPL}
-C {devices/lab_pin.sym} 2790 540 0 0 {name=l94 lab=LN}
-C {devices/lab_pin.sym} 2870 470 0 1 {name=l95 lab=VDDD}
-C {devices/lab_pin.sym} 2930 540 0 1 {name=l96 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 720 0 0 {name=MHN1
+C {devices/lab_pin.sym} 2880 610 0 1 {name=l93 lab=SPL}
+C {devices/lab_pin.sym} 2800 540 0 0 {name=l94 lab=LN}
+C {devices/lab_pin.sym} 2880 470 0 1 {name=l95 lab=VDDD}
+C {devices/lab_pin.sym} 2940 540 0 1 {name=l96 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 720 0 0 {name=MHN1
 W=0.42
 L=0.15
 nf=1
@@ -486,11 +486,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2870 650 0 1 {name=l97 lab=HB}
-C {devices/lab_pin.sym} 2790 720 0 0 {name=l98 lab=CLKR}
-C {devices/lab_pin.sym} 2870 790 0 1 {name=l99 lab=HX}
-C {devices/lab_pin.sym} 2930 720 0 1 {name=l100 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 900 0 0 {name=MHN2
+C {devices/lab_pin.sym} 2880 650 0 1 {name=l97 lab=HB}
+C {devices/lab_pin.sym} 2800 720 0 0 {name=l98 lab=CLKR}
+C {devices/lab_pin.sym} 2880 790 0 1 {name=l99 lab=HX}
+C {devices/lab_pin.sym} 2940 720 0 1 {name=l100 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 900 0 0 {name=MHN2
 W=0.42
 L=0.15
 nf=1
@@ -498,11 +498,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2870 830 0 1 {name=l101 lab=HX}
-C {devices/lab_pin.sym} 2790 900 0 0 {name=l102 lab=SPL}
-C {devices/lab_pin.sym} 2870 970 0 1 {name=l103 lab=VSSD}
-C {devices/lab_pin.sym} 2930 900 0 1 {name=l104 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 1080 0 0 {name=MHP1
+C {devices/lab_pin.sym} 2880 830 0 1 {name=l101 lab=HX}
+C {devices/lab_pin.sym} 2800 900 0 0 {name=l102 lab=SPL}
+C {devices/lab_pin.sym} 2880 970 0 1 {name=l103 lab=VSSD}
+C {devices/lab_pin.sym} 2940 900 0 1 {name=l104 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 1080 0 0 {name=MHP1
 W=0.42
 L=0.25
 nf=1
@@ -510,11 +510,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2870 1150 0 1 {name=l105 lab=HB}
-C {devices/lab_pin.sym} 2790 1080 0 0 {name=l106 lab=CLKR}
-C {devices/lab_pin.sym} 2870 1010 0 1 {name=l107 lab=VDDD}
-C {devices/lab_pin.sym} 2930 1080 0 1 {name=l108 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 1260 0 0 {name=MHP2
+C {devices/lab_pin.sym} 2880 1150 0 1 {name=l105 lab=HB}
+C {devices/lab_pin.sym} 2800 1080 0 0 {name=l106 lab=CLKR}
+C {devices/lab_pin.sym} 2880 1010 0 1 {name=l107 lab=VDDD}
+C {devices/lab_pin.sym} 2940 1080 0 1 {name=l108 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 1260 0 0 {name=MHP2
 W=0.42
 L=0.25
 nf=1
@@ -522,11 +522,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2870 1330 0 1 {name=l109 lab=HB}
-C {devices/lab_pin.sym} 2790 1260 0 0 {name=l110 lab=SPL}
-C {devices/lab_pin.sym} 2870 1190 0 1 {name=l111 lab=VDDD}
-C {devices/lab_pin.sym} 2930 1260 0 1 {name=l112 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3460 0 0 0 {name=MHN3
+C {devices/lab_pin.sym} 2880 1330 0 1 {name=l109 lab=HB}
+C {devices/lab_pin.sym} 2800 1260 0 0 {name=l110 lab=SPL}
+C {devices/lab_pin.sym} 2880 1190 0 1 {name=l111 lab=VDDD}
+C {devices/lab_pin.sym} 2940 1260 0 1 {name=l112 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3470 0 0 0 {name=MHN3
 W=0.42
 L=0.15
 nf=1
@@ -534,11 +534,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3480 -70 0 1 {name=l113 lab=HOLD}
-C {devices/lab_pin.sym} 3400 0 0 0 {name=l114 lab=HB}
-C {devices/lab_pin.sym} 3480 70 0 1 {name=l115 lab=VSSD}
-C {devices/lab_pin.sym} 3540 0 0 1 {name=l116 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 3460 180 0 0 {name=MHP3
+C {devices/lab_pin.sym} 3490 -70 0 1 {name=l113 lab=HOLD}
+C {devices/lab_pin.sym} 3410 0 0 0 {name=l114 lab=HB}
+C {devices/lab_pin.sym} 3490 70 0 1 {name=l115 lab=VSSD}
+C {devices/lab_pin.sym} 3550 0 0 1 {name=l116 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 3470 180 0 0 {name=MHP3
 W=0.84
 L=0.25
 nf=1
@@ -546,7 +546,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3480 250 0 1 {name=l117 lab=HOLD}
-C {devices/lab_pin.sym} 3400 180 0 0 {name=l118 lab=HB}
-C {devices/lab_pin.sym} 3480 110 0 1 {name=l119 lab=VDDD}
-C {devices/lab_pin.sym} 3540 180 0 1 {name=l120 lab=VDDD}
+C {devices/lab_pin.sym} 3490 250 0 1 {name=l117 lab=HOLD}
+C {devices/lab_pin.sym} 3410 180 0 0 {name=l118 lab=HB}
+C {devices/lab_pin.sym} 3490 110 0 1 {name=l119 lab=VDDD}
+C {devices/lab_pin.sym} 3550 180 0 1 {name=l120 lab=VDDD}

@@ -31,33 +31,36 @@ T {side} 1170 350 0 0 0.3 0.3 {}
 T {3 uA tail, six times the NB} 1170 510 0 0 0.3 0.3 {}
 T {diode} 1170 530 0 0 0.3 0.3 {}
 T {NMOS PAIR LOADS} 1520 -125 0 0 0.4 0.4 {layer=4}
-T {wide lvt diode keeps the pair's} 1760 -30 0 0 0.3 0.3 {}
-T {drain high} 1760 -10 0 0 0.3 0.3 {}
+T {lvt diode keeps the pair's drain} 1760 -30 0 0 0.3 0.3 {}
+T {high; 2 um2 so its line follows} 1760 -10 0 0 0.3 0.3 {}
+T {a new input within the reset} 1760 10 0 0 0.3 0.3 {}
+T {hold} 1760 30 0 0 0.3 0.3 {}
 T {matched to XMPD1} 1760 150 0 0 0.3 0.3 {}
-T {NMOS PAIR LOAD BLEED} 2120 -125 0 0 0.4 0.4 {layer=4}
-T {APC switch of the bleed} 2360 -30 0 0 0.3 0.3 {}
-T {1 uA keeps a diode line defined} 2360 150 0 0 0.3 0.3 {}
-T {when the NMOS pair is off, so a} 2360 170 0 0 0.3 0.3 {}
-T {line never holds an old decision} 2360 190 0 0 0.3 0.3 {}
-T {matched to XMBS1} 2360 330 0 0 0.3 0.3 {}
-T {matched to XMBL1} 2360 510 0 0 0.3 0.3 {}
-T {FOLD MIRRORS} 2740 -125 0 0 0.4 0.4 {layer=4}
-T {1:1 copy of the NMOS pair's} 2980 -30 0 0 0.3 0.3 {}
-T {side-1 current} 2980 -10 0 0 0.3 0.3 {}
-T {APC switch, folds into the other} 2980 150 0 0 0.3 0.3 {}
-T {side's sum} 2980 170 0 0 0.3 0.3 {}
-T {matched to XMPM1} 2980 330 0 0 0.3 0.3 {}
-T {matched to XMPF1} 2980 510 0 0 0.3 0.3 {}
-T {SUMMING DIODES, NO SWITCH ON THE LINE SO NO NODE KEEPS AN OLD DECISION} 3350 -125 0 0 0.4 0.4 {layer=4}
-T {wide lvt diode keeps the PMOS} 3590 -30 0 0 0.3 0.3 {}
-T {pair's drain low} 3590 -10 0 0 0.3 0.3 {}
-T {matched to XMND1} 3590 150 0 0 0.3 0.3 {}
-T {LATCH SINKS} 4270 -125 0 0 0.4 0.4 {layer=4}
-T {1:1 copy of the side-1 sum pulls} 4510 -30 0 0 0.3 0.3 {}
-T {OP} 4510 -10 0 0 0.3 0.3 {}
-T {APC switch on the sink's drain} 4510 150 0 0 0.3 0.3 {}
-T {matched to XMNK1} 4510 330 0 0 0.3 0.3 {}
-T {matched to XMNL1} 4510 510 0 0 0.3 0.3 {}
+T {NMOS PAIR LOAD BLEED} 2130 -125 0 0 0.4 0.4 {layer=4}
+T {APC switch of the bleed} 2370 -30 0 0 0.3 0.3 {}
+T {1 uA keeps a load line defined} 2370 150 0 0 0.3 0.3 {}
+T {when the NMOS pair is off at low} 2370 170 0 0 0.3 0.3 {}
+T {common mode} 2370 190 0 0 0.3 0.3 {}
+T {matched to XMBS1} 2370 330 0 0 0.3 0.3 {}
+T {matched to XMBL1} 2370 510 0 0 0.3 0.3 {}
+T {FOLD MIRRORS} 2750 -125 0 0 0.4 0.4 {layer=4}
+T {1:1 copy of the NMOS pair's} 2990 -30 0 0 0.3 0.3 {}
+T {side-1 current} 2990 -10 0 0 0.3 0.3 {}
+T {APC switch, folds into the other} 2990 150 0 0 0.3 0.3 {}
+T {side's sum} 2990 170 0 0 0.3 0.3 {}
+T {matched to XMPM1} 2990 330 0 0 0.3 0.3 {}
+T {matched to XMPF1} 2990 510 0 0 0.3 0.3 {}
+T {SUMMING DIODES, NO SWITCH ON THE LINE SO NO NODE KEEPS AN OLD DECISION} 3360 -125 0 0 0.4 0.4 {layer=4}
+T {lvt diode keeps the PMOS pair's} 3600 -30 0 0 0.3 0.3 {}
+T {drain low; 2 um2 so its line} 3600 -10 0 0 0.3 0.3 {}
+T {settles within the reset hold} 3600 10 0 0 0.3 0.3 {}
+T {matched to XMND1} 3600 150 0 0 0.3 0.3 {}
+T {LATCH SINKS} 4280 -125 0 0 0.4 0.4 {layer=4}
+T {1:1 copy of the side-1 sum pulls} 4520 -30 0 0 0.3 0.3 {}
+T {OP} 4520 -10 0 0 0.3 0.3 {}
+T {APC switch on the sink's drain} 4520 150 0 0 0.3 0.3 {}
+T {matched to XMNK1} 4520 330 0 0 0.3 0.3 {}
+T {matched to XMNL1} 4520 510 0 0 0.3 0.3 {}
 N 390 30 390 70 {lab=G1}
 N 350 0 310 0 {lab=INP}
 N 390 -30 390 -70 {lab=SP}
@@ -98,62 +101,62 @@ N 1600 210 1600 250 {lab=H2}
 N 1560 180 1520 180 {lab=H2}
 N 1600 150 1600 110 {lab=VDDA}
 N 1600 180 1660 180 {lab=VDDA}
-N 2200 -30 2200 -70 {lab=H1}
-N 2160 0 2120 0 {lab=EN}
-N 2200 30 2200 70 {lab=BL1}
-N 2200 0 2260 0 {lab=VSSA}
-N 2200 150 2200 110 {lab=BL1}
-N 2160 180 2120 180 {lab=NB}
-N 2200 210 2200 250 {lab=VSSA}
-N 2200 180 2260 180 {lab=VSSA}
-N 2200 330 2200 290 {lab=H2}
-N 2160 360 2120 360 {lab=EN}
-N 2200 390 2200 430 {lab=BL2}
-N 2200 360 2260 360 {lab=VSSA}
-N 2200 510 2200 470 {lab=BL2}
-N 2160 540 2120 540 {lab=NB}
-N 2200 570 2200 610 {lab=VSSA}
-N 2200 540 2260 540 {lab=VSSA}
-N 2820 30 2820 70 {lab=F1}
-N 2780 0 2740 0 {lab=H1}
-N 2820 -30 2820 -70 {lab=VDDA}
-N 2820 0 2880 0 {lab=VDDA}
-N 2820 210 2820 250 {lab=G2}
-N 2780 180 2740 180 {lab=ENB}
-N 2820 150 2820 110 {lab=F1}
-N 2820 180 2880 180 {lab=VDDA}
-N 2820 390 2820 430 {lab=F2}
-N 2780 360 2740 360 {lab=H2}
-N 2820 330 2820 290 {lab=VDDA}
-N 2820 360 2880 360 {lab=VDDA}
-N 2820 570 2820 610 {lab=G1}
-N 2780 540 2740 540 {lab=ENB}
-N 2820 510 2820 470 {lab=F2}
-N 2820 540 2880 540 {lab=VDDA}
-N 3430 -30 3430 -70 {lab=G1}
-N 3390 0 3350 0 {lab=G1}
-N 3430 30 3430 70 {lab=VSSA}
-N 3430 0 3490 0 {lab=VSSA}
-N 3430 150 3430 110 {lab=G2}
-N 3390 180 3350 180 {lab=G2}
-N 3430 210 3430 250 {lab=VSSA}
-N 3430 180 3490 180 {lab=VSSA}
-N 4350 -30 4350 -70 {lab=K1}
-N 4310 0 4270 0 {lab=G1}
-N 4350 30 4350 70 {lab=VSSA}
-N 4350 0 4410 0 {lab=VSSA}
-N 4350 150 4350 110 {lab=OP}
-N 4310 180 4270 180 {lab=EN}
-N 4350 210 4350 250 {lab=K1}
-N 4350 180 4410 180 {lab=VSSA}
-N 4350 330 4350 290 {lab=K2}
-N 4310 360 4270 360 {lab=G2}
-N 4350 390 4350 430 {lab=VSSA}
-N 4350 360 4410 360 {lab=VSSA}
-N 4350 510 4350 470 {lab=ON}
-N 4310 540 4270 540 {lab=EN}
-N 4350 570 4350 610 {lab=K2}
-N 4350 540 4410 540 {lab=VSSA}
+N 2210 -30 2210 -70 {lab=H1}
+N 2170 0 2130 0 {lab=EN}
+N 2210 30 2210 70 {lab=BL1}
+N 2210 0 2270 0 {lab=VSSA}
+N 2210 150 2210 110 {lab=BL1}
+N 2170 180 2130 180 {lab=NB}
+N 2210 210 2210 250 {lab=VSSA}
+N 2210 180 2270 180 {lab=VSSA}
+N 2210 330 2210 290 {lab=H2}
+N 2170 360 2130 360 {lab=EN}
+N 2210 390 2210 430 {lab=BL2}
+N 2210 360 2270 360 {lab=VSSA}
+N 2210 510 2210 470 {lab=BL2}
+N 2170 540 2130 540 {lab=NB}
+N 2210 570 2210 610 {lab=VSSA}
+N 2210 540 2270 540 {lab=VSSA}
+N 2830 30 2830 70 {lab=F1}
+N 2790 0 2750 0 {lab=H1}
+N 2830 -30 2830 -70 {lab=VDDA}
+N 2830 0 2890 0 {lab=VDDA}
+N 2830 210 2830 250 {lab=G2}
+N 2790 180 2750 180 {lab=ENB}
+N 2830 150 2830 110 {lab=F1}
+N 2830 180 2890 180 {lab=VDDA}
+N 2830 390 2830 430 {lab=F2}
+N 2790 360 2750 360 {lab=H2}
+N 2830 330 2830 290 {lab=VDDA}
+N 2830 360 2890 360 {lab=VDDA}
+N 2830 570 2830 610 {lab=G1}
+N 2790 540 2750 540 {lab=ENB}
+N 2830 510 2830 470 {lab=F2}
+N 2830 540 2890 540 {lab=VDDA}
+N 3440 -30 3440 -70 {lab=G1}
+N 3400 0 3360 0 {lab=G1}
+N 3440 30 3440 70 {lab=VSSA}
+N 3440 0 3500 0 {lab=VSSA}
+N 3440 150 3440 110 {lab=G2}
+N 3400 180 3360 180 {lab=G2}
+N 3440 210 3440 250 {lab=VSSA}
+N 3440 180 3500 180 {lab=VSSA}
+N 4360 -30 4360 -70 {lab=K1}
+N 4320 0 4280 0 {lab=G1}
+N 4360 30 4360 70 {lab=VSSA}
+N 4360 0 4420 0 {lab=VSSA}
+N 4360 150 4360 110 {lab=OP}
+N 4320 180 4280 180 {lab=EN}
+N 4360 210 4360 250 {lab=K1}
+N 4360 180 4420 180 {lab=VSSA}
+N 4360 330 4360 290 {lab=K2}
+N 4320 360 4280 360 {lab=G2}
+N 4360 390 4360 430 {lab=VSSA}
+N 4360 360 4420 360 {lab=VSSA}
+N 4360 510 4360 470 {lab=ON}
+N 4320 540 4280 540 {lab=EN}
+N 4360 570 4360 610 {lab=K2}
+N 4360 540 4420 540 {lab=VSSA}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=INP}
@@ -284,7 +287,7 @@ C {devices/lab_pin.sym} 1600 250 0 1 {name=l37 lab=H2}
 C {devices/lab_pin.sym} 1520 180 0 0 {name=l38 lab=H2}
 C {devices/lab_pin.sym} 1600 110 0 1 {name=l39 lab=VDDA}
 C {devices/lab_pin.sym} 1660 180 0 1 {name=l40 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 0 0 0 {name=MBS1
+C {sky130_fd_pr/nfet_01v8.sym} 2190 0 0 0 {name=MBS1
 W=1
 L=0.15
 nf=1
@@ -292,11 +295,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 -70 0 1 {name=l41 lab=H1}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l42 lab=EN}
-C {devices/lab_pin.sym} 2200 70 0 1 {name=l43 lab=BL1}
-C {devices/lab_pin.sym} 2260 0 0 1 {name=l44 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 180 0 0 {name=MBL1
+C {devices/lab_pin.sym} 2210 -70 0 1 {name=l41 lab=H1}
+C {devices/lab_pin.sym} 2130 0 0 0 {name=l42 lab=EN}
+C {devices/lab_pin.sym} 2210 70 0 1 {name=l43 lab=BL1}
+C {devices/lab_pin.sym} 2270 0 0 1 {name=l44 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2190 180 0 0 {name=MBL1
 W=4
 L=2
 nf=1
@@ -304,11 +307,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 110 0 1 {name=l45 lab=BL1}
-C {devices/lab_pin.sym} 2120 180 0 0 {name=l46 lab=NB}
-C {devices/lab_pin.sym} 2200 250 0 1 {name=l47 lab=VSSA}
-C {devices/lab_pin.sym} 2260 180 0 1 {name=l48 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 360 0 0 {name=MBS2
+C {devices/lab_pin.sym} 2210 110 0 1 {name=l45 lab=BL1}
+C {devices/lab_pin.sym} 2130 180 0 0 {name=l46 lab=NB}
+C {devices/lab_pin.sym} 2210 250 0 1 {name=l47 lab=VSSA}
+C {devices/lab_pin.sym} 2270 180 0 1 {name=l48 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2190 360 0 0 {name=MBS2
 W=1
 L=0.15
 nf=1
@@ -316,11 +319,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 290 0 1 {name=l49 lab=H2}
-C {devices/lab_pin.sym} 2120 360 0 0 {name=l50 lab=EN}
-C {devices/lab_pin.sym} 2200 430 0 1 {name=l51 lab=BL2}
-C {devices/lab_pin.sym} 2260 360 0 1 {name=l52 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 540 0 0 {name=MBL2
+C {devices/lab_pin.sym} 2210 290 0 1 {name=l49 lab=H2}
+C {devices/lab_pin.sym} 2130 360 0 0 {name=l50 lab=EN}
+C {devices/lab_pin.sym} 2210 430 0 1 {name=l51 lab=BL2}
+C {devices/lab_pin.sym} 2270 360 0 1 {name=l52 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2190 540 0 0 {name=MBL2
 W=4
 L=2
 nf=1
@@ -328,11 +331,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2200 470 0 1 {name=l53 lab=BL2}
-C {devices/lab_pin.sym} 2120 540 0 0 {name=l54 lab=NB}
-C {devices/lab_pin.sym} 2200 610 0 1 {name=l55 lab=VSSA}
-C {devices/lab_pin.sym} 2260 540 0 1 {name=l56 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MPM1
+C {devices/lab_pin.sym} 2210 470 0 1 {name=l53 lab=BL2}
+C {devices/lab_pin.sym} 2130 540 0 0 {name=l54 lab=NB}
+C {devices/lab_pin.sym} 2210 610 0 1 {name=l55 lab=VSSA}
+C {devices/lab_pin.sym} 2270 540 0 1 {name=l56 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2810 0 0 0 {name=MPM1
 W=4
 L=0.5
 nf=1
@@ -340,11 +343,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 70 0 1 {name=l57 lab=F1}
-C {devices/lab_pin.sym} 2740 0 0 0 {name=l58 lab=H1}
-C {devices/lab_pin.sym} 2820 -70 0 1 {name=l59 lab=VDDA}
-C {devices/lab_pin.sym} 2880 0 0 1 {name=l60 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 180 0 0 {name=MPF1
+C {devices/lab_pin.sym} 2830 70 0 1 {name=l57 lab=F1}
+C {devices/lab_pin.sym} 2750 0 0 0 {name=l58 lab=H1}
+C {devices/lab_pin.sym} 2830 -70 0 1 {name=l59 lab=VDDA}
+C {devices/lab_pin.sym} 2890 0 0 1 {name=l60 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2810 180 0 0 {name=MPF1
 W=2
 L=0.25
 nf=1
@@ -352,11 +355,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 250 0 1 {name=l61 lab=G2}
-C {devices/lab_pin.sym} 2740 180 0 0 {name=l62 lab=ENB}
-C {devices/lab_pin.sym} 2820 110 0 1 {name=l63 lab=F1}
-C {devices/lab_pin.sym} 2880 180 0 1 {name=l64 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 360 0 0 {name=MPM2
+C {devices/lab_pin.sym} 2830 250 0 1 {name=l61 lab=G2}
+C {devices/lab_pin.sym} 2750 180 0 0 {name=l62 lab=ENB}
+C {devices/lab_pin.sym} 2830 110 0 1 {name=l63 lab=F1}
+C {devices/lab_pin.sym} 2890 180 0 1 {name=l64 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2810 360 0 0 {name=MPM2
 W=4
 L=0.5
 nf=1
@@ -364,11 +367,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 430 0 1 {name=l65 lab=F2}
-C {devices/lab_pin.sym} 2740 360 0 0 {name=l66 lab=H2}
-C {devices/lab_pin.sym} 2820 290 0 1 {name=l67 lab=VDDA}
-C {devices/lab_pin.sym} 2880 360 0 1 {name=l68 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 540 0 0 {name=MPF2
+C {devices/lab_pin.sym} 2830 430 0 1 {name=l65 lab=F2}
+C {devices/lab_pin.sym} 2750 360 0 0 {name=l66 lab=H2}
+C {devices/lab_pin.sym} 2830 290 0 1 {name=l67 lab=VDDA}
+C {devices/lab_pin.sym} 2890 360 0 1 {name=l68 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2810 540 0 0 {name=MPF2
 W=2
 L=0.25
 nf=1
@@ -376,11 +379,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 610 0 1 {name=l69 lab=G1}
-C {devices/lab_pin.sym} 2740 540 0 0 {name=l70 lab=ENB}
-C {devices/lab_pin.sym} 2820 470 0 1 {name=l71 lab=F2}
-C {devices/lab_pin.sym} 2880 540 0 1 {name=l72 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3410 0 0 0 {name=MND1
+C {devices/lab_pin.sym} 2830 610 0 1 {name=l69 lab=G1}
+C {devices/lab_pin.sym} 2750 540 0 0 {name=l70 lab=ENB}
+C {devices/lab_pin.sym} 2830 470 0 1 {name=l71 lab=F2}
+C {devices/lab_pin.sym} 2890 540 0 1 {name=l72 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3420 0 0 0 {name=MND1
 W=2
 L=1
 nf=1
@@ -388,11 +391,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3430 -70 0 1 {name=l73 lab=G1}
-C {devices/lab_pin.sym} 3350 0 0 0 {name=l74 lab=G1}
-C {devices/lab_pin.sym} 3430 70 0 1 {name=l75 lab=VSSA}
-C {devices/lab_pin.sym} 3490 0 0 1 {name=l76 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3410 180 0 0 {name=MND2
+C {devices/lab_pin.sym} 3440 -70 0 1 {name=l73 lab=G1}
+C {devices/lab_pin.sym} 3360 0 0 0 {name=l74 lab=G1}
+C {devices/lab_pin.sym} 3440 70 0 1 {name=l75 lab=VSSA}
+C {devices/lab_pin.sym} 3500 0 0 1 {name=l76 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3420 180 0 0 {name=MND2
 W=2
 L=1
 nf=1
@@ -400,11 +403,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3430 110 0 1 {name=l77 lab=G2}
-C {devices/lab_pin.sym} 3350 180 0 0 {name=l78 lab=G2}
-C {devices/lab_pin.sym} 3430 250 0 1 {name=l79 lab=VSSA}
-C {devices/lab_pin.sym} 3490 180 0 1 {name=l80 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4330 0 0 0 {name=MNK1
+C {devices/lab_pin.sym} 3440 110 0 1 {name=l77 lab=G2}
+C {devices/lab_pin.sym} 3360 180 0 0 {name=l78 lab=G2}
+C {devices/lab_pin.sym} 3440 250 0 1 {name=l79 lab=VSSA}
+C {devices/lab_pin.sym} 3500 180 0 1 {name=l80 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4340 0 0 0 {name=MNK1
 W=2
 L=1
 nf=1
@@ -412,11 +415,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4350 -70 0 1 {name=l81 lab=K1}
-C {devices/lab_pin.sym} 4270 0 0 0 {name=l82 lab=G1}
-C {devices/lab_pin.sym} 4350 70 0 1 {name=l83 lab=VSSA}
-C {devices/lab_pin.sym} 4410 0 0 1 {name=l84 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 4330 180 0 0 {name=MNL1
+C {devices/lab_pin.sym} 4360 -70 0 1 {name=l81 lab=K1}
+C {devices/lab_pin.sym} 4280 0 0 0 {name=l82 lab=G1}
+C {devices/lab_pin.sym} 4360 70 0 1 {name=l83 lab=VSSA}
+C {devices/lab_pin.sym} 4420 0 0 1 {name=l84 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4340 180 0 0 {name=MNL1
 W=1
 L=0.15
 nf=1
@@ -424,11 +427,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4350 110 0 1 {name=l85 lab=OP}
-C {devices/lab_pin.sym} 4270 180 0 0 {name=l86 lab=EN}
-C {devices/lab_pin.sym} 4350 250 0 1 {name=l87 lab=K1}
-C {devices/lab_pin.sym} 4410 180 0 1 {name=l88 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4330 360 0 0 {name=MNK2
+C {devices/lab_pin.sym} 4360 110 0 1 {name=l85 lab=OP}
+C {devices/lab_pin.sym} 4280 180 0 0 {name=l86 lab=EN}
+C {devices/lab_pin.sym} 4360 250 0 1 {name=l87 lab=K1}
+C {devices/lab_pin.sym} 4420 180 0 1 {name=l88 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4340 360 0 0 {name=MNK2
 W=2
 L=1
 nf=1
@@ -436,11 +439,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4350 290 0 1 {name=l89 lab=K2}
-C {devices/lab_pin.sym} 4270 360 0 0 {name=l90 lab=G2}
-C {devices/lab_pin.sym} 4350 430 0 1 {name=l91 lab=VSSA}
-C {devices/lab_pin.sym} 4410 360 0 1 {name=l92 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 4330 540 0 0 {name=MNL2
+C {devices/lab_pin.sym} 4360 290 0 1 {name=l89 lab=K2}
+C {devices/lab_pin.sym} 4280 360 0 0 {name=l90 lab=G2}
+C {devices/lab_pin.sym} 4360 430 0 1 {name=l91 lab=VSSA}
+C {devices/lab_pin.sym} 4420 360 0 1 {name=l92 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4340 540 0 0 {name=MNL2
 W=1
 L=0.15
 nf=1
@@ -448,7 +451,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4350 470 0 1 {name=l93 lab=ON}
-C {devices/lab_pin.sym} 4270 540 0 0 {name=l94 lab=EN}
-C {devices/lab_pin.sym} 4350 610 0 1 {name=l95 lab=K2}
-C {devices/lab_pin.sym} 4410 540 0 1 {name=l96 lab=VSSA}
+C {devices/lab_pin.sym} 4360 470 0 1 {name=l93 lab=ON}
+C {devices/lab_pin.sym} 4280 540 0 0 {name=l94 lab=EN}
+C {devices/lab_pin.sym} 4360 610 0 1 {name=l95 lab=K2}
+C {devices/lab_pin.sym} 4420 540 0 1 {name=l96 lab=VSSA}
