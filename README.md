@@ -59,6 +59,7 @@ Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the
 | olocomparator/ | measurements the benches call: the function judge and the preamplifier's off-current figure |
 | signoff/ | the configuration, the locked limits and the pending list |
 | docs/ | datasheet, design review table, design failures |
+| doc/ | design_review.rst: the two cases of the second reading of the plan, in brief |
 | tests/ | tests of the measurements and the type-out, their cases, and the planted faults |
 
 The reference for the power-control technique is "Implementation of Low Power Rail-To-Rail Dynamic Latch Comparator With Modified Adaptive Power Control Technique" by V. Savani and N. M. Devashrayee, section III (the NAND-and-inverter APC block).
