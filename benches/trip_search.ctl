@@ -1,4 +1,6 @@
 * Trip point by bisection after a high and after a low history; sets vos and vosv, prints vos_mv and hyst_mv.
+* A trip point at the edge of the search range is no figure: nothing is printed, so the rows that read it fail.
+set inrange = 1
 * BISECTION AFTER EACH HISTORY
 foreach h 1 -1
   set lo = -0.1
@@ -23,6 +25,7 @@ foreach h 1 -1
   let trip = ($lo + $hi) / 2
   if abs(trip) > 0.0999
     echo "Error: the trip point lies outside the search range of +-100 mV"
+    set inrange = 0
   end
   if $h > 0
     set triphigh = "$&trip"
@@ -34,4 +37,6 @@ let vos = ($triphigh + $triplow) / 2
 let vos_mv = 1000 * vos
 let hyst_mv = 1000 * ($triphigh - $triplow)
 set vosv = "$&vos"
-print vos_mv hyst_mv
+if $inrange > 0
+  print vos_mv hyst_mv
+end

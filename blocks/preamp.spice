@@ -2,7 +2,7 @@
 * NMOS pair at the top, VDDA - Vsg(XMPD) - (vcm - Vgs(XMN1)) >= Vdsat + 50 mV: Vds - Vdsat of XMN1 is 124 mV at cm = 1.
 * PMOS pair at the bottom, (vcm + Vsg(XMP1)) - Vgs(XMND) >= Vsdsat + 50 mV: Vsd - Vsdsat of XMP1 is 182 mV at cm = 0.
 * Handover, Vgs(XMN1) + Vsg(XMP1) + Vds(XMNT) + Vsd(XMPT) + two switch drops <= VDDA - 100 mV: the pairs overlap,
-* and the differential current at 1 mV never falls below 0.34 of its peak across the input range (handover bench).
+* and the differential current at 1 mV is at least 0.338 of its peak across the input range, least at 0.31 V (handover bench).
 .subckt preamp VDDA VSSA INP INN NB PB EN ENB OP ON
 * PMOS PAIR
 XMP1 G1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 $ lvt for handover headroom, 10 um2 for offset

@@ -9,7 +9,7 @@ T {Headroom at ss_cold (1.62 V, -40 C), figures from the delay bench on this sch
 T {NMOS pair at the top, VDDA - Vsg(XMPD) - (vcm - Vgs(XMN1)) >= Vdsat + 50 mV: Vds - Vdsat of XMN1 is 124 mV at cm = 1.} 0 -325 0 0 0.5 0.5 {}
 T {PMOS pair at the bottom, (vcm + Vsg(XMP1)) - Vgs(XMND) >= Vsdsat + 50 mV: Vsd - Vsdsat of XMP1 is 182 mV at cm = 0.} 0 -295 0 0 0.5 0.5 {}
 T {Handover, Vgs(XMN1) + Vsg(XMP1) + Vds(XMNT) + Vsd(XMPT) + two switch drops <= VDDA - 100 mV: the pairs overlap,} 0 -265 0 0 0.5 0.5 {}
-T {and the differential current at 1 mV never falls below 0.34 of its peak across the input range (handover bench).} 0 -235 0 0 0.5 0.5 {}
+T {and the differential current at 1 mV is at least 0.338 of its peak across the input range, least at 0.31 V (handover bench).} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/preamp.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/preamp.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {PMOS PAIR} 310 -125 0 0 0.4 0.4 {layer=4}
