@@ -4,7 +4,7 @@ Each failure below was met while the first cut was built, all on the schematic a
 
 ## Fold lines too slow, the old decision repeated
 
-The first preamplifier used 10 um2 and 20 um2 diodes and mirror devices for matching. Their gate lines held 300 to 350 fF and needed more than 5 ns to follow a new input, so a ±5 mV step after the opposite decision was decided as the previous one. We cut the diode and mirror devices to 2 um2 (nfet_01v8_lvt W=2 L=1, pfet_01v8_lvt W=4 L=0.5). This costs offset, which the offset row measures.
+The first preamplifier used 10 um2 and 20 um2 diodes and mirror devices for matching. Their gate lines held 300 to 350 fF and needed more than 5 ns to follow a new input, so a ±5 mV step after the opposite decision was decided as the previous one. The diode and mirror devices are now 2 um2 (nfet_01v8_lvt W=2 L=1, pfet_01v8_lvt W=4 L=0.5). This costs offset, which the offset row measures.
 
 ## Reset released before the fold lines settled
 
@@ -12,7 +12,7 @@ The latch's reset was released 0.5 ns after EN. The folded currents still carrie
 
 ## Floating drain nodes kept the previous decision
 
-The first cut had an APC switch between each pair's drain and its diode line. With the tails off, those drain nodes floated at the voltages the last decision left (0.13 V and 1.53 V on the NMOS side), and dumped that charge into the lines at the next rising edge. The trip point after a high history and after a low history differed by 9.7 mV at cm = 0.165. No current can flow in those branches once the tails are off, so we removed the four switches. The difference fell to 0.3 mV at that point and 1.8 mV at cm = 1.
+The first cut had an APC switch between each pair's drain and its diode line. With the tails off, those drain nodes floated at the voltages the last decision left (0.13 V and 1.53 V on the NMOS side), and dumped that charge into the lines at the next rising edge. The trip point after a high history and after a low history differed by 9.7 mV at cm = 0.165. No current can flow in those branches once the tails are off, so the four switches were removed. The difference fell to 0.3 mV at that point and 1.8 mV at cm = 1.
 
 ## NMOS-pair load lines undefined at low common mode
 
@@ -28,15 +28,15 @@ The PMOS tail (W=4 L=0.5) copied a W=0.42 L=16 diode at a ratio of 300 on paper,
 
 ## Off-current against memory of the fold lines
 
-With no switch on the fold lines, each diode line decays through its own diode once the tails are off, and that decay still draws 2 to 8 % of the evaluation current from VDDA 5 ns after the split (preamp_off row). We tried APC switches on the diodes' sources, so that every line holds its voltage while off, as the plan's fault R6 asks. The off-current fell to 2 % at typical, but the lines then carried the last decision into the next one, the trip points after a high and a low history moved 3 to 4 mV apart, and the 1 mV decisions of the delay bench failed at typical. We kept the unswitched lines, so the delay and function rows hold, and preamp_off stays open (signoff/pending).
+With no switch on the fold lines, each diode line decays through its own diode once the tails are off, and that decay still draws 4.1 to 11.4 % of the evaluation current from VDDA 5 ns after the split (preamp_off row, schematic, CI run of 2026-12-25). APC switches on the diodes' sources were tried, so that every line holds its voltage while off, as the plan's fault R6 asks. The off-current fell to 2 % at typical, but the lines then carried the last decision into the next one, the trip points after a high and a low history moved 3 to 4 mV apart, and the 1 mV decisions of the delay bench failed at typical. The lines stay unswitched, so the delay and function rows hold, and preamp_off stays open (signoff/pending).
 
 ## PB branch out of its model's range at ss_hot
 
-The PB branch's NMOS was W=0.42 L=20. At ss, 1.62 V and 85 C it conducted 292 nA and left PB at 0.1 V, so the PMOS tail took 24 uA and every transient at ss_hot stopped at the first clock edge. Both devices of the branch are now L=8.
+The PB branch's NMOS was W=0.42 L=20. At ss, 1.62 V and 85 C it conducted 292 nA and left PB at 0.1 V, so the PMOS tail took 24 uA and every transient at ss_hot stopped at the first clock edge. The branch's NMOS is now L=7, conducting 35 to 57 nA over the corners, and its PMOS diode is one W=1 L=1 unit of the tail (see the PMOS tail above).
 
 ## Simulation: the regeneration stepped over
 
-With ngspice's trapezoidal integration and a largest step of 1 to 5 ns, the latch's regeneration was taken in one or two steps and the simulated decision was wrong. We set method=gear for every bench and compared one decision (tt, -4 mV after a +500 mV decision) against a trapezoidal run with a 50 ps largest step: both decided alike within 0.2 ns, and the latch nodes differed by up to 0.1 V only during the regeneration itself.
+With ngspice's trapezoidal integration and a largest step of 1 to 5 ns, the latch's regeneration was taken in one or two steps and the simulated decision was wrong. Every bench now uses method=gear. One decision (tt, -4 mV after a +500 mV decision) was run with gear and with trapezoidal integration at a 50 ps largest step: both decided alike within 0.2 ns, and the latch nodes differed by up to 0.1 V only during the regeneration itself.
 
 ## Simulation: corners of sources on clock edges
 
