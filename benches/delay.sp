@@ -3,6 +3,8 @@
 .param vdd=1.8 cm=0.5
 
 .control
+* 12 UV RESOLUTION FOR THE MEMORY ROW
+set steps = 12
 .include trip_search.ctl
 
 * 1 MV ABOVE AFTER A LOW HISTORY, Q RISES
@@ -11,26 +13,52 @@ let try = vos + 1m
 set tryv = "$&try"
 alterparam vd = $tryv
 reset
-save v(clk) v(q) v(qb) v(vddd)
-save @m.xdut.xcore.xpre.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xpre.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xcore.xpre.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xpre.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xcore.xpre.xmnk1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xpre.xmnk2.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 0.2n 560n 0 2n
+save v(clk) v(q) v(qb) v(vddd) v(xdut.xcore.en) v(xdut.xcore.xlat.clkr)
+save v(xdut.nb) v(xdut.pb) v(xdut.nc) v(xdut.pc)
+save @m.xdut.xcore.xpre.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xpre.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xpre.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xpre.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xpre.xmk1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xpre.xmk1a.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xpre.xms1a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xpre.xms1a.msky130_fd_pr__pfet_01v8[vdsat]
+tran 0.1n 460n 0 1n
 let half = v(vddd)[0] / 2
-meas tran tcq_rise trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=500n
-let sink = @m.xdut.xcore.xpre.xmnk1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xpre.xmnk2.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran sink3 find sink at=503.25n
-let sink90 = 0.9 * sink3
-meas tran fold90 trig v(clk) val=$&half rise=2 targ sink val=$&sink90 rise=1 td=500n
-meas tran vdsn find @m.xdut.xcore.xpre.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] at=502.25n
-meas tran vdsatn find @m.xdut.xcore.xpre.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=502.25n
-meas tran vdsp find @m.xdut.xcore.xpre.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] at=502.25n
-meas tran vdsatp find @m.xdut.xcore.xpre.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=502.25n
+meas tran tcq_rise trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=400n
+meas tran release trig v(xdut.xcore.en) val=$&half rise=2 targ v(xdut.xcore.xlat.clkr) val=$&half rise=2
+
+* PAIRS, SINK AND SOURCE: VDS - VDSAT 4 NS INTO EVALUATION, SETTLED
+meas tran vdsn find @m.xdut.xcore.xpre.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] at=404n
+meas tran vdsatn find @m.xdut.xcore.xpre.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=404n
+meas tran vdsp find @m.xdut.xcore.xpre.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds] at=404n
+meas tran vdsatp find @m.xdut.xcore.xpre.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=404n
+meas tran vdsk find @m.xdut.xcore.xpre.xmk1a.msky130_fd_pr__nfet_01v8[vds] at=404n
+meas tran vdsatk find @m.xdut.xcore.xpre.xmk1a.msky130_fd_pr__nfet_01v8[vdsat] at=404n
+meas tran vdss find @m.xdut.xcore.xpre.xms1a.msky130_fd_pr__pfet_01v8[vds] at=404n
+meas tran vdsats find @m.xdut.xcore.xpre.xms1a.msky130_fd_pr__pfet_01v8[vdsat] at=404n
 let margin_n_mv = 1000 * (vdsn - vdsatn)
 let margin_p_mv = 1000 * (abs(vdsp) - abs(vdsatp))
-let fold90_ns = 1e9 * fold90
+let margin_sink_mv = 1000 * (vdsk - vdsatk)
+let margin_source_mv = 1000 * (abs(vdss) - abs(vdsats))
+
+* BIAS LINES: LARGEST STEP BETWEEN THE EDGE AND THE RESET RELEASE
+meas tran nb0 find v(xdut.nb) at=399.5n
+meas tran pb0 find v(xdut.pb) at=399.5n
+meas tran nc0 find v(xdut.nc) at=399.5n
+meas tran pc0 find v(xdut.pc) at=399.5n
+let dnb = abs(v(xdut.nb) - nb0)
+let dpb = abs(v(xdut.pb) - pb0)
+let dnc = abs(v(xdut.nc) - nc0)
+let dpc = abs(v(xdut.pc) - pc0)
+meas tran nbstep max dnb from=400n to=403n
+meas tran pbstep max dpb from=400n to=403n
+meas tran ncstep max dnc from=400n to=403n
+meas tran pcstep max dpc from=400n to=403n
+let step_nb_mv = 1000 * nbstep
+let step_pb_mv = 1000 * pbstep
+let step_nc_mv = 1000 * ncstep
+let step_pc_mv = 1000 * pcstep
+let release_ns = 1e9 * release
 let rise_ns = 1e9 * tcq_rise
-print margin_n_mv margin_p_mv fold90_ns
+print margin_n_mv margin_p_mv margin_sink_mv margin_source_mv
+print step_nb_mv step_pb_mv step_nc_mv step_pc_mv release_ns
 set risev = "$&rise_ns"
 destroy all
 
@@ -41,9 +69,9 @@ set tryv = "$&try"
 alterparam vd = $tryv
 reset
 save v(clk) v(q) v(vddd)
-tran 0.2n 560n 0 2n
+tran 0.1n 460n 0 1n
 let half = v(vddd)[0] / 2
-meas tran tcq_fall trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1 td=500n
+meas tran tcq_fall trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1 td=400n
 let fall_ns = 1e9 * tcq_fall
 let rise_ns = $risev
 let tcq_ns = rise_ns

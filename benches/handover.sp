@@ -11,8 +11,8 @@ save v(vdda) v(cm) i(vop) i(von)
 op
 let vtop = v(vdda) - 0.05
 dc vc 0.05 $&vtop 0.02
-* POSITIVE WHEN ON, WHICH SETS Q HIGH, TAKES MORE
-let idiff_na = 1e9 * (i(vop) - i(von))
+* POSITIVE WHEN OP, WHICH SETS Q HIGH, TAKES MORE
+let idiff_na = 1e9 * (i(von) - i(vop))
 let cm_v = v(cm)
 setscale cm_v
 set wr_singlescale

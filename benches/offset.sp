@@ -3,6 +3,8 @@
 .param vdd=1.8 cm=0.5
 
 .control
+* 0.1 MV RESOLUTION
+set steps = 9
 .include trip_search.ctl
 .endc
 .end

@@ -6,7 +6,7 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 vbias vbias 0 {vdd}
 ibias vbias ibias 0.5u
-xbias vdda vssa ibias nb pb bias
+xbias vdda vssa ibias nb pb nc pc bias
 
 * EVALUATION: EN HIGH, ENB LOW
 ven en 0 {vdd}
@@ -17,6 +17,6 @@ einp inp cm d 0 0.5
 einn inn cm d 0 -0.5
 
 * PREAMPLIFIER, LATCH NODES HELD
-xpre vdda vssa inp inn nb pb en enb op on preamp
+xpre vdda vssa inp inn nb pb nc pc en enb op on preamp
 vop op 0 {vhold}
 von on 0 {vhold}

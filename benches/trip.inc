@@ -1,4 +1,4 @@
-* Trip-point conditions: a full-scale history decision at 100 ns, the measured one at 500 ns.
+* Trip-point conditions: a full-scale history decision at 60 ns, the measured one at 400 ns.
 .include conditions.inc
 .param vcm={0.05 + cm * (vdd - 0.1)}
 .param vd=0 hist=1
@@ -6,12 +6,12 @@
 .param histp={hist > 0 ? (low ? vdd - 0.05 : vcm) : (low ? vcm : 0.05)}
 .param histn={hist > 0 ? (low ? vcm : 0.05) : (low ? vdd - 0.05 : vcm)}
 
-* CLOCK: A HISTORY DECISION AT 100 NS, THE MEASURED ONE AT 500 NS
-vclk clks 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 400n 2)
+* CLOCK: A HISTORY DECISION AT 60 NS, THE MEASURED ONE AT 400 NS
+vclk clks 0 pulse(0 {vdd} 60n 0.5n 0.5n 49.5n 340n 2)
 vtest tests 0 0
 
-* INPUTS: FULL-SCALE HISTORY, THEN VCM + VD AGAINST VCM, SETTLED OVER 17 TIME CONSTANTS
-vcol cols 0 pwl(0 {histp} 160n {histp} 161n {vcm + vd})
-vramp ramps 0 pwl(0 {histn} 160n {histn} 161n {vcm})
+* INPUTS: FULL-SCALE HISTORY, THEN VCM + VD AGAINST VCM, SETTLED OVER 14 TIME CONSTANTS
+vcol cols 0 pwl(0 {histp} 125n {histp} 126n {vcm + vd})
+vramp ramps 0 pwl(0 {histn} 125n {histn} 126n {vcm})
 vtpa tpas 0 {0.05 + cm * (vdd - 0.1)}
 vtpb tpbs 0 {0.05 + cm * (vdd - 0.1)}

@@ -1,20 +1,21 @@
-* Trip point by bisection after a high and after a low history; sets vos and vosv, prints vos_mv and hyst_mv.
+* Trip point by bisection after a high and after a low history over +-25 mV, in $steps halvings; sets vos and vosv,
+* prints vos_mv, hyst_mv and the two trip points.
 * A trip point at the edge of the search range is no figure: nothing is printed, so the rows that read it fail.
 set inrange = 1
 * BISECTION AFTER EACH HISTORY
 foreach h 1 -1
-  set lo = -0.1
-  set hi = 0.1
+  set lo = -0.025
+  set hi = 0.025
   alterparam hist = $h
-  repeat 14
+  repeat $steps
     let mid = ($lo + $hi) / 2
     set try = "$&mid"
     alterparam vd = $try
     reset
     save v(q) v(qb)
-    tran 0.2n 560n 0 2n
-    meas tran qend find v(q) at=549n
-    meas tran qbend find v(qb) at=549n
+    tran 0.2n 450n 0 2n
+    meas tran qend find v(q) at=449n
+    meas tran qbend find v(qb) at=449n
     if qend > qbend
       set hi = "$try"
     else
@@ -23,8 +24,8 @@ foreach h 1 -1
     destroy all
   end
   let trip = ($lo + $hi) / 2
-  if abs(trip) > 0.0999
-    echo "Error: the trip point lies outside the search range of +-100 mV"
+  if abs(trip) > 0.0249
+    echo "Error: the trip point lies outside the search range of +-25 mV"
     set inrange = 0
   end
   if $h > 0
@@ -36,7 +37,9 @@ end
 let vos = ($triphigh + $triplow) / 2
 let vos_mv = 1000 * vos
 let hyst_mv = 1000 * ($triphigh - $triplow)
+let trip_after_high_mv = 1000 * $triphigh
+let trip_after_low_mv = 1000 * $triplow
 set vosv = "$&vos"
 if $inrange > 0
-  print vos_mv hyst_mv
+  print vos_mv hyst_mv trip_after_high_mv trip_after_low_mv
 end

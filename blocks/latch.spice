@@ -4,20 +4,36 @@
 * inverters with a weak PMOS whose trip lies well under the latch's metastable level, then buffers to LP and LN.
 .subckt latch VDDD VSSD CLKI OP ON LP LN
 * RESET RELEASE DELAY
-XMD1N D1 CLKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 $ long L and the cap below hold the reset about 5 ns into evaluation, until the fold lines settle
-XMD1P D1 CLKI VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=4 nf=1 $ twice the NMOS width for equal edges
-XMD1C VSSD D1 VSSD VSSD sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 $ about 35 fF of delay load
-XMD2N CLKR D1 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 $ sharpens the slow edge, drives two reset gates and a NAND input
-XMD2P CLKR D1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 nf=1 $ sharpens the slow edge
+XMD1N D1 CLKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ five L = 0.8 stages hold the reset about 2 ns after EN at ss_cold, each edge under 1 ns
+XMD1P D1 CLKI VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD2N D2 D1 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD2P D2 D1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD3N D3 D2 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD3P D3 D2 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD4N D4 D3 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD4P D4 D3 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD5N D5 D4 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD5P D5 D4 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
+XMD6N CLKR D5 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 $ drives two reset gates and a NAND input
+XMD6P CLKR D5 VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 nf=1 $ drives two reset gates and a NAND input
+* FOOT PHASE
+XMF1N E1 CLKR VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ four more L = 0.8 stages open the foot about 1.5 ns after the reset
+XMF1P E1 CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
+XMF2N E2 E1 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
+XMF2P E2 E1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
+XMF3N E3 E2 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
+XMF3P E3 E2 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
+XMF4N CLKF E3 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
+XMF4P CLKF E3 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
 * PMOS RESET
-XMR1 OP CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 $ restores OP within the low half, holds it against the sinks for the settling delay
-XMR2 ON CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 $ matched to XMR1
+XMR1 OP CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 $ holds OP near VDDD against the cascodes' inrush at EN; on while CLK is low, so minimum L
+XMR2 ON CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 $ matched to XMR1
 * CROSS-COUPLED INVERTERS
-XMP5 OP ON VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ lvt puts the metastable level high, 0.35 um2 for an estimated latch share of offset near 1 mV
-XMP6 ON OP VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 $ matched to XMP5
-XMN7 OP ON FT VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ acts only after a detector fires, so minimum size
-XMN8 ON OP FT VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ matched to XMN7
-XMNF FT HOLD VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 $ foot, on from the split until the reset returns
+XMP5 OP ON VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 $ lvt starts regeneration 0.4 to 0.65 V below VDDD; 2 um2 for the latch's share of offset
+XMP6 ON OP VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 $ matched to XMP5
+XMN7 OP ON FT VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 $ acts once the PMOS pair has regenerated; 0.4 um2 keeps its offset well under that swing
+XMN8 ON OP FT VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 $ matched to XMN7
+XMNF FT HOLD VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 $ foot, on from the split or the delayed phase CLKF until the reset returns
 * SPLIT DETECTORS
 XMTN1 DP OP VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ weak PMOS puts the trip well under the metastable level
 XMTP1 DP OP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ weak PMOS puts the trip well under the metastable level
@@ -33,9 +49,11 @@ XMSN2 SX LN VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ NAND of the d
 XMSP1 SPL LP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ NAND of the detectors
 XMSP2 SPL LN VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ NAND of the detectors
 XMHN1 HB CLKR HX VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ NAND with the delayed clock, so the foot is off in reset
-XMHN2 HX SPL VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ NAND with the delayed clock
+XMHN2 HX SPL VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ the split, or
+XMHN4 HX CLKF VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ the delayed phase, whichever comes first
 XMHP1 HB CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ NAND with the delayed clock
-XMHP2 HB SPL VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ NAND with the delayed clock
+XMHP2 HB SPL HY VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ two in series, the OR of split and CLKF
+XMHP4 HY CLKF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ two in series
 XMHN3 HOLD HB VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ foot driver
 XMHP3 HOLD HB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 $ foot driver
 .ends

@@ -1,38 +1,86 @@
-* Headroom at ss_cold (1.62 V, -40 C), figures from the delay bench on this schematic:
-* NMOS pair at the top, VDDA - Vsg(XMPD) - (vcm - Vgs(XMN1)) >= Vdsat + 50 mV: Vds - Vdsat of XMN1 is 124 mV at cm = 1.
-* PMOS pair at the bottom, (vcm + Vsg(XMP1)) - Vgs(XMND) >= Vsdsat + 50 mV: Vsd - Vsdsat of XMP1 is 182 mV at cm = 0.
-* Handover, Vgs(XMN1) + Vsg(XMP1) + Vds(XMNT) + Vsd(XMPT) + two switch drops <= VDDA - 100 mV: the pairs overlap,
-* and the differential current at 1 mV is at least 0.338 of its peak across the input range, least at 0.31 V (handover bench).
-.subckt preamp VDDA VSSA INP INN NB PB EN ENB OP ON
+.subckt preamp VDDA VSSA INP INN NB PB NC PC EN ENB OP ON
 * PMOS PAIR
-XMP1 G1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 $ lvt for handover headroom, 10 um2 for offset
-XMP2 G2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 $ matched to XMP1
-XMPT TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=1 nf=48 $ 48 units of the PB diode, 1.7 to 2.6 uA; equal fingers because weak-inversion Vt moves with finger width
-XMPS SP ENB TP VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=1 $ APC switch on the tail's drain side, drop under 20 mV
+XMP1A S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ lvt keeps the pair on down to cm = 0 at ss_cold; four 8 um2 units for offset
+XMP1B S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMP1
+XMP1C S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMP1
+XMP1D S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMP1
+XMP2A S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ matched to XMP1
+XMP2B S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMP2
+XMP2C S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMP2
+XMP2D S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMP2
+* PMOS TAIL
+XMPTA TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ four units on PB, 2 uA
+XMPTB TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of the tail
+XMPTC TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of the tail
+XMPTD TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of the tail
+XMPS SP ENB TP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 $ APC switch on the tail's drain side
 * NMOS PAIR
-XMN1 H1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 $ lvt for handover headroom, 10 um2 for offset
-XMN2 H2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=2 $ matched to XMN1
+XMN1A F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 $ lvt keeps the pair on up to cm = 1 at ss_cold; four 8 um2 units for offset
+XMN1B F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMN1
+XMN1C F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMN1
+XMN1D F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMN1
+XMN2A F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 $ matched to XMN1
+XMN2B F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMN2
+XMN2C F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMN2
+XMN2D F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 $ unit of XMN2
+* NMOS TAIL
 XMNS SN EN TN VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 $ APC switch on the tail's drain side
-XMNT TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=12 L=2 nf=2 $ 3 uA tail, six times the NB diode
-* NMOS PAIR LOADS
-XMPD1 H1 H1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 $ lvt diode keeps the pair's drain high; 2 um2 so its line follows a new input within the reset hold
-XMPD2 H2 H2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 $ matched to XMPD1
-* NMOS PAIR LOAD BLEED
-XMBS1 H1 EN BL1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ APC switch of the bleed
-XMBL1 BL1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 $ 1 uA keeps a load line defined when the NMOS pair is off at low common mode
-XMBS2 H2 EN BL2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ matched to XMBS1
-XMBL2 BL2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 $ matched to XMBL1
-* FOLD MIRRORS
-XMPM1 F1 H1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 $ 1:1 copy of the NMOS pair's side-1 current
-XMPF1 G2 ENB F1 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 $ APC switch, folds into the other side's sum
-XMPM2 F2 H2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 $ matched to XMPM1
-XMPF2 G1 ENB F2 VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 $ matched to XMPF1
-* SUMMING DIODES, NO SWITCH ON THE LINE SO NO NODE KEEPS AN OLD DECISION
-XMND1 G1 G1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 $ lvt diode keeps the PMOS pair's drain low; 2 um2 so its line settles within the reset hold
-XMND2 G2 G2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 $ matched to XMND1
-* LATCH SINKS
-XMNK1 K1 G1 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 $ 1:1 copy of the side-1 sum pulls OP
-XMNL1 OP EN K1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ APC switch on the sink's drain
-XMNK2 K2 G2 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1 $ matched to XMNK1
-XMNL2 ON EN K2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ matched to XMNL1
+XMNTA TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ four units on NB, 2 uA
+XMNTB TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of the tail
+XMNTC TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of the tail
+XMNTD TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of the tail
+* FOLDING SOURCES
+XMS1A F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ five units on PB, 2.5 uA, above the NMOS tail so the PMOS cascode stays on; no switch of its own
+XMS1B F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS1
+XMS1C F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS1
+XMS1D F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS1
+XMS1E F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS1
+XMS2A F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ matched to XMS1
+XMS2B F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS2
+XMS2C F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS2
+XMS2D F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS2
+XMS2E F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS2
+* PMOS CASCODES
+XMC1A G1 PC F1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ lvt so that PC sits above ground at ss_cold
+XMC1B G1 PC F1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ unit of XMC1
+XMCS1 G1 EN S1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ APC switch below the cascode; while off, the source holds F1 at VDDA
+XMC2A G2 PC F2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ matched to XMC1
+XMC2B G2 PC F2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ unit of XMC2
+XMCS2 G2 EN S2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ matched to XMCS1
+* SINKS
+XMK1A S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ ten units on NB, 5 uA, 0.5 uA above source plus PMOS tail; no switch, so it holds S1 at VSSA while off
+XMK1B S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK1C S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK1D S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK1E S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK1F S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK1G S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK1H S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK1I S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK1J S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
+XMK2A S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ matched to XMK1
+XMK2B S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+XMK2C S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+XMK2D S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+XMK2E S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+XMK2F S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+XMK2G S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+XMK2H S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+XMK2I S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+XMK2J S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
+* NMOS CASCODES
+XMD1A D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ lvt and wide, so that NC = NB leaves the sinks 100 mV in saturation
+XMD1B D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
+XMD1C D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
+XMD1D D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
+XMD1E D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
+XMD1F D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
+XMDS1 OP EN D1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ APC switch, keeps a decided OP off the summing node
+XMD2A D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ matched to XMD1
+XMD2B D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
+XMD2C D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
+XMD2D D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
+XMD2E D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
+XMD2F D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
+XMDS2 ON EN D2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ matched to XMDS1
 .ends

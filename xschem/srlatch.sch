@@ -19,7 +19,7 @@ T {matched to the Q side} 1130 150 0 0 0.3 0.3 {}
 T {matched to the Q side} 1130 330 0 0 0.3 0.3 {}
 T {matched to the Q side} 1130 510 0 0 0.3 0.3 {}
 N 380 -30 380 -70 {lab=Q}
-N 340 0 300 0 {lab=LN}
+N 340 0 300 0 {lab=LP}
 N 380 30 380 70 {lab=QX}
 N 380 0 440 0 {lab=VSSD}
 N 380 150 380 110 {lab=QX}
@@ -27,7 +27,7 @@ N 340 180 300 180 {lab=QB}
 N 380 210 380 250 {lab=VSSD}
 N 380 180 440 180 {lab=VSSD}
 N 380 390 380 430 {lab=Q}
-N 340 360 300 360 {lab=LN}
+N 340 360 300 360 {lab=LP}
 N 380 330 380 290 {lab=VDDD}
 N 380 360 440 360 {lab=VDDD}
 N 380 570 380 610 {lab=Q}
@@ -35,7 +35,7 @@ N 340 540 300 540 {lab=QB}
 N 380 510 380 470 {lab=VDDD}
 N 380 540 440 540 {lab=VDDD}
 N 970 -30 970 -70 {lab=QB}
-N 930 0 890 0 {lab=LP}
+N 930 0 890 0 {lab=LN}
 N 970 30 970 70 {lab=BX}
 N 970 0 1030 0 {lab=VSSD}
 N 970 150 970 110 {lab=BX}
@@ -43,7 +43,7 @@ N 930 180 890 180 {lab=Q}
 N 970 210 970 250 {lab=VSSD}
 N 970 180 1030 180 {lab=VSSD}
 N 970 390 970 430 {lab=QB}
-N 930 360 890 360 {lab=LP}
+N 930 360 890 360 {lab=LN}
 N 970 330 970 290 {lab=VDDD}
 N 970 360 1030 360 {lab=VDDD}
 N 970 570 970 610 {lab=QB}
@@ -65,7 +65,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 -70 0 1 {name=l1 lab=Q}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l2 lab=LN}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l2 lab=LP}
 C {devices/lab_pin.sym} 380 70 0 1 {name=l3 lab=QX}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l4 lab=VSSD}
 C {sky130_fd_pr/nfet_01v8.sym} 360 180 0 0 {name=MQN2
@@ -89,7 +89,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 430 0 1 {name=l9 lab=Q}
-C {devices/lab_pin.sym} 300 360 0 0 {name=l10 lab=LN}
+C {devices/lab_pin.sym} 300 360 0 0 {name=l10 lab=LP}
 C {devices/lab_pin.sym} 380 290 0 1 {name=l11 lab=VDDD}
 C {devices/lab_pin.sym} 440 360 0 1 {name=l12 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 360 540 0 0 {name=MQP2
@@ -113,7 +113,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 970 -70 0 1 {name=l17 lab=QB}
-C {devices/lab_pin.sym} 890 0 0 0 {name=l18 lab=LP}
+C {devices/lab_pin.sym} 890 0 0 0 {name=l18 lab=LN}
 C {devices/lab_pin.sym} 970 70 0 1 {name=l19 lab=BX}
 C {devices/lab_pin.sym} 1030 0 0 1 {name=l20 lab=VSSD}
 C {sky130_fd_pr/nfet_01v8.sym} 950 180 0 0 {name=MBN2
@@ -137,7 +137,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 970 430 0 1 {name=l25 lab=QB}
-C {devices/lab_pin.sym} 890 360 0 0 {name=l26 lab=LP}
+C {devices/lab_pin.sym} 890 360 0 0 {name=l26 lab=LN}
 C {devices/lab_pin.sym} 970 290 0 1 {name=l27 lab=VDDD}
 C {devices/lab_pin.sym} 1030 360 0 1 {name=l28 lab=VDDD}
 C {sky130_fd_pr/pfet_01v8.sym} 950 540 0 0 {name=MBP2
