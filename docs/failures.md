@@ -34,6 +34,14 @@ With no switch on the fold lines, each diode line decays through its own diode o
 
 The PB branch's NMOS was W=0.42 L=20. At ss, 1.62 V and 85 C it conducted 292 nA and left PB at 0.1 V, so the PMOS tail took 24 uA and every transient at ss_hot stopped at the first clock edge. The branch's NMOS is now L=7, conducting 35 to 57 nA over the corners, and its PMOS diode is one W=1 L=1 unit of the tail (see the PMOS tail above).
 
+## Test-mux gates leaked at the shared test pins
+
+The first-cut mux gates were lvt on both halves (nfet_01v8_lvt W=1 L=0.15, pfet_01v8_lvt W=2 L=0.35), so that they conduct at mid-rail at ss_cold. The test pins are shared by every column, and each pin leaked 591 nA at ff_hot with the pin and the far side of its off gate at opposite rails (testleak bench, schematic), against 0.5 nA. A device study at ff_hot gave 0.42 uA per um of width for pfet_01v8_lvt at L = 0.35 um and still 1.1 nA per um at L = 2 um, 0.5 nA per um for nfet_01v8_lvt at L = 0.15 um and 33 pA per um at L = 0.5 um, and 2.6 pA per um for pfet_01v8 at L = 0.25 um. The gates are now nfet_01v8_lvt W=6 L=0.5 beside pfet_01v8 W=24 L=0.25: 0.30 nA per pin (testleak bench, ff_hot, schematic) and 2.5 kOhm at 0.81 V at ss_cold (gate study).
+
+## Wide PMOS fingers left a conduction gap near 1 V at ss_cold
+
+At ss_cold the lvt NMOS of a mux gate stops conducting near 1 V, where its body-raised threshold meets its gate drive, and a pfet_01v8 starts conducting only there. The first resized gate had 4 um PMOS fingers (W=24 nf=6) and measured 82 kOhm at 1.0 V (gate study, ss_cold). Narrow fingers have the lower threshold: at 1.0 V a pfet_01v8 of L = 0.25 um measures 855 kOhm um in 1 um fingers against 3.3 MOhm um in 4 um fingers, and leaks 2.6 against about 0.5 pA per um at ff_hot. With 1 um fingers (nf=24) the worst is 34 kOhm at 0.97 V. A kick on INP with 100 fF of preamplifier input settles to 5 % in 1.4 ns at 0.81 V but in 13 ns at 0.97 V (kick study, ss_cold). The gap stays: closing it takes more lvt NMOS width, which the testleak row does not leave room for, or several times the PMOS width.
+
 ## Simulation: the regeneration stepped over
 
 With ngspice's trapezoidal integration and a largest step of 1 to 5 ns, the latch's regeneration was taken in one or two steps and the simulated decision was wrong. Every bench now uses method=gear. One decision (tt, -4 mV after a +500 mV decision) was run with gear and with trapezoidal integration at a 50 ps largest step: both decided alike within 0.2 ns, and the latch nodes differed by up to 0.1 V only during the regeneration itself.
