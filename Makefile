@@ -3,6 +3,7 @@
 BLOCKS := bias preamp latch apc srlatch testmux
 CONFIG := signoff/olocomparator.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 BENCH ?= function
 CORNER ?= tt
@@ -10,7 +11,7 @@ CORNER ?= tt
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists schematics sim main test signoff check plots clean
+.PHONY: all deps netlists schematics layout sim main test signoff check plots clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(SCHEMATICS) $(BLOCKS:%=xschem/%.sym)
 
@@ -35,6 +36,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 		-o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for $*"; rm -f $@; exit 1; }
+
+# LAYOUT OF THE CORE IN MAGIC, AND ITS PICTURE (needs klayout)
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
 
 # ONE BENCH AT ONE CORNER
 sim: netlists

@@ -55,11 +55,12 @@ Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the
 | blocks/ | the six leaf blocks, hand-written SPICE with the reason for each size beside its device |
 | xschem/ | each leaf as an xschem schematic and symbol, typed out by scripts/typeout_xschem.py from blocks/ (generated, edit the source) |
 | spice/ | the levels above the leaves, core and olocomparator, hand-written, with estimated wire loads |
+| layout/ | core.tcl: the core's layout as one Magic script, with every device's size in its table; `make layout` writes build/layout/core.gds and `make doc/core_layout.png` its picture |
 | benches/ | ngspice decks, one per measurement, sharing benches/conditions.inc |
 | olocomparator/ | measurements the benches call: the function judge and the preamplifier's off-current figure |
 | signoff/ | the configuration, the locked limits and the pending list |
 | docs/ | datasheet, design review table, design failures |
-| doc/ | design_review.rst: the two cases of the second reading of the plan, in brief |
+| doc/ | design_review.rst: the two cases of the second reading of the plan, in brief; core_layout.png: the core as drawn |
 | tests/ | tests of the measurements and the type-out, their cases, and the planted faults |
 
 The reference for the power-control technique is "Implementation of Low Power Rail-To-Rail Dynamic Latch Comparator With Modified Adaptive Power Control Technique" by V. Savani and N. M. Devashrayee, section III (the NAND-and-inverter APC block).

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure below was met while the first cut was built, all on the schematic at the typical corner unless a corner is named.
+Each failure below was met while the first cut was built, all on the schematic at the typical corner unless a corner is named. The layout entries were met in Magic and in signoff's drc and lvs checks.
 
 ## Fold lines too slow, the old decision repeated
 
@@ -49,3 +49,35 @@ The offset and delay rows first shared one deck, so an offset sample whose 1 mV 
 ## Bench: ramp returned during an evaluation
 
 The function bench's ramp was a PULSE with no pulse width, which held the top for about 150 ns and returned during the next evaluation. The decision at that edge was judged against the pin voltage at the edge while the ramp was falling by 34 mV/ns, and counted as an error. The ramp now returns in the clock-low half.
+
+## Layout: bare numbers in Magic's box command
+
+Magic's `box values` reports internal units of 5 nm but reads bare numbers as lambda of 10 nm. The first draft of layout/core.tcl gave coordinates as bare integers of 5 nm, and came out twice its size (L = 0.5 um for 0.25 um). Every coordinate now carries its unit (`0.250um`).
+
+## Layout: a riser drew vias under itself
+
+A metal 3 riser stretches each metal 2 track of its net to its own x. The first script did this by adding the riser's x to the track's via list, which also drew a via1 and a square of metal 1 there, on top of whatever strap of another net passed under the riser. The APC's supplies and outputs extracted as one net. Risers now stretch the tracks without vias.
+
+## Layout: two rows sharing one gate channel
+
+In the APC's first draft the NMOS row took its gates up and the PMOS row down into one channel. Where a metal 1 stub from below ran to a track above that of a stub from above at the same x, the two overlapped, and LP, LN and CLKI extracted as one net. Each row now has a gate channel of its own, joined by risers; two rows share a channel only where it holds one net (NB and PB between the cross-quad rows).
+
+## Layout: contacts with no metal 1
+
+Inner terminals with no track (the NAND3's stack nodes) got a local interconnect to metal 1 contact and no metal 1 over it (met1.4 in Magic, m1.4 in KLayout). That contact is now drawn only with a strap.
+
+## Layout: guard ring corners
+
+The ring's contact strips met at the corners with local interconnect only as large as the contacts, so the corner contacts lacked 0.08 um of local interconnect on two adjacent sides (li.5). Each side of the ring now carries local interconnect 0.08 um past its contacts.
+
+## Layout: dummies with their gate on the rail
+
+A dummy whose source and drain share a net but whose gate is tied to the rail stays in signoff's LVS as an extra device. A dummy that shares a diffusion now has gate, source and drain on the net it shares, and is dropped. Where that net would be a drain (the sinks, sources and cascodes at their present sizes), the dummies stand in diffusions of their own with every terminal on the rail, so that no dummy gate loads a drain.
+
+## Layout: two grounds over one substrate
+
+VSSA taps the substrate in the preamplifier and VSSD in the latch, APC and test mux. Extracted over one substrate, the core's VSSA and VSSD came out as one net ("the ports VSSA and VSSD are shorted"). The preamplifier's tap ring and row taps, all on VSSA, now lie under one rectangle of 81/53 (Magic's isosub), which Magic extracts as a substrate of its own; the rest of the core sits on the common substrate with VSSD.
+
+## Layout: metal 4 lines crossing between blocks
+
+The first core routed the preamplifier's pins and the APC's pins of the same nets to metal 3 lines between the blocks, each on a vertical metal 4 line. The APC's EN line came down 0.19 um beside the preamplifier's ENB line going up, the two overlapped, and EN and ENB extracted as one net. Each block above the preamplifier is now placed so that its pins meet the preamplifier's pins of the same nets on one straight metal 4 line each.
