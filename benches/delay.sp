@@ -3,7 +3,8 @@
 .param vdd=1.8 cm=0.5
 
 .control
-* 12 UV RESOLUTION FOR THE MEMORY ROW
+* 12 UV RESOLUTION OVER +-25 MV FOR THE MEMORY ROW
+set range = 0.025
 set steps = 12
 .include trip_search.ctl
 

@@ -14,11 +14,13 @@ vtpa tpas 0 {vcm}
 vtpb tpbs 0 {vcm}
 
 .control
-save v(col) v(cols) v(ramp) v(ramps)
+save v(col) v(cols) v(ramp) v(ramps) v(xdut.xcore.xpre.sp) v(xdut.xcore.xpre.sn)
 * ONE RUN A SIGN, EACH WITH CONSTANT INPUTS, SO NO INPUT STEP SETTLES IN THE WINDOWS
 set pall = 0
 set pedge = 0
 set psplit = 0
+set pstep = 0
+set nstep = 0
 foreach s 1 -1
   alterparam side = $s
   reset
@@ -44,11 +46,27 @@ foreach s 1 -1
   if ps > $psplit
     set psplit = "$&ps"
   end
+
+* EACH PAIR'S COMMON-SOURCE STEP AT THE LAST RISING EDGE
+  meas tran sp0 find v(xdut.xcore.xpre.sp) at=999.5n
+  meas tran sp1 find v(xdut.xcore.xpre.sp) at=1003n
+  meas tran sn0 find v(xdut.xcore.xpre.sn) at=999.5n
+  meas tran sn1 find v(xdut.xcore.xpre.sn) at=1003n
+  let dsp = 1000 * abs(sp1 - sp0)
+  let dsn = 1000 * abs(sn1 - sn0)
+  if dsp > $pstep
+    set pstep = "$&dsp"
+  end
+  if dsn > $nstep
+    set nstep = "$&dsn"
+  end
   destroy all
 end
 let peak_mv = $pall
 let peak_edge_mv = $pedge
 let peak_split_mv = $psplit
-print peak_mv peak_edge_mv peak_split_mv
+let step_sp_mv = $pstep
+let step_sn_mv = $nstep
+print peak_mv peak_edge_mv peak_split_mv step_sp_mv step_sn_mv
 .endc
 .end

@@ -3,8 +3,9 @@
 .param vdd=1.8 cm=0.5
 
 .control
-* 0.1 MV RESOLUTION
-set steps = 9
+* 0.1 MV RESOLUTION OVER +-100 MV
+set range = 0.1
+set steps = 11
 .include trip_search.ctl
 .endc
 .end

@@ -27,6 +27,6 @@ meas tran avg_vdda_uw avg pa from=200n to=13u
 meas tran avg_vddd_uw avg pd from=200n to=13u
 meas tran avg_bias_uw avg pb from=200n to=13u
 let avg_uw = avg_vdda_uw + avg_vddd_uw + avg_bias_uw
-print avg_uw
+print avg_uw avg_vdda_uw avg_vddd_uw avg_bias_uw
 .endc
 .end

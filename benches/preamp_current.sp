@@ -22,6 +22,9 @@ vtpb tpbs 0 {vcm}
 .control
 set wr_singlescale
 set wr_vecnames
+set standing_worst = 0
+set eval_at_worst = 0
+set standing_pct_worst = 0
 foreach position 0 0.5 1
   set record = preamp_cm{$position}.dat
   alterparam cm = $position
@@ -35,7 +38,23 @@ foreach position 0 0.5 1
   let i_vssa = i(vssa)
   let i_ibias = -i(vbias)
   wrdata $record clk en op on i_vdda i_vssa i_ibias
+
+* STANDING VDDA CURRENT WITH THE CLOCK LOW AGAINST THE VDDA EVALUATION CURRENT OF THE FIRST DECISION
+  meas tran standing avg i_vdda from=70n to=95n
+  meas tran evaluation avg i_vdda from=103n to=104n
+  let pct = 100 * standing / evaluation
+  if pct > $standing_pct_worst
+    set standing_pct_worst = "$&pct"
+    let sna = 1e9 * standing
+    let eua = 1e6 * evaluation
+    set standing_worst = "$&sna"
+    set eval_at_worst = "$&eua"
+  end
   destroy all
 end
+let standing_na = $standing_worst
+let evaluation_ua = $eval_at_worst
+let standing_pct = $standing_pct_worst
+print standing_na evaluation_ua standing_pct
 .endc
 .end

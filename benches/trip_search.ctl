@@ -1,11 +1,12 @@
-* Trip point by bisection after a high and after a low history over +-25 mV, in $steps halvings; sets vos and vosv,
+* Trip point by bisection after a high and after a low history over +-$range V, in $steps halvings; sets vos and vosv,
 * prints vos_mv, hyst_mv and the two trip points.
 * A trip point at the edge of the search range is no figure: nothing is printed, so the rows that read it fail.
 set inrange = 1
 * BISECTION AFTER EACH HISTORY
 foreach h 1 -1
-  set lo = -0.025
-  set hi = 0.025
+  let lo0 = -$range
+  set lo = "$&lo0"
+  set hi = $range
   alterparam hist = $h
   repeat $steps
     let mid = ($lo + $hi) / 2
@@ -24,8 +25,8 @@ foreach h 1 -1
     destroy all
   end
   let trip = ($lo + $hi) / 2
-  if abs(trip) > 0.0249
-    echo "Error: the trip point lies outside the search range of +-25 mV"
+  if abs(trip) > 0.996 * $range
+    echo "Error: the trip point lies outside the search range"
     set inrange = 0
   end
   if $h > 0
