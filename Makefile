@@ -11,7 +11,7 @@ CORNER ?= tt
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists schematics layout sim main test signoff check plots clean
+.PHONY: all deps netlists schematics layout sim main test signoff check plots crossings clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(SCHEMATICS) $(BLOCKS:%=xschem/%.sym)
 
@@ -74,6 +74,12 @@ plots: netlists
 	$(PYTHON) scripts/plot_datasheet.py --source "signoff sim at tt" \
 		build/signoff/olocomparator.sim.function+handover/spec/function/tt/function.dat \
 		build/signoff/olocomparator.sim.function+handover/spec/handover/tt/handover.dat
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES: EACH BLOCK'S SHORTEST BENCH, RUN ONCE OUTSIDE CI
+CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,sf,fs,ff_rc_high,ss_rc_low
+crossings: netlists
+	signoff sim crossings/olocomparator.toml handover idle preamp_current testleak \
+		--corner $(CROSSINGS) --out build/crossings
 
 clean:
 	rm -rf build

@@ -3,9 +3,9 @@
 .param vdd=1.8 cm=0.5
 
 .control
-* 12 UV RESOLUTION OVER +-25 MV FOR THE MEMORY ROW
-set range = 0.025
-set steps = 12
+* 10 UV RESOLUTION OVER +-10 MV FOR THE MEMORY ROW
+set range = 0.01
+set steps = 11
 .include trip_search.ctl
 
 * 1 MV ABOVE AFTER A LOW HISTORY, Q RISES

@@ -3,9 +3,9 @@
 .param vdd=1.8 cm=0.5
 
 .control
-* 0.1 MV RESOLUTION OVER +-100 MV
-set range = 0.1
-set steps = 11
+* 0.12 MV RESOLUTION OVER +-60 MV
+set range = 0.06
+set steps = 10
 .include trip_search.ctl
 .endc
 .end

@@ -4,46 +4,10 @@ XMNB IBIAS IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ one unit of th
 XMNR NB VDDA IBIAS VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 $ always on, keeps the sinks' kick off the pin
 XMNRC NC VDDA IBIAS VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 $ NC = NB, apart so the cascodes' kick stays off NB
 * HOLD CAPACITORS
-XMCNBA VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ eighteen units of about 0.8 pF hold NB's step at switch-on under 10 mV
-XMCNBB VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBC VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBD VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBE VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBF VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBG VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBH VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBI VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBJ VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBK VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBL VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBM VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBN VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBO VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBP VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBQ VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNBR VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNBA
-XMCNCA VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ eight units of about 0.8 pF for NC's step
-XMCNCB VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNCA
-XMCNCC VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNCA
-XMCNCD VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNCA
-XMCNCE VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNCA
-XMCNCF VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNCA
-XMCNCG VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNCA
-XMCNCH VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=12 nf=1 $ unit of XMCNCA
-XMCPBA VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ ten lvt units of about 0.9 pF for PB's step; lvt stays inverted at ss_cold
-XMCPBB VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPBC VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPBD VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPBE VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPBF VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPBG VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPBH VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPBI VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPBJ VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPBA
-XMCPCA VDDA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ four lvt units of about 0.9 pF for PC's step
-XMCPCB VDDA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPCA
-XMCPCC VDDA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPCA
-XMCPCD VDDA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=12 nf=1 $ unit of XMCPCA
+XMCNB VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=180 L=12 nf=1 $ about 15 pF holds NB's step at switch-on near 10 mV
+XMCNC VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=12 nf=1 $ about 7 pF for NC's step
+XMCPB VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=100 L=12 nf=1 $ about 9 pF for PB's step; lvt stays inverted at ss_cold
+XMCPC VDDA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=12 nf=1 $ about 3.6 pF for PC's step
 * PB BRANCH
 XMNP0 PB NB PBN1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 $ ten in series take about 7 nA from NB
 XMNP1 PBN1 NB PBN2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 $ stack of XMNP0

@@ -1,7 +1,6 @@
-* Pull-down: the preamplifier's folded currents are the only pull-down of OP and ON until a split detector fires;
-* the NMOS halves of the cross-coupled inverters reach VSSD only through the foot XMNF, on from the split until the
-* reset returns, so nothing conducts from VDDD to VSSD in reset. Split detectors: XMTN1/XMTP1 and XMTN2/XMTP2, equal
-* inverters with a weak PMOS whose trip lies well under the latch's metastable level, then buffers to LP and LN.
+* The cross-coupled NMOS reach VSSD only through the foot XMNF, which opens on the split or on the delayed phase CLKF,
+* whichever comes first, and closes with the reset, so nothing conducts from VDDD to VSSD in reset. The split detectors
+* are equal inverters with a weak PMOS, tripping well under the latch's metastable level, buffered to LP and LN.
 .subckt latch VDDD VSSD CLKI OP ON LP LN
 * RESET RELEASE DELAY
 XMD1N D1 CLKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ five L = 0.8 stages hold the reset about 2 ns after EN at ss_cold, each edge under 1 ns

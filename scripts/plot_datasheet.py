@@ -53,7 +53,7 @@ def main():
     parser.add_argument("function_record")
     parser.add_argument("handover_record")
     parser.add_argument("--source", required=True, help="the run that wrote the records, for the titles")
-    parser.add_argument("--out", default="docs")
+    parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     crossing(read(args.function_record, ["time", "clk", "col", "ramp", "q"]), args.source, Path(args.out, "function_crossing.png"))
     handover(args.handover_record, args.source, Path(args.out, "handover.png"))

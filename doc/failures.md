@@ -89,3 +89,39 @@ VSSA taps the substrate in the preamplifier and VSSD in the latch, APC and test 
 ## Layout: metal 4 lines crossing between blocks
 
 The first core routed the preamplifier's pins and the APC's pins of the same nets to metal 3 lines between the blocks, each on a vertical metal 4 line. The APC's EN line came down 0.19 um beside the preamplifier's ENB line going up, the two overlapped, and EN and ENB extracted as one net. Each block above the preamplifier is now placed so that its pins meet the preamplifier's pins of the same nets on one straight metal 4 line each.
+
+## Preamplifier revision 2
+
+The notes below were met while the folded-cascode preamplifier replaced the mirror fold, all on the schematic. Figures name the bench and corner that gave them.
+
+### Broken model bins at nf = 2
+
+A pfet_01v8 of W = 4 um and L = 4 um with nf = 2 stops ngspice at tt with "Vsat at current temperature is not positive" (bin pshort_model.19), and W = 4 nf = 2 fails at every L from 2 to 8 um, as does W = 6 L = 1 nf = 2. The same sizes with nf = 1 run. Every matched device of the preamplifier and bias is therefore written as repeated nf = 1 units, which also gives each unit its own mismatch draw. Each unit size was run through an operating point at the four corners before use.
+
+### Summing nodes left floating by drain-side sink switches
+
+With the sinks' switches on their drain side, S1 and S2 floated through the clock-low half and were left 0.16 V and 1.19 V apart after a full-scale decision (transient study, tt, cm = 0.5). At the next edge the summing node that started low pulled its latch node harder for several nanoseconds, and -10 mV after a high decision came out high. With the sinks unswitched, both summing nodes sit at VSSA while EN is low and start every cycle alike. The memory row then read 0.04 mV at worst over four corners and three common modes (delay bench, schematic).
+
+### Reset too weak for the cascodes' inrush
+
+At the rising edge the NMOS cascodes, with their sources at VSSA, drew about 60 uA from each latch node for a few hundred picoseconds. The first reset PMOS (W = 0.84 um, L = 0.25 um) let OP and ON fall to 0.7 V while still in reset, so the cross-coupled PMOS regenerated during reset and decided against a 100 mV input at tt, cm = 1. The reset PMOS is now W = 1.5 um, L = 0.15 um. It is on while CLK is low, so the leakage rule for off PMOS does not apply to it.
+
+### Slow fall of the losing node with the foot on the split only
+
+With the latch's NMOS foot opened only by the split detectors, the losing node fell on the preamplifier's common current alone after the PMOS pair had regenerated. At ff_hot, cm = 0 that current is about 1.3 uA and the 1 mV delay was 16.4 ns (delay bench). The foot now also opens on a delayed phase, four L = 0.8 um inverters after the reset release, and the worst 1 mV delay over four corners and three common modes is 8.2 ns (delay bench, ss_cold, cm = 1).
+
+### Bias-line steps at switch-on
+
+With 1 to 2 pF on each bias line, NB stepped 40 mV, NC 36 mV, PB 29 mV and PC 22 mV at the rising edge (delay bench, tt). The hold capacitors are now 18, 8, 10 and 4 units of W = 10 um, L = 12 um (about 0.8 to 0.9 pF each), which brought the steps to 11 mV or less. The PB line then takes 1.5 ms to settle within 10 mV from power-up, since its 7 nA branch slews the 10 pF (bias study, tt, ss_cold and ff_hot).
+
+### Off-current after the split
+
+With the sources and sinks unswitched, each pair's common source floats once its tail switch opens, and the pair keeps conducting in weak inversion from a held fold or summing node into it. That draws a decaying current from VDDA of 9 to 11 % of the evaluation current 5 ns after the split at tt (preamp_current bench). Three changes were tried. Shorter source and sink units (L = 3 and 4 um) left it at 11.7 %, so the channels' recharge is not the cause. Drain-side switches on sources and sinks cut it to 3.75 %, but F and S then floated through the clock-low half and the decisions followed the last one (trip points beyond +-25 mV at every corner, delay bench). Source-side switches on all four current devices left the supplies carrying 0.5 uA with the clock low. The unswitched version stands, with preamp_off open.
+
+### Offset set by the latch
+
+The preamplifier alone, with its latch nodes held, has an offset sigma of 1.5 to 2.6 mV over cm at tt (20 mismatch samples, operating point). The whole comparator gave 27 mV at cm = 1 with the first latch. The preamplifier's differential current integrates on the latch nodes for only as long as their common drop takes to reach the cross-coupled PMOS threshold, about |Vtp| x gm / I_common, a gain of 3 to 4 at cm = 1, so the latch's own mismatch dominates. A larger latch PMOS (W = 2 um, L = 1 um) and NMOS (W = 0.84 um, L = 0.5 um) with a delayed foot still gave a sigma near 15 mV in 8 samples at cm = 0 and 1, because the larger node capacitance cut the integration gain by as much as the larger devices cut the mismatch. A gain of ten needs the latch held off until the nodes have fallen by about 1 V, with a common-mode trigger for the latch enable. That is not built, and the offset row stays open.
+
+### Kickback of the larger pairs
+
+The pairs are four units of 8 um2 each a side, for offset. At the rising edge the PMOS pair's common source steps 0.27 V at vcm = 0.2 V and the NMOS pair's 0.16 V at 1.6 V, and the pins kick 10.8 and 16.9 mV (kickback bench, tt). Nothing yet holds the common sources near their working levels while off, and the kickback row stays open.
