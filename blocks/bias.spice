@@ -1,10 +1,12 @@
+* From power-up, PB takes 1.5 ms to come within 10 mV, slewed by its 7 nA branch (supply-ramp study of this block at
+* tt, ss_cold and ff_hot); NB and NC 30 us, PC 0.3 ms. Standing VDDA current 12 to 16 nA (preamp_current bench).
 .subckt bias VDDA VSSA IBIAS NB PB NC PC
 * IBIAS DIODE AND FILTERS
 XMNB IBIAS IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ one unit of the tails and sinks at the 0.5 uA bench current
 XMNR NB VDDA IBIAS VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 $ always on, keeps the sinks' kick off the pin
 XMNRC NC VDDA IBIAS VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 $ NC = NB, apart so the cascodes' kick stays off NB
 * HOLD CAPACITORS
-XMCNB VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=180 L=12 nf=1 $ about 15 pF holds NB's step at switch-on near 10 mV
+XMCNB VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=220 L=12 nf=1 $ about 18 pF holds NB's step at switch-on under 10 mV
 XMCNC VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=80 L=12 nf=1 $ about 7 pF for NC's step
 XMCPB VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=100 L=12 nf=1 $ about 9 pF for PB's step; lvt stays inverted at ss_cold
 XMCPC VDDA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=12 nf=1 $ about 3.6 pF for PC's step

@@ -1,3 +1,7 @@
+* Headroom, Vds - Vdsat 4 ns into a 1 mV decision (delay bench, schematic):
+* PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 626 mV over Vsdsat at ss_cold, 247 mV at ff_hot.
+* NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 410 mV over Vdsat at ss_cold, 99 mV at ff_hot.
+* Sinks 35 mV and sources 45 mV over Vdsat at worst, over every corner and cm.
 .subckt preamp VDDA VSSA INP INN NB PB NC PC EN ENB OP ON
 * PMOS PAIR
 XMP1A S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ lvt keeps the pair on down to cm = 0 at ss_cold; four 8 um2 units for offset

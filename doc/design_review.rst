@@ -1,39 +1,208 @@
-Design review: cases of the second reading
-==========================================
+Design review
+=============
 
-Two cases found by a second reading of the plan and the specification held
-for the plan. They are entered here briefly; the project's full review table,
-with R1 to R9 and the runs that cover each, is docs/review.md (rows S1, S2).
-Figures are from ``signoff run signoff/olocomparator.toml`` on the schematic
-netlists.
+The plan was read twice before any circuit existed (R1 to R9, then S1 and
+S2), and once more when the preamplifier was replaced by the folded-cascode
+current sum (N1 to N4 are the causes read from the first cut's run, N5 to N11
+the review of the new plan). Each fault is listed with its failing case, its
+severity, the fix, the bench, row or test that keeps it covered, and its
+status on the present schematic.
 
-S1. Fold lines remember the last decision
------------------------------------------
+Unless a row says otherwise, figures come from
+``signoff sim signoff/olocomparator.toml function power preamp_current idle
+kickback testleak handover noise delay`` on the schematic netlists at the four
+corners (tt, ss_cold, ss_hot, ff_hot), run on 2026-12-25. Offset figures come
+from the offset row of the CI run named in the README.
 
-After a full-scale input of one sign, one fold mirror's gate line holds no
-current and the other the whole tail current. If the latch is released before
-the lines refill, a 1 mV input of the opposite sign repeats the old decision.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
 
-* Fix in the circuit: the PMOS reset of OP and ON is held about 5 ns after EN;
-  no switch sits between a pair's drain and its line; a 1 uA bleed keeps the
-  NMOS pair's loads defined.
-* Run that shows it: benches/delay.sp precedes each 1 mV decision with a
-  full-scale decision of the opposite sign; the project's row ``memory``
-  compares the trip points after either history.
-* Status: still open and listed in signoff/pending. The 1 mV decisions after
-  full-scale opposite ones are right at every corner, but the trip points
-  after the two histories differ by up to 0.8 mV against 0.1 mV.
-
-S2. Off-current near the rails with one pair conducting
--------------------------------------------------------
-
-At cm = 0 or 1 only one input pair conducts, so the evaluation current in
-VDDA is a third of its mid-range value and the always-on PB branch plus
-leakage weighs three times more in the 1 % off-current figure. A bench with
-no common mode would run mid-range and pass.
-
-* Fix in the bench: benches/preamp_current.sp runs cm = 0, 0.5 and 1 at every
-  corner and the figure is the worst.
-* Status: still open and listed in signoff/pending. The PB branch is 35 to
-  57 nA, under 1 % with one pair on, but each fold line decays through its
-  own diode after the split and keeps the figure at 4.1 to 11.4 %.
+   * - 
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - The off-current figure counted the 0.5 uA bias current that returns
+       through VSSA, a floor of 1.3 to 3 %.
+     - row unmeetable
+     - Figure is the worse of I(VDDA) and I(VSSA) - I(IBIAS), each against its
+       own evaluation value; each supply and IBIAS on its own source.
+     - row preamp_off; tests/test_preamp.py (doubled IBIAS gives the same
+       figure, 2 % left gives 2 %)
+     - Measurement closed, tests pass. The row itself is open (N1 below).
+   * - R2
+     - Logic reading OP and ON directly takes the common-mode dip for a
+       decision.
+     - wrong decisions, Q = QB
+     - Two matched split detectors feed the APC gate and the SR latch; EN once
+       low stays low until CLK falls.
+     - preamp_current prints en_after_split_ns; function counts every Q and QB
+       edge; row memory
+     - Closed. EN falls 0.3 to 0.9 ns after the split; function 0 errors at
+       every corner.
+   * - R3
+     - NMOS pair in triode at the top of the range.
+     - delay, offset, kickback at cm = 1
+     - PMOS sources with PMOS lvt cascodes set the fold node; headroom stated
+       in the preamp file.
+     - delay prints margin_n_mv at every cm
+     - Closed. Vds - Vdsat of the NMOS pair at cm = 1 is 100 mV at ff_hot and
+       270 to 410 mV elsewhere.
+   * - R4
+     - Dead band where the pairs hand over at ss_cold.
+     - delay past 15 ns
+     - lvt pairs; replaced by N10's handover current.
+     - delay row at 11 cm; handover bench
+     - Closed for delay (8.4 ns worst). See N10 for the handover figure.
+   * - R5
+     - PB held only on gate capacitance drifts in a clock stop.
+     - first decision after a stop wrong
+     - NB, PB, NC and PC from always-on branches with hold capacitors; no
+       switch on any of them.
+     - function: 50 us clock-low hold and restart at cm = 0
+     - Closed. Function 0 errors at every corner.
+   * - R6
+     - Gate lines switched to the rails recharge too slowly.
+     - delay, off-current
+     - APC switches only in series in current paths; every gate line is a DC
+       bias line.
+     - delay row; preamp_off row
+     - Closed for the gate lines. The off-current is open for another cause
+       (N1).
+   * - R7
+     - Latch pull-down undefined: crowbar in reset, or the latch decides on its
+       own mismatch.
+     - idle, power, offset
+     - Folded currents integrate first; the NMOS foot opens on the split or a
+       delayed phase; no path to VSSD in reset.
+     - offset row; idle row; power row
+     - Open. Idle (21.8 nA at ff_hot) and power (11.63 uW) met; the offset is
+       set by the latch's own mismatch, because the integration before the
+       foot opens gives a gain of only 1 to 3.
+   * - R8
+     - Function stimulus on ties, and a judge from source voltages.
+     - errors miscounted
+     - COL half a step off the ramp grid; each decision judged against the pin
+       voltages with a 5 mV guard band.
+     - function rows; tests/test_judge.py
+     - Closed. Least judged difference 5.9 mV.
+   * - R9
+     - Kickback of the switched pairs' channel charge at the single-pair ends.
+     - kickback over 5 mV
+     - Kick budget per pair; see N4.
+     - kickback row at 0.2 to 1.6 V, printing the edge and split kicks apart
+     - Open, with N4.
+   * - S1
+     - A line or node keeps the last decision, so a small overdrive after a
+       large opposite one repeats it.
+     - delay at 1 mV, function
+     - No signal line in the preamplifier; sinks and sources unswitched so the
+       summing and fold nodes rest at the rails while EN is low.
+     - row memory (trip points after either full-scale history); delay
+       precedes each 1 mV decision with an opposite full-scale one
+     - Closed. Memory within -0.088 to +0.049 mV at 11 cm and four corners.
+   * - S2
+     - Off-current near the rails with one pair conducting.
+     - preamp_off over 1 %
+     - preamp_current runs cm = 0, 0.5 and 1.
+     - row preamp_off at every corner
+     - Bench closed; row open (N1).
+   * - N1
+     - Signal diode lines in weak inversion: offset, decay after the split,
+       memory.
+     - serious
+     - Folded-cascode current sum; no signal passes a diode; sources and sinks
+       strong-inversion units sized for offset.
+     - offset row at 5 cm; preamp_off row at cm 0, 0.5, 1; memory row
+     - Memory closed. Preamp alone, latch nodes held: offset sigma 1.5 to
+       2.6 mV over cm at tt. preamp_off open at 10.3 to 16.4 %: once EN falls
+       each pair's common source charges through the pair from a held fold or
+       summing node, and the long sources and sinks recharge their channels
+       (doc/failures.md, three variants recorded).
+   * - N2
+     - Standing bias current against the one-pair evaluation current.
+     - serious
+     - PB and PC branches of about 7 nA each from ten-device stacks; NB and NC
+       from the IBIAS path.
+     - preamp_current prints standing_na, evaluation_ua and standing_pct
+     - Closed at tt (0.22 %, 14 nA against 6.6 uA); the other corners are in
+       the run's table.
+   * - N3
+     - VDDD crowbar current from a slow delay edge.
+     - serious
+     - Reset delay from five L = 0.8 um inverters and a driver, every edge
+       under 1 ns.
+     - power prints avg_vdda_uw, avg_vddd_uw, avg_bias_uw
+     - Crowbar removed, but VDDD still draws 7.65 of the 11.63 uW at tt. Its
+       shares were not measured apart; an estimate from device sizes puts
+       about 5 uW in lifting the unswitched sinks' drains and channels at
+       every rising edge, through the cascodes from the latch nodes.
+   * - N4
+     - Kickback from the common sources' step at each switch edge.
+     - serious
+     - None yet. The pairs grew to four 8 um2 units a side for offset.
+     - kickback prints step_sp_mv, step_sn_mv, peak_edge_mv and peak_split_mv
+     - Open: 4.6 to 18.2 mV; the common sources step 0.17 to 0.29 V.
+   * - N5
+     - Bias lines pulled by the switched devices' channel charge.
+     - serious
+     - Hold capacitors of 15, 7, 9 and 3.6 pF on NB, NC, PB and PC.
+     - delay prints step_nb_mv, step_pb_mv, step_nc_mv, step_pc_mv
+     - Largest steps 11.4 mV on NB (ff_hot), 9.1 mV on PB, 9.4 mV on NC and
+       3.8 mV on PC with 15 pF on NB. NB's capacitor was then raised to
+       18 pF, which scales its step to about 9.5 mV; the CI run's delay
+       table prints the new figure.
+   * - N6
+     - Cascode lines can't come from devices stacked in existing branches.
+     - serious
+     - NC = NB through its own filter with wide lvt NMOS cascodes; PC from its
+       own pfet_01v8 diode branch; PMOS cascodes lvt.
+     - the preamp file's inequalities, figures from the delay bench
+     - Closed. Pair, sink and source margins positive at every corner and cm.
+   * - N7
+     - Clock-low leakage of minimum-length PMOS at ff_hot.
+     - serious
+     - Every PMOS that is off with the full supply across it while CLK is low
+       has L >= 0.25 um (latch, apc, srlatch, testmux checked by reading each
+       device line).
+     - idle row at ff_hot
+     - Closed. 21.8 nA at ff_hot.
+   * - N8
+     - Summing nodes remember the last decision.
+     - serious
+     - Sinks unswitched, so both summing nodes sit at VSSA while EN is low;
+       switch between each NMOS cascode and its latch node; reset released
+       after the summing nodes settle (1.2 ns after EN at ff_hot, 2.2 to
+       2.3 ns at ss_cold and ss_hot).
+     - memory row; offset prints the trip points after a high and a low
+       decision
+     - Closed (see S1).
+   * - N9
+     - A latch whose only pull-down is the folded current leaves the decided
+       node undriven.
+     - minor
+     - Cross-coupled NMOS through a foot that opens on the split or on a
+       delayed phase four L = 0.8 um stages after the reset release.
+     - function row; preamp_current's en_after_split_ns
+     - Closed. Delay 4.5 to 8.4 ns at 1 mV.
+   * - N10
+     - Mid-rail at ss_cold: mux resistance and the pairs' handover.
+     - minor
+     - Mux of lvt NMOS W = 6 um L = 0.5 um and pfet_01v8 W = 24 um in 1 um
+       fingers; handover held by current.
+     - handover bench at ss_cold; delay row at 11 cm; testleak row
+     - Partly open. Mux 2.5 kOhm at 0.81 V but 34 kOhm at 0.97 V at ss_cold;
+       test-pin leakage 0.30 nA at ff_hot (row met). Handover: least
+       differential current 0.44 of the greatest at ss_cold (0.40 to 0.46
+       over the corners), under the one-half the plan asks.
+   * - N11
+     - PB settles tens of microseconds after power-up.
+     - minor
+     - The bias file states the settling time.
+     - bias study (supply ramp, bias block alone)
+     - Open. PB takes 1.5 ms to come within 10 mV at tt, ss_cold and ff_hot.
+       The function bench starts from the DC operating point, with the bias
+       lines settled, and does not hold CLK low through a power-up.

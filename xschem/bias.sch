@@ -5,6 +5,8 @@ K {}
 V {}
 S {}
 E {}
+T {From power-up, PB takes 1.5 ms to come within 10 mV, slewed by its 7 nA branch (supply-ramp study of this block at} 0 -265 0 0 0.5 0.5 {}
+T {tt, ss_cold and ff_hot); NB and NC 30 us, PC 0.3 ms. Standing VDDA current 12 to 16 nA (preamp_current bench).} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/bias.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/bias.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {IBIAS DIODE AND FILTERS} 330 -125 0 0 0.4 0.4 {layer=4}
@@ -15,8 +17,8 @@ T {off the pin} 570 170 0 0 0.3 0.3 {}
 T {NC = NB, apart so the cascodes'} 570 330 0 0 0.3 0.3 {}
 T {kick stays off NB} 570 350 0 0 0.3 0.3 {}
 T {HOLD CAPACITORS} 940 -125 0 0 0.4 0.4 {layer=4}
-T {about 15 pF holds NB's step at} 1180 -30 0 0 0.3 0.3 {}
-T {switch-on near 10 mV} 1180 -10 0 0 0.3 0.3 {}
+T {about 18 pF holds NB's step at} 1180 -30 0 0 0.3 0.3 {}
+T {switch-on under 10 mV} 1180 -10 0 0 0.3 0.3 {}
 T {about 7 pF for NC's step} 1180 150 0 0 0.3 0.3 {}
 T {about 9 pF for PB's step; lvt} 1180 330 0 0 0.3 0.3 {}
 T {stays inverted at ss_cold} 1180 350 0 0 0.3 0.3 {}
@@ -274,7 +276,7 @@ C {devices/lab_pin.sym} 330 360 0 0 {name=l10 lab=VDDA}
 C {devices/lab_pin.sym} 410 430 0 1 {name=l11 lab=IBIAS}
 C {devices/lab_pin.sym} 470 360 0 1 {name=l12 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MCNB
-W=180
+W=220
 L=12
 nf=1
 mult=1

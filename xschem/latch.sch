@@ -5,10 +5,9 @@ K {}
 V {}
 S {}
 E {}
-T {Pull-down: the preamplifier's folded currents are the only pull-down of OP and ON until a split detector fires;} 0 -325 0 0 0.5 0.5 {}
-T {the NMOS halves of the cross-coupled inverters reach VSSD only through the foot XMNF, on from the split until the} 0 -295 0 0 0.5 0.5 {}
-T {reset returns, so nothing conducts from VDDD to VSSD in reset. Split detectors: XMTN1/XMTP1 and XMTN2/XMTP2, equal} 0 -265 0 0 0.5 0.5 {}
-T {inverters with a weak PMOS whose trip lies well under the latch's metastable level, then buffers to LP and LN.} 0 -235 0 0 0.5 0.5 {}
+T {The cross-coupled NMOS reach VSSD only through the foot XMNF, which opens on the split or on the delayed phase CLKF,} 0 -295 0 0 0.5 0.5 {}
+T {whichever comes first, and closes with the reset, so nothing conducts from VDDD to VSSD in reset. The split detectors} 0 -265 0 0 0.5 0.5 {}
+T {are equal inverters with a weak PMOS, tripping well under the latch's metastable level, buffered to LP and LN.} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/latch.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/latch.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {RESET RELEASE DELAY} 320 -125 0 0 0.4 0.4 {layer=4}

@@ -5,6 +5,10 @@ K {}
 V {}
 S {}
 E {}
+T {Headroom, Vds - Vdsat 4 ns into a 1 mV decision (delay bench, schematic):} 0 -325 0 0 0.5 0.5 {}
+T {PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 626 mV over Vsdsat at ss_cold, 247 mV at ff_hot.} 0 -295 0 0 0.5 0.5 {}
+T {NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 410 mV over Vdsat at ss_cold, 99 mV at ff_hot.} 0 -265 0 0 0.5 0.5 {}
+T {Sinks 35 mV and sources 45 mV over Vdsat at worst, over every corner and cm.} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/preamp.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/preamp.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {PMOS PAIR} 310 -125 0 0 0.4 0.4 {layer=4}

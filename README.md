@@ -3,37 +3,38 @@
 olocomparator is a rail-to-rail clocked comparator macro for the column-parallel single-slope ADCs of a low-power image sensor, on SKY130's 1.8 V devices. It decides at a 10 MHz clock within a 12 uW budget. Adaptive power control lets the preamplifier conduct only from the rising clock edge until the latch outputs split, and a test mode routes two shared analog pins to the comparator so that a tester can measure every column's offset and noise.
 
 ```
- COL ──┐  ┌─────────┐ INP ┌──────────────────────┐ OP ┌──────────────┐ LP ┌─────────┐
- RAMP ─┼─►│ testmux ├────►│ preamp: NMOS and PMOS├───►│ latch, PMOS  ├───►│ srlatch ├─► Q, QB
- TPA ──┤  │ (TEST)  ├────►│ pairs folded by      ├───►│ reset, split ├───►│ (NAND2) │
- TPB ──┘  └─────────┘ INN │ mirrors into OP, ON  │ ON │ detectors    │ LN └─────────┘
-                          └──▲───────────▲───────┘    └──▲───────┬───┘
- IBIAS ─► bias: NB, PB ──────┘   EN, ENB │ APC switches  │ CLKI  │ LP, LN
+ COL ──┐  ┌─────────┐ INP ┌───────────────────────┐ OP ┌──────────────┐ LP ┌─────────┐
+ RAMP ─┼─►│ testmux ├────►│ preamp: NMOS and PMOS ├───►│ latch, PMOS  ├───►│ srlatch ├─► Q, QB
+ TPA ──┤  │ (TEST)  ├────►│ pairs, folded-cascode ├───►│ reset, split ├───►│ (NAND2) │
+ TPB ──┘  └─────────┘ INN │ current sum into OP,ON│ ON │ detectors    │ LN └─────────┘
+                          └──▲────────────▲───────┘    └──▲───────┬───┘
+ IBIAS ─► bias: NB, PB, NC, PC│   EN, ENB  │ APC switches │ CLKI  │ LP, LN
  CLK ───────────────────────────────► apc: ENB = NAND3(CLKI, LP, LN), EN = not ENB
  core = testmux + preamp + latch + apc;  olocomparator = core + bias + srlatch
 ```
 
 ## Results
 
-Figures from `signoff run signoff/olocomparator.toml`, the CI run of 2026-12-25, on the schematic netlists (no layout is drawn yet), at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The verdict is SIGNOFF OPEN; every unmet row stands in signoff/pending with its reason.
+Figures on the schematic netlists, from `signoff sim signoff/olocomparator.toml function power preamp_current idle kickback testleak handover noise delay` and `signoff sim signoff/olocomparator.toml offset` run on 2026-12-25, at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). CI runs the same benches through `signoff run`; its verdict is SIGNOFF OPEN, and every unmet row stands in signoff/pending with its figure and reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| Average power, 10 MHz, full-scale ramp, bias included | 12 uW | 10.66 uW | tt | met |
-| Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 12.0 ns | ss_hot, cm = 0 | met |
-| Preamplifier current 5 ns after the split, share of evaluation | 1 % | 11.4 % | ss_cold | missed |
-| Supply current with the clock low, bias excluded | 200 nA | 49.7 nA | ff_hot | met |
-| Offset sigma from mismatch, 30 samples | 5 mV | 20.8 mV | tt, cm = 0 | missed |
-| Kickback at either input, 20 kOhm and 1 pF | 5 mV | 9.4 mV | ss_cold, 1.6 V | missed |
+| Average power, 10 MHz, full-scale ramp, bias included | 12 uW | 11.63 uW | tt | met |
+| Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 8.39 ns | ss_cold, cm = 0.6 | met |
+| Preamplifier current 5 ns after the split, share of evaluation | 1 % | 16.4 % | ss_hot | missed |
+| Supply current with the clock low, bias excluded | 200 nA | 21.8 nA | ff_hot | met |
+| Offset sigma from mismatch, 30 samples | 5 mV | OFFSET_FIGURE | tt | missed |
+| Kickback at either input, 20 kOhm and 1 pF | 5 mV | 18.2 mV | ss_hot, 1.6 V | missed |
 | Whole circuit, wrong decisions at typical | 0 | 0 | tt | met |
 | Whole circuit, wrong decisions at every corner | 0 | 0 | all four | met |
-| Trip points after a high and a low history (project row) | 0.1 mV | 0.79 mV | tt, cm = 1 | missed |
-| Power (stretch) | 6 uW | 10.66 uW | tt | missed |
-| Input-referred noise, .noise estimate (stretch) | 300 uV | 925 uV | ss_hot | missed |
+| Trip points after a high and a low history (project row) | 0.1 mV | 0.088 mV | tt, cm = 1 | met |
+| Test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | ff_hot | met |
+| Power (stretch) | 6 uW | 11.63 uW | tt | missed |
+| Input-referred noise, .noise estimate (stretch) | 300 uV | 840 uV | ss_hot | missed |
 
-The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted fault (test pins wired crosswise) is caught by the function row.
+The stretch rows gate nothing and are printed by signoff, not listed in signoff/pending. The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted fault (test pins wired crosswise) is caught by the function row. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
-![Ramp crossing at typical](docs/function_crossing.png)
+![Ramp crossing at typical](doc/function_crossing.png)
 
 ## Use
 
@@ -44,7 +45,7 @@ make main
 make check
 ```
 
-Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` takes about 12 minutes on 8 cores, most of it the 150 offset samples and 44 delay points.
+Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` takes about CHECK_MINUTES minutes on 8 cores, most of it the 150 offset samples and 44 delay points.
 
 `signoff` is the project's sign-off tool and this project needs it. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, where each unmet row is listed with its figure and reason.
 
@@ -54,13 +55,13 @@ Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the
 |---|---|
 | blocks/ | the six leaf blocks, hand-written SPICE with the reason for each size beside its device |
 | xschem/ | each leaf as an xschem schematic and symbol, typed out by scripts/typeout_xschem.py from blocks/ (generated, edit the source) |
-| spice/ | the levels above the leaves, core and olocomparator, hand-written, with estimated wire loads |
-| layout/ | core.tcl: the core's layout as one Magic script, with every device's size in its table; `make layout` writes build/layout/core.gds and `make doc/core_layout.png` its picture |
+| spice/ | the levels above the leaves, core and olocomparator, hand-written |
 | benches/ | ngspice decks, one per measurement, sharing benches/conditions.inc |
 | olocomparator/ | measurements the benches call: the function judge and the preamplifier's off-current figure |
 | signoff/ | the configuration, the locked limits and the pending list |
-| docs/ | datasheet, design review table, design failures |
-| doc/ | design_review.rst: the two cases of the second reading of the plan, in brief; core_layout.png: the core as drawn |
+| crossings/ | the configuration of the crossing corners, run once by `make crossings` |
+| layout/ | the core drawn by one Magic Tcl script |
+| doc/ | datasheet, design review table, design failures, crossings, plots |
 | tests/ | tests of the measurements and the type-out, their cases, and the planted faults |
 
 The reference for the power-control technique is "Implementation of Low Power Rail-To-Rail Dynamic Latch Comparator With Modified Adaptive Power Control Technique" by V. Savani and N. M. Devashrayee, section III (the NAND-and-inverter APC block).

@@ -1,8 +1,8 @@
 # olocomparator datasheet
 
-olocomparator is a clocked comparator for the column-parallel single-slope ADC of a low-power image sensor, on SKY130's 1.8 V devices. A complementary preamplifier (NMOS and PMOS input pairs, folded into the latch by current mirrors) drives a cross-coupled latch with PMOS reset. Adaptive power control turns the preamplifier on at the rising clock edge and off as soon as one of the latch's two split detectors fires, so the preamplifier conducts for a few nanoseconds of each 100 ns cycle. An SR latch holds the decision through reset, and a test mux lets a tester take the comparator's inputs from two shared analog pins.
+olocomparator is a clocked comparator for the column-parallel single-slope ADC of a low-power image sensor, on SKY130's 1.8 V devices. A complementary preamplifier sums the currents of an NMOS and a PMOS input pair in a folded cascode and pulls the two nodes of a cross-coupled latch with PMOS reset. Adaptive power control turns the preamplifier on at the rising clock edge and off as soon as one of the latch's two split detectors fires, so the preamplifier conducts for a few nanoseconds of each 100 ns cycle. An SR latch holds the decision through reset, and a test mux lets a tester take the comparator's inputs from two shared analog pins.
 
-Every figure here comes from the schematic netlists (no layout exists yet), simulated in ngspice by `signoff run signoff/olocomparator.toml`; the run's table is spec/table.md.
+Every figure here comes from the schematic netlists, simulated in ngspice by `signoff sim` on 2026-12-25 (the README names the commands). The results table is the README's.
 
 ## Pins
 
@@ -14,12 +14,16 @@ Every figure here comes from the schematic netlists (no layout exists yet), simu
 | CLK | input | decision clock, 10 MHz; high evaluates, low resets |
 | TEST | input | 0 compares COL with RAMP, 1 compares TPA with TPB; change it only while CLK is low |
 | COL, RAMP | input | column voltage and shared ramp, 50 mV to VDD - 50 mV |
-| TPA, TPB | input | test pins shared by every column |
+| TPA, TPB | input | test pins shared by every column; each leaks at most 0.30 nA at ff_hot in either TEST state |
 | Q, QB | output | decision, Q = 1 when the selected first input is above the second; held while CLK is low |
 
 ## One cycle
 
-CLK rises and EN follows within 0.5 ns, turning on the tails, the fold mirrors' outputs and the latch sinks. The latch is held in reset for about 5 ns more (typical corner), so the fold lines reach the new input before the latch nodes are released. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the first node to fall below its detector's threshold sets LP or LN low. That ends EN, turns on the latch's NMOS foot and sets the SR latch. When CLK falls the reset returns after the same delay, and Q holds.
+CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from the same state and the last decision is not remembered (0.09 mV at worst between the trip points after a high and a low full-scale decision). The latch stays in reset for 1.2 ns (ff_hot) to 2.3 ns (ss_hot) after EN while the summing nodes settle. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the latch's NMOS foot opens on the split or on a delayed phase four inverters after the reset release, whichever comes first. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
+
+## Bias
+
+The bench current on IBIAS sets NB through one unit of the sinks; NC is NB through its own filter, since the wide lvt NMOS cascodes leave the sinks in saturation with their gate on NB. PB and PC come from branches of about 7 nA each, ten-device stacks on NB, so the standing VDDA current is 12 to 16 nA, 0.11 to 0.24 % of the VDDA evaluation current with one pair on. Each line carries a hold capacitor (18, 7, 9 and 3.6 pF on NB, NC, PB and PC) against the channel charge of the switched devices. From power-up PB takes 1.5 ms to come within 10 mV, so the clock must stay low that long.
 
 ## Test mode
 
@@ -27,12 +31,12 @@ With TEST high, INP and INN come from TPA and TPB through the same transmission 
 
 ## Curves
 
-Both plots come from `make plots` (`signoff sim` at tt on the schematic netlists). The first shows a ramp crossing of the function bench: Q falls at the first rising edge after RAMP passes COL, and the ticks on COL and RAMP are the kickback at each clock edge. The second shows the preamplifier's differential output current at 1 mV against common mode: the PMOS pair alone below about 0.35 V, both pairs from 0.5 to 1.3 V, the NMOS pair alone at the top.
+Both plots come from `make plots` (`signoff sim` at tt on the schematic netlists, 2026-12-25). The first shows a ramp crossing of the function bench: Q falls at the first rising edge after RAMP passes COL, and the ticks on COL and RAMP are the kickback at each clock edge. The second shows the preamplifier's differential output current at 1 mV against common mode: 17 nA with the PMOS pair alone below about 0.3 V, 39 nA with both pairs from 0.55 to 1.1 V, and 25 nA with the NMOS pair alone above 1.45 V.
 
 ![Ramp crossing](function_crossing.png)
 
 ![Handover](handover.png)
 
-## Results
+## Known limits
 
-See the table in the README. Rows that are not met stand in signoff/pending with their figures and reasons.
+The preamplifier's off-current, the offset and the kickback miss the specification's limits. Their figures and causes are in signoff/pending and doc/failures.md.

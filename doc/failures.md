@@ -112,7 +112,7 @@ With the latch's NMOS foot opened only by the split detectors, the losing node f
 
 ### Bias-line steps at switch-on
 
-With 1 to 2 pF on each bias line, NB stepped 40 mV, NC 36 mV, PB 29 mV and PC 22 mV at the rising edge (delay bench, tt). The hold capacitors are now 18, 8, 10 and 4 units of W = 10 um, L = 12 um (about 0.8 to 0.9 pF each), which brought the steps to 11 mV or less. The PB line then takes 1.5 ms to settle within 10 mV from power-up, since its 7 nA branch slews the 10 pF (bias study, tt, ss_cold and ff_hot).
+With 1 to 2 pF on each bias line, NB stepped 40 mV, NC 36 mV, PB 29 mV and PC 22 mV at the rising edge (delay bench, tt). The hold capacitors were raised to about 15, 7, 9 and 3.6 pF (one MOS device a line), which brought the steps to 11.4 mV or less (delay bench, four corners, 11 cm), and NB's then to 18 pF. The PB line then takes 1.5 ms to settle within 10 mV from power-up, since its 7 nA branch slews the 9 pF (bias study, tt, ss_cold and ff_hot).
 
 ### Off-current after the split
 

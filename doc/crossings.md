@@ -1,0 +1,31 @@
+# Crossings
+
+The specification's ranges (1.62 to 1.98 V, -40 to 85 C, slow to fast devices) allow corners that the four signed-off ones do not reach. We ran each block's shortest bench once at those crossings, outside CI, with `make crossings` (`signoff sim crossings/olocomparator.toml handover idle preamp_current testleak`), on the schematic netlists, on 2026-12-25. The configuration adds six corners to the signed-off four.
+
+| corner | process | supply | temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold (signed off) | ss | 1.62 V | -40 C | high |
+| ff_hot_low | ff | 1.62 V | 85 C | low |
+| ff_cold_high | ff | 1.98 V | -40 C | low |
+| sf | sf | 1.8 V | 27 C | typical |
+| fs | fs | 1.8 V | 27 C | typical |
+| ff_rc_high | ff | 1.98 V | 85 C | high |
+| ss_rc_low | ss | 1.62 V | -40 C | low |
+
+The benches cover the blocks as follows: handover holds the bias and the preamplifier in evaluation, idle clocks the whole macro five times and then holds CLK low, preamp_current makes four decisions (+-1 mV and +-100 mV) at cm 0, 0.5 and 1 through the whole macro, and testleak holds the test mux in both TEST states.
+
+## Results
+
+| corner | idle (nA) | testleak (nA) | preamp_off (%) | EN after split (ns) | standing bias (%) | handover, least/greatest |
+|---|---|---|---|---|---|---|
+| ss_cold | 16.3 | 0.005 | 15.7 | 0.94 | 0.14 | 0.44 |
+| ff_hot_low | 21.8 | 0.269 | 12.9 | 0.51 | 0.23 | 0.46 |
+| ff_cold_high | 20.6 | 0.009 | 7.2 | 0.37 | 0.24 | 0.48 |
+| sf | 20.8 | 0.023 | 9.5 | 0.52 | 0.16 | 0.48 |
+| fs | 16.6 | 0.009 | 12.1 | 0.46 | 0.23 | 0.39 |
+| ff_rc_high | 21.8 | 0.299 | 10.3 | 0.32 | 0.24 | 0.46 |
+| ss_rc_low | 16.3 | 0.005 | 15.7 | 0.94 | 0.14 | 0.44 |
+
+Every block kept working at every crossing: all decisions of preamp_current came out right, with EN falling after the split, and the idle and testleak rows hold there too. The preamplifier's off-current misses its limit at every crossing, as it does at the signed-off corners (signoff/pending). The least handover current is lowest at fs (0.39 of the greatest, near cm = 0.21 V), below the one-half the plan asks. The delay row was not run at the crossings, so no crossing is known to be the slowest.
+
+The passives crossings give the same figures as their signed-off neighbours (ff_rc_high as ff_hot, ss_rc_low as ss_cold), because the macro holds no kit resistor or capacitor: its capacitors are MOS devices, which follow the device corner. No crossing case was added as a row.
