@@ -8,8 +8,9 @@ PYTHON ?= python3
 BENCH ?= function
 CORNER ?= tt
 
+CORE_LEAVES := testmux preamp latch apc
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
-NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/core.spice build/netlist/bias_srlatch.spice
 
 .PHONY: all deps netlists schematics layout sim main test signoff check plots clean
 .DELETE_ON_ERROR:
@@ -37,6 +38,17 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for $*"; rm -f $@; exit 1; }
 
+# The drawn core's schematic for LVS: its subcircuit above the leaves' netlists, whose top
+# subcircuit lines xschem writes as comments; and the bias cell and SR latch as subcircuits for
+# the core's own bench, which simulates them beside the extracted core
+SUBCKTS := sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d'
+
+build/netlist/core.spice: spice/core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	$(SUBCKTS) $^ >$@
+
+build/netlist/bias_srlatch.spice: build/netlist/bias.spice build/netlist/srlatch.spice
+	$(SUBCKTS) $^ >$@
+
 # LAYOUT OF THE CORE IN MAGIC, AND ITS PICTURE (needs klayout)
 layout: build/layout/core.gds
 
@@ -50,11 +62,11 @@ doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
 
 # ONE BENCH AT ONE CORNER
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# MAIN JOB: THE WHOLE CIRCUIT AT TYPICAL
-main: deps netlists
+# MAIN JOB: THE WHOLE CIRCUIT AT TYPICAL, ON THE EXTRACTED CORE
+main: deps netlists layout
 	signoff sim $(CONFIG) function --corner tt
 
 # TESTS
@@ -62,14 +74,14 @@ test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF OF EVERY CONFIGURATION
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config; done
 
 check: test signoff
 
 # DATASHEET PLOTS FROM TYPICAL RUNS (needs matplotlib)
-plots: netlists
+plots: netlists layout
 	signoff sim $(CONFIG) function handover --corner tt
 	$(PYTHON) scripts/plot_datasheet.py --source "signoff sim at tt" \
 		build/signoff/olocomparator.sim.function+handover/spec/function/tt/function.dat \

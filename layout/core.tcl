@@ -1,4 +1,5 @@
-# DEVICES OF EACH BLOCK: name model W L nf drain gate source bulk (W is the sum over the nf fingers)
+# DEVICES OF EACH BLOCK: name model W L nf drain gate source bulk (W is the sum over the nf fingers;
+# a group of equal nf=1 units in blocks/*.spice is one device here, a finger for each unit)
 set sizes {
     apc {
         XMCN1 nfet_01v8     0.42 0.15 1  CLKB CLK  VSSD VSSD
@@ -15,17 +16,32 @@ set sizes {
         XMEP  pfet_01v8     2    0.25 1  EN   ENB  VDDD VDDD
     }
     latch {
-        XMD1N nfet_01v8     0.42 4    1  D1   CLKI VSSD VSSD
-        XMD1P pfet_01v8     0.84 4    1  D1   CLKI VDDD VDDD
-        XMD1C nfet_01v8     2    2    1  VSSD D1   VSSD VSSD
-        XMD2N nfet_01v8     0.84 0.15 1  CLKR D1   VSSD VSSD
-        XMD2P pfet_01v8     1.68 0.25 1  CLKR D1   VDDD VDDD
-        XMR1  pfet_01v8     0.84 0.25 1  OP   CLKR VDDD VDDD
-        XMR2  pfet_01v8     0.84 0.25 1  ON   CLKR VDDD VDDD
-        XMP5  pfet_01v8_lvt 1    0.35 1  OP   ON   VDDD VDDD
-        XMP6  pfet_01v8_lvt 1    0.35 1  ON   OP   VDDD VDDD
-        XMN7  nfet_01v8     0.42 0.15 1  OP   ON   FT   VSSD
-        XMN8  nfet_01v8     0.42 0.15 1  ON   OP   FT   VSSD
+        XMD1N nfet_01v8     0.42 0.8  1  D1   CLKI VSSD VSSD
+        XMD1P pfet_01v8     0.42 0.8  1  D1   CLKI VDDD VDDD
+        XMD2N nfet_01v8     0.42 0.8  1  D2   D1   VSSD VSSD
+        XMD2P pfet_01v8     0.42 0.8  1  D2   D1   VDDD VDDD
+        XMD3N nfet_01v8     0.42 0.8  1  D3   D2   VSSD VSSD
+        XMD3P pfet_01v8     0.42 0.8  1  D3   D2   VDDD VDDD
+        XMD4N nfet_01v8     0.42 0.8  1  D4   D3   VSSD VSSD
+        XMD4P pfet_01v8     0.42 0.8  1  D4   D3   VDDD VDDD
+        XMD5N nfet_01v8     0.42 0.8  1  D5   D4   VSSD VSSD
+        XMD5P pfet_01v8     0.42 0.8  1  D5   D4   VDDD VDDD
+        XMD6N nfet_01v8     0.84 0.15 1  CLKR D5   VSSD VSSD
+        XMD6P pfet_01v8     1.68 0.25 1  CLKR D5   VDDD VDDD
+        XMF1N nfet_01v8     0.42 0.8  1  E1   CLKR VSSD VSSD
+        XMF1P pfet_01v8     0.42 0.8  1  E1   CLKR VDDD VDDD
+        XMF2N nfet_01v8     0.42 0.8  1  E2   E1   VSSD VSSD
+        XMF2P pfet_01v8     0.42 0.8  1  E2   E1   VDDD VDDD
+        XMF3N nfet_01v8     0.42 0.8  1  E3   E2   VSSD VSSD
+        XMF3P pfet_01v8     0.42 0.8  1  E3   E2   VDDD VDDD
+        XMF4N nfet_01v8     0.42 0.8  1  CLKF E3   VSSD VSSD
+        XMF4P pfet_01v8     0.42 0.8  1  CLKF E3   VDDD VDDD
+        XMR1  pfet_01v8     1.5  0.15 1  OP   CLKR VDDD VDDD
+        XMR2  pfet_01v8     1.5  0.15 1  ON   CLKR VDDD VDDD
+        XMP5  pfet_01v8_lvt 2    1    1  OP   ON   VDDD VDDD
+        XMP6  pfet_01v8_lvt 2    1    1  ON   OP   VDDD VDDD
+        XMN7  nfet_01v8     0.84 0.5  1  OP   ON   FT   VSSD
+        XMN8  nfet_01v8     0.84 0.5  1  ON   OP   FT   VSSD
         XMNF  nfet_01v8     0.84 0.15 1  FT   HOLD VSSD VSSD
         XMTN1 nfet_01v8     0.42 0.15 1  DP   OP   VSSD VSSD
         XMTP1 pfet_01v8     0.42 0.25 1  DP   OP   VDDD VDDD
@@ -41,44 +57,44 @@ set sizes {
         XMSP2 pfet_01v8     0.42 0.25 1  SPL  LN   VDDD VDDD
         XMHN1 nfet_01v8     0.42 0.15 1  HB   CLKR HX   VSSD
         XMHN2 nfet_01v8     0.42 0.15 1  HX   SPL  VSSD VSSD
+        XMHN4 nfet_01v8     0.42 0.15 1  HX   CLKF VSSD VSSD
         XMHP1 pfet_01v8     0.42 0.25 1  HB   CLKR VDDD VDDD
-        XMHP2 pfet_01v8     0.42 0.25 1  HB   SPL  VDDD VDDD
+        XMHP2 pfet_01v8     0.42 0.25 1  HB   SPL  HY   VDDD
+        XMHP4 pfet_01v8     0.42 0.25 1  HY   CLKF VDDD VDDD
         XMHN3 nfet_01v8     0.42 0.15 1  HOLD HB   VSSD VSSD
         XMHP3 pfet_01v8     0.84 0.25 1  HOLD HB   VDDD VDDD
     }
     testmux {
-        XMIN  nfet_01v8     0.42 0.15 1  TESTB TEST  VSSD VSSD
-        XMIP  pfet_01v8     0.84 0.25 1  TESTB TEST  VDDD VDDD
-        XMGN1 nfet_01v8_lvt 1    0.15 1  COL   TESTB INP  VSSD
-        XMGP1 pfet_01v8_lvt 2    0.35 1  COL   TEST  INP  VDDD
-        XMGN2 nfet_01v8_lvt 1    0.15 1  RAMP  TESTB INN  VSSD
-        XMGP2 pfet_01v8_lvt 2    0.35 1  RAMP  TEST  INN  VDDD
-        XMGN3 nfet_01v8_lvt 1    0.15 1  TPA   TEST  INP  VSSD
-        XMGP3 pfet_01v8_lvt 2    0.35 1  TPA   TESTB INP  VDDD
-        XMGN4 nfet_01v8_lvt 1    0.15 1  TPB   TEST  INN  VSSD
-        XMGP4 pfet_01v8_lvt 2    0.35 1  TPB   TESTB INN  VDDD
+        XMIN  nfet_01v8     0.84 0.15 1  TESTB TEST  VSSD VSSD
+        XMIP  pfet_01v8     1.68 0.25 1  TESTB TEST  VDDD VDDD
+        XMGN1 nfet_01v8_lvt 6    0.5  2  INP   TESTB COL  VSSD
+        XMGP1 pfet_01v8     24   0.25 24 INP   TEST  COL  VDDD
+        XMGN2 nfet_01v8_lvt 6    0.5  2  INN   TESTB RAMP VSSD
+        XMGP2 pfet_01v8     24   0.25 24 INN   TEST  RAMP VDDD
+        XMGN3 nfet_01v8_lvt 6    0.5  2  INP   TEST  TPA  VSSD
+        XMGP3 pfet_01v8     24   0.25 24 INP   TESTB TPA  VDDD
+        XMGN4 nfet_01v8_lvt 6    0.5  2  INN   TEST  TPB  VSSD
+        XMGP4 pfet_01v8     24   0.25 24 INN   TESTB TPB  VDDD
     }
     preamp {
-        XMN1  nfet_01v8_lvt 8    1    4  F1 INP SN   VSSA
-        XMN2  nfet_01v8_lvt 8    1    4  F2 INN SN   VSSA
-        XMNT  nfet_01v8     4    4    2  TN NB  VSSA VSSA
-        XMNS  nfet_01v8     2    0.15 1  SN EN  TN   VSSA
-        XMP1  pfet_01v8_lvt 8    1    4  S1 INP SP   VDDA
-        XMP2  pfet_01v8_lvt 8    1    4  S2 INN SP   VDDA
-        XMPT  pfet_01v8     4    4    2  TP PB  VDDA VDDA
+        XMP1  pfet_01v8_lvt 16   2    4  S1 INP SP   VDDA
+        XMP2  pfet_01v8_lvt 16   2    4  S2 INN SP   VDDA
+        XMPT  pfet_01v8     8    6    4  TP PB  VDDA VDDA
         XMPS  pfet_01v8     2    0.25 1  SP ENB TP   VDDA
-        XMS1  pfet_01v8     4    4    2  U1 PB  VDDA VDDA
-        XMS2  pfet_01v8     4    4    2  U2 PB  VDDA VDDA
-        XMSS1 pfet_01v8     2    0.25 1  F1 ENB U1   VDDA
-        XMSS2 pfet_01v8     2    0.25 1  F2 ENB U2   VDDA
-        XMC1  pfet_01v8_lvt 4    0.5  2  S1 PC  F1   VDDA
-        XMC2  pfet_01v8_lvt 4    0.5  2  S2 PC  F2   VDDA
-        XMK1  nfet_01v8     4    8    2  K1 NB  VSSA VSSA
-        XMK2  nfet_01v8     4    8    2  K2 NB  VSSA VSSA
-        XMKS1 nfet_01v8     2    0.15 1  S1 EN  K1   VSSA
-        XMKS2 nfet_01v8     2    0.15 1  S2 EN  K2   VSSA
-        XMD1  nfet_01v8     4    0.5  2  D1 NC  S1   VSSA
-        XMD2  nfet_01v8     4    0.5  2  D2 NC  S2   VSSA
+        XMN1  nfet_01v8_lvt 16   2    4  F1 INP SN   VSSA
+        XMN2  nfet_01v8_lvt 16   2    4  F2 INN SN   VSSA
+        XMNS  nfet_01v8     2    0.15 1  SN EN  TN   VSSA
+        XMNT  nfet_01v8     8    8    4  TN NB  VSSA VSSA
+        XMS1  pfet_01v8     10   6    5  F1 PB  VDDA VDDA
+        XMS2  pfet_01v8     10   6    5  F2 PB  VDDA VDDA
+        XMC1  pfet_01v8_lvt 4    0.6  2  G1 PC  F1   VDDA
+        XMC2  pfet_01v8_lvt 4    0.6  2  G2 PC  F2   VDDA
+        XMCS1 nfet_01v8     1    0.15 1  G1 EN  S1   VSSA
+        XMCS2 nfet_01v8     1    0.15 1  G2 EN  S2   VSSA
+        XMK1  nfet_01v8     20   8    10 S1 NB  VSSA VSSA
+        XMK2  nfet_01v8     20   8    10 S2 NB  VSSA VSSA
+        XMD1  nfet_01v8_lvt 24   0.6  6  D1 NC  S1   VSSA
+        XMD2  nfet_01v8_lvt 24   0.6  6  D2 NC  S2   VSSA
         XMDS1 nfet_01v8     1    0.15 1  OP EN  D1   VSSA
         XMDS2 nfet_01v8     1    0.15 1  ON EN  D2   VSSA
     }
@@ -107,12 +123,16 @@ set RING   0.41  ;# guard ring tap width
 # DRAWING
 proc um {v} {format %.3fum $v}
 proc snap {v} {expr {round($v / 0.005) * 0.005}}
+set plan 0
+set fixed {}
 proc R {layer x1 y1 x2 y2} {
+    if {$::plan} return
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 proc L {text layer x1 y1 x2 y2} {
+    if {$::plan} return
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $text c $layer
 }
@@ -126,28 +146,20 @@ proc abba {a b} {
     set n [lindex $dev($a) 3]
     concat [reps $a [expr {$n / 2}]] [reps $b $n] [reps $a [expr {$n - $n / 2}]]
 }
-# One of two rows of a cross-quad: half of each
-proc half {a b} {
-    global dev
-    set n [lindex $dev($a) 3]
-    concat [reps $a [expr {$n / 2}]] [reps $b [expr {$n / 2}]]
-}
-# Dummies at both ends: sharing the diffusion where the island ends on its source, else
-# separate and tied to the rail, which keeps their gates off the drains
-proc cc {fingers} {
+# Dummies at both ends of an island of fingers, as islands: an end on its finger's source shares
+# the diffusion (D), any other end gets a dummy in a diffusion of its own, tied to the rail, which
+# keeps dummy gates off the drains; a lone dummy may be shorter (L) than the long devices it flanks
+proc dummies {fingers {l ""}} {
     global dev
     set nets [terminals $fingers]
     set a [lindex $fingers 0]; set b [lindex $fingers end]
-    if {[lindex $nets 0] eq [lindex $dev($a) 6] && [lindex $nets end] eq [lindex $dev($b) 6]} {
-        return [list [concat D $fingers D]]
-    }
-    list [list DUM $a] $fingers [list DUM $b]
-}
-# Two devices with no shared net: A's halves in islands of their own on either side of B
-proc inter {a b} {
-    global dev
-    set n [lindex $dev($a) 3]
-    list [list DUM $a] [reps $a [expr {$n / 2}]] [reps $b $n] [concat ~ [reps $a [expr {$n - $n / 2}]]] [list DUM $a]
+    set out {}
+    set isl $fingers
+    if {[lindex $nets 0] eq [lindex $dev($a) 6]} {set isl [concat D $isl]} else {lappend out [list DUM $a {*}$l]}
+    if {[lindex $nets end] eq [lindex $dev($b) 6]} {lappend isl D}
+    lappend out $isl
+    if {[lindex $nets end] ne [lindex $dev($b) 6]} {lappend out [list DUM $b {*}$l]}
+    return $out
 }
 
 # Terminal nets along an island, each shared by the fingers on its two sides; D is a dummy
@@ -176,9 +188,13 @@ proc RV {layer x1 v1 x2 v2} {R $layer $x1 [Y $v1] $x2 [Y $v2]}
 
 # Metal 1 from a terminal to its net's track in the channel on that side, if there is one
 proc strap {net x v0 side} {
-    global chan track via1
+    global chan track via1 uses
     set c $chan($side)
-    if {![info exists track($c,$net)]} {return 0}
+    incr uses($net)
+    if {![info exists track($c,$net)]} {
+        lappend uses(-) $net $c
+        return 0
+    }
     set yt $track($c,$net)
     set dir [expr {$yt > [Y $v0] ? 1 : -1}]
     R m1 [expr {$x - 0.13}] [Y $v0] [expr {$x + 0.13}] [expr {$yt + $dir * 0.16}]
@@ -192,7 +208,8 @@ proc contacts {layer x w} {
 }
 
 # ISLAND: one diffusion with its fingers; returns its right edge
-#   TAP: the row's well or substrate tap; {DUM DEV}: a lone dummy of DEV's size on the rail;
+#   TAP: the row's well or substrate tap; {DUM DEV ?L?}: a lone dummy of DEV's width and length,
+#   or length L, on the rail;
 #   D: a dummy whose gate is tied to the terminal it shares; a leading ~ mirrors the island
 proc island {type x0 spec} {
     global dev E SD PAD wrow sub well count
@@ -213,6 +230,7 @@ proc island {type x0 spec} {
         set fingers D
         set refs [list [lindex $spec 1]]
         set nets [list $rail $rail]
+        set lens [list [lindex [concat [lindex $dev([lindex $spec 1]) 2] [lindex $spec 2]] end]]
     } else {
         set fingers $spec
         set nets [terminals [expr {$mirror ? [lreverse $spec] : $spec}]]
@@ -228,6 +246,7 @@ proc island {type x0 spec} {
             }
             lappend refs $f
         }
+        set lens [lmap f $refs {lindex $dev($f) 2}]
     }
     set n [llength $fingers]
     lassign $dev([lindex $refs 0]) model w - nf
@@ -242,9 +261,9 @@ proc island {type x0 spec} {
     set x [expr {$x0 + $E}]
     set xs(0) [expr {$x0 + $E / 2}]
     for {set i 0} {$i < $n} {incr i} {
-        set l [lindex $dev([lindex $refs $i]) 2]
+        set l [lindex $lens $i]
         if {$i > 0} {
-            set lp [lindex $dev([lindex $refs [expr {$i - 1}]]) 2]
+            set lp [lindex $lens [expr {$i - 1}]]
             set sd [expr {max($SD, 0.21 + (max($lp, $PAD) - $lp) / 2 + (max($l, $PAD) - $l) / 2)}]
             set xs($i) [expr {$x + $sd / 2}]
             set x [expr {$x + $sd}]
@@ -295,141 +314,235 @@ proc width {type islands} {
 }
 
 # BLOCK: a stack of channels and rows from bottom to top, its risers and its pins
-#   {ch NAME {nets, bottom to top; - leaves a track free}}: metal 2 tracks
+#   {ch NAME {nets, bottom to top; - leaves a track free} ?fixed?}: metal 2 tracks, shared by nets
+#     whose spans lie apart, or with fixed, one for each net in the order listed (as in every
+#     channel of the blocks named in fixed), which keeps matched nets' neighbours alike
+#   {tap NAME NET}: a tap stripe across the block on NET, the well's or the substrate's, which keeps
+#     the middle of long rows within the latch-up reach of a tap; it stands between two channels
 #   {row NAME n|p flip {islands}}: flip 0 has the gates below the row, 1 above; the channel on
-#     the gate side takes the gates, the one on the other side the sources and drains
-#   risers {NET X}: metal 3 through every track of NET, labelled where NET is a port
+#     the gate side takes the gates, the one on the other side the sources and drains. Two rows
+#     share a channel only where they are drawn alike, so that each x brings one net from both sides
+#   risers {NET X ?full?}: metal 3 through every track of NET, labelled where NET is a port; full
+#     runs it through the whole block, as a shield beside a matched net's riser
+#   matched(NAME) {{NET NET} ...}: pairs of nets whose tracks run equally long in each channel
 #   ring NET: a p tap ring on NET around the block, over a substrate of its own
 proc block {name stack risers {wellnet VDDD} {subnet VSSD} {ring ""}} {
-    global dev devs TP TW MARGIN RW GAP RING yb sgn wrow chan track via1 reach sub well ports pin count
+    global dev devs TP TW MARGIN RW GAP RING yb sgn wrow chan track via1 reach sub well ports pin count uses
     array unset dev; array set dev $devs($name)
-    array unset track; array unset via1; array unset reach; array unset count
     set sub $subnet; set well $wellnet
-    set stack [subst $stack]
+    set stack [uplevel #0 [list subst $stack]]
     cellname create $name
     load $name
-    # Heights
-    set y 0
+    # Each block is laid out twice: first with no height, to find where the vias of each net fall
+    # along its channel, then drawn, with nets whose spans lie apart sharing a track
     foreach item $stack {
-        lassign $item kind id a b c
-        if {$kind eq "ch"} {
-            set y [expr {$y + $MARGIN}]
-            foreach net $a {
-                if {$net ne "-"} {set track($id,$net) [expr {$y + $TW / 2}]}
-                set y [expr {$y + $TP}]
-            }
-            set y [expr {$y - $TP + $TW + $MARGIN}]
-        } else {
-            set w 0.42
-            foreach isl $c {
-                foreach f $isl {
-                    if {[info exists dev($f)]} {
-                        lassign $dev($f) - wd - nf
-                        set w [expr {max($w, $wd / $nf)}]
+        lassign $item kind id a
+        if {$kind eq "tap"} {set stripe($id) $a}
+        if {$kind in {ch tap}} {
+            foreach net $a {if {$net ne "-"} {set slot($id,$net) 0}}
+            set slots($id) 1
+            set chnets($id) [lsearch -all -inline -not -exact $a -]
+            if {[lindex $item 3] eq "fixed" || $name in $::fixed} {set chfixed($id) $a}
+        }
+    }
+    set xs [lsort -real -index 1 $risers]
+    foreach r [lrange $xs 0 end-1] r2 [lrange $xs 1 end] {
+        if {[lindex $r2 1] - [lindex $r 1] < 0.7 - 1e-6} {error "$name: risers $r and $r2 are less than 0.7 um apart"}
+    }
+    foreach ::plan {1 0} {
+        if {!$::plan} {
+            # Matched nets run equally long in every channel that holds both
+            foreach pair [lindex [array get ::matched $name] 1] {
+                foreach id [array names slots] {
+                    set xs {}
+                    foreach net $pair {
+                        set xs [concat $xs [lindex [array get via1 $id,$net] 1] [lindex [array get reach $id,$net] 1]]
                     }
+                    if {![info exists slot($id,[lindex $pair 0])] || ![info exists slot($id,[lindex $pair 1])] || $xs eq {}} continue
+                    foreach net $pair {set extra($id,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]}
                 }
             }
-            set wr($id) $w
-            if {$b} {
-                set base($id) [expr {$y + 0.13 + $w}]
-                set y [expr {$base($id) + 0.565}]
-            } else {
-                set base($id) [expr {$y + 0.565}]
-                set y [expr {$base($id) + $w + 0.13}]
+            # In the order listed, each net takes the lowest track that is free along its span; a fixed
+            # channel keeps a track for each net, in its order
+            foreach {id nets} [array get chfixed] {
+                foreach net $nets i [lsearch -all $nets *] {if {$net ne "-"} {set slot($id,$net) $i}}
+                set slots($id) [llength $nets]
+            }
+            foreach id [array names slots] {
+                if {[info exists chfixed($id)]} continue
+                set taken {}
+                foreach net $chnets($id) {
+                    set k $id,$net
+                    set xs [concat [lindex [array get via1 $k] 1] [lindex [array get reach $k] 1] [lindex [array get extra $k] 1]]
+                    if {$xs eq {}} continue
+                    set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
+                    for {set i 0} {$i < [llength $taken]} {incr i} {
+                        set free 1
+                        foreach {ya yb} [lindex $taken $i] {if {$xa < $yb + 0.7 && $ya < $xb + 0.7} {set free 0}}
+                        if {$free} break
+                    }
+                    if {$i == [llength $taken]} {lappend taken {}}
+                    lset taken $i [concat [lindex $taken $i] $xa $xb]
+                    set slot($k) $i
+                }
+                set slots($id) [expr {max(1, [llength $taken])}]
             }
         }
-    }
-    set top $y
-    # Rows, centred on x = 0
-    set x0 0; set x1 0
-    set wells {}
-    set prev ""
-    for {set i 0} {$i < [llength $stack]} {incr i} {
-        lassign [lindex $stack $i] kind id a b c
-        if {$kind eq "ch"} {set prev $id; continue}
-        set next [lindex $stack [expr {$i + 1}] 1]
-        set yb $base($id)
-        set sgn [expr {$b ? -1 : 1}]
-        set wrow $wr($id)
-        if {$b} {array set chan [list g $next sd $prev]} else {array set chan [list g $prev sd $next]}
-        set x [snap [expr {-[width $a $c] / 2}]]
-        set xa $x
-        foreach isl $c {set x [expr {[island $a $x $isl] + $GAP}]}
-        set x [expr {$x - $GAP}]
-        set x0 [expr {min($x0, $xa)}]; set x1 [expr {max($x1, $x)}]
-        if {$a eq "p"} {
-            set ys [lsort -real [list [Y -0.18] [Y [expr {$wrow + 0.18}]]]]
-            lappend wells [list [expr {$xa - 0.18}] [lindex $ys 0] [expr {$x + 0.18}] [lindex $ys 1] $i]
+        array unset track; array unset via1; array unset reach; array unset count; array unset uses
+        array unset pin $name,*
+        # Heights
+        set y 0
+        foreach item $stack {
+            lassign $item kind id a b c
+            if {$kind in {ch tap}} {
+                set y [expr {$y + $MARGIN}]
+                foreach k [array names slot $id,*] {
+                    set track($k) [expr {$y + $slot($k) * $TP + $TW / 2}]
+                }
+                set y [expr {$y + ($slots($id) - 1) * $TP + $TW + $MARGIN}]
+            } else {
+                set w 0.42
+                foreach isl $c {
+                    foreach f $isl {
+                        if {[info exists dev($f)]} {
+                            lassign $dev($f) - wd - nf
+                            set w [expr {max($w, $wd / $nf)}]
+                        }
+                    }
+                }
+                set wr($id) $w
+                if {$b} {
+                    set base($id) [expr {$y + 0.13 + $w}]
+                    set y [expr {$base($id) + 0.565}]
+                } else {
+                    set base($id) [expr {$y + 0.565}]
+                    set y [expr {$base($id) + $w + 0.13}]
+                }
+            }
         }
-    }
-    foreach d [array names dev] {
-        if {[lindex [array get count $d] 1] != [lindex $dev($d) 3]} {
-            error "$name: $d has [lindex [array get count $d] 1] fingers drawn and nf = [lindex $dev($d) 3]"
+        set top $y
+        # Rows, centred on x = 0
+        set x0 0; set x1 0; set px0 0; set px1 0
+        set wells {}
+        set prev ""
+        for {set i 0} {$i < [llength $stack]} {incr i} {
+            lassign [lindex $stack $i] kind id a b c
+            if {$kind in {ch tap}} {set prev $id; continue}
+            set next [lindex $stack [expr {$i + 1}] 1]
+            set yb $base($id)
+            set sgn [expr {$b ? -1 : 1}]
+            set wrow $wr($id)
+            if {$b} {array set chan [list g $next sd $prev]} else {array set chan [list g $prev sd $next]}
+            set x [snap [expr {-[width $a $c] / 2}]]
+            set xa $x
+            foreach isl $c {set x [expr {[island $a $x $isl] + $GAP}]}
+            set x [expr {$x - $GAP}]
+            set x0 [expr {min($x0, $xa)}]; set x1 [expr {max($x1, $x)}]
+            if {$a eq "p"} {
+                set px0 [expr {min($px0, $xa)}]; set px1 [expr {max($px1, $x)}]
+                set ys [lsort -real [list [Y -0.18] [Y [expr {$wrow + 0.18}]]]]
+                lappend wells [list [expr {$xa - 0.18}] [lindex $ys 0] [expr {$x + 0.18}] [lindex $ys 1] $i]
+            }
         }
-    }
-    # One n-well over PMOS rows with no NMOS row between them
-    set merged {}
-    foreach wl $wells {
-        lassign $wl ax0 ay0 ax1 ay1 ai
-        lassign [lindex $merged end] bx0 by0 bx1 by1 bi
-        if {$merged ne {} && [lsearch -index 0 -exact [lrange $stack $bi+1 $ai-1] row] < 0} {
-            lset merged end [list [expr {min($ax0, $bx0)}] $by0 [expr {max($ax1, $bx1)}] $ay1 $ai]
-        } else {
-            lappend merged $wl
+        foreach d [array names dev] {
+            if {[lindex [array get count $d] 1] != [lindex $dev($d) 3]} {
+                error "$name: $d has [lindex [array get count $d] 1] fingers drawn and nf = [lindex $dev($d) 3]"
+            }
         }
-    }
-    foreach wl $merged {R nwell {*}[lrange $wl 0 3]}
-    # Guard ring, tied to the ring net's tracks at both ends, and its substrate (81/53)
-    if {$ring ne ""} {
+        # A terminal may go without a track only on a net that it alone has, inside its island
+        foreach {net c} [lindex [array get uses -] 1] {
+            if {$uses($net) > 1 || $net in $ports($name)} {error "$name: $net has no track in channel $c"}
+        }
+        # A net with tracks in two channels needs a riser
+        foreach k [array names track] {
+            lassign [split $k ,] c net
+            if {[llength [array names track *,$net]] > 1 && [lsearch -index 0 -exact $risers $net] < 0} {
+                error "$name: $net has tracks in several channels and no riser"
+            }
+        }
+        # One n-well over PMOS rows with no NMOS row between them
+        set merged {}
+        foreach wl $wells {
+            lassign $wl ax0 ay0 ax1 ay1 ai
+            lassign [lindex $merged end] bx0 by0 bx1 by1 bi
+            if {$merged ne {} && [lsearch -index 0 -exact [lrange $stack $bi+1 $ai-1] row] < 0} {
+                lset merged end [list [expr {min($ax0, $bx0)}] $by0 [expr {max($ax1, $bx1)}] $ay1 $ai]
+            } else {
+                lappend merged $wl
+            }
+        }
+        foreach wl $merged {R nwell {*}[lrange $wl 0 3]}
+        # Tap stripes: a substrate stripe runs into the guard ring, a well stripe stays in its n-well
         set rx0 [expr {$x0 - 1.2}]; set rx1 [expr {$x1 + 1.2}]
-        set ry0 -0.8; set ry1 [expr {$top + 0.8}]
-        foreach {ax0 ay0 ax1 ay1} [list $rx0 $ry0 $rx1 [expr {$ry0 + $RING}] \
-                $rx0 [expr {$ry1 - $RING}] $rx1 $ry1 \
-                $rx0 $ry0 [expr {$rx0 + $RING}] $ry1 \
-                [expr {$rx1 - $RING}] $ry0 $rx1 $ry1] {
-            R psd $ax0 $ay0 $ax1 $ay1
-            R psc [expr {$ax0 + 0.12}] [expr {$ay0 + 0.12}] [expr {$ax1 - 0.12}] [expr {$ay1 - 0.12}]
+        foreach {id net} [array get stripe] {
+            set yt $track($id,$net)
+            set ay0 [expr {$yt - $RING / 2}]; set ay1 [expr {$yt + $RING / 2}]
+            if {$net eq $well} {
+                set ax0 $px0; set ax1 $px1
+                R nsd $ax0 $ay0 $ax1 $ay1
+                R nsc [expr {$ax0 + 0.12}] [expr {$ay0 + 0.12}] [expr {$ax1 - 0.12}] [expr {$ay1 - 0.12}]
+            } else {
+                if {$ring eq ""} {set ax0 $x0; set ax1 $x1} else {set ax0 $rx0; set ax1 $rx1}
+                R psd $ax0 $ay0 $ax1 $ay1
+                R psc [expr {$ax0 + 0.12}] [expr {$ay0 + 0.12}] [expr {$ax1 - 0.12}] [expr {$ay1 - 0.12}]
+            }
             R li [expr {$ax0 + 0.04}] [expr {$ay0 + 0.04}] [expr {$ax1 - 0.04}] [expr {$ay1 - 0.04}]
             R mcon [expr {$ax0 + 0.12}] [expr {$ay0 + 0.12}] [expr {$ax1 - 0.12}] [expr {$ay1 - 0.12}]
             R m1 [expr {$ax0 + 0.06}] [expr {$ay0 + 0.06}] [expr {$ax1 - 0.06}] [expr {$ay1 - 0.06}]
+            for {set x [expr {$ax0 + 1.0}]} {$x < $ax1 - 0.9} {set x [expr {$x + 4.0}]} {lappend via1($id,$net) $x}
         }
-        foreach k [array names track *,$ring] {
-            lappend via1($k) [expr {$rx0 + $RING / 2}] [expr {$rx1 - $RING / 2}]
+        # Guard ring, tied to the ring net's tracks at both ends, and its substrate (81/53)
+        if {$ring ne ""} {
+            set ry0 -0.8; set ry1 [expr {$top + 0.8}]
+            foreach {ax0 ay0 ax1 ay1} [list $rx0 $ry0 $rx1 [expr {$ry0 + $RING}] \
+                    $rx0 [expr {$ry1 - $RING}] $rx1 $ry1 \
+                    $rx0 $ry0 [expr {$rx0 + $RING}] $ry1 \
+                    [expr {$rx1 - $RING}] $ry0 $rx1 $ry1] {
+                R psd $ax0 $ay0 $ax1 $ay1
+                R psc [expr {$ax0 + 0.12}] [expr {$ay0 + 0.12}] [expr {$ax1 - 0.12}] [expr {$ay1 - 0.12}]
+                R li [expr {$ax0 + 0.04}] [expr {$ay0 + 0.04}] [expr {$ax1 - 0.04}] [expr {$ay1 - 0.04}]
+                R mcon [expr {$ax0 + 0.12}] [expr {$ay0 + 0.12}] [expr {$ax1 - 0.12}] [expr {$ay1 - 0.12}]
+                R m1 [expr {$ax0 + 0.06}] [expr {$ay0 + 0.06}] [expr {$ax1 - 0.06}] [expr {$ay1 - 0.06}]
+            }
+            foreach k [array names track *,$ring] {
+                lappend via1($k) [expr {$rx0 + $RING / 2}] [expr {$rx1 - $RING / 2}]
+            }
+            R isosub [expr {$rx0 - 0.5}] [expr {$ry0 - 0.5}] [expr {$rx1 + 0.5}] [expr {$ry1 + 0.5}]
         }
-        R isosub [expr {$rx0 - 0.5}] [expr {$ry0 - 0.5}] [expr {$rx1 + 0.5}] [expr {$ry1 + 0.5}]
-    }
-    # Risers
-    foreach r $risers {
-        lassign $r net x
-        set ys {}
-        foreach k [array names track *,$net] {
-            lappend ys $track($k)
-            lappend reach($k) $x
-            R via2 [expr {$x - 0.14}] [expr {$track($k) - 0.14}] [expr {$x + 0.14}] [expr {$track($k) + 0.14}]
+        # Risers
+        foreach r $risers {
+            lassign $r net x full
+            set ys {}
+            foreach k [array names track *,$net] {
+                lappend ys $track($k)
+                lappend reach($k) $x
+                R via2 [expr {$x - 0.14}] [expr {$track($k) - 0.14}] [expr {$x + 0.14}] [expr {$track($k) + 0.14}]
+            }
+            if {$ys eq {}} {error "$name: no track for $net"}
+            set y0 [expr {min([tcl::mathfunc::min {*}$ys] - 0.5, [tcl::mathfunc::max {*}$ys] - 1)}]
+            set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.5, $y0 + 1)}]
+            if {$full eq "full"} {set y0 [expr {min($y0, 0.3)}]; set y1 [expr {max($y1, $top - 0.3)}]}
+            R m3 [expr {$x - $RW / 2}] $y0 [expr {$x + $RW / 2}] $y1
+            lappend pin($name,$net) [list $x $y0 $y1]
+            set idx [lsearch -exact $ports($name) $net]
+            if {$idx >= 0 && !$::plan} {
+                L $net m3 [expr {$x - $RW / 2}] $y0 [expr {$x + $RW / 2}] $y1
+                port make [expr {$idx + 1}]
+            }
         }
-        if {$ys eq {}} {error "$name: no track for $net"}
-        set y0 [expr {min([tcl::mathfunc::min {*}$ys] - 0.5, [tcl::mathfunc::max {*}$ys] - 1)}]
-        set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.5, $y0 + 1)}]
-        R m3 [expr {$x - $RW / 2}] $y0 [expr {$x + $RW / 2}] $y1
-        lappend pin($name,$net) [list $x $y0 $y1]
-        set idx [lsearch -exact $ports($name) $net]
-        if {$idx >= 0} {
-            L $net m3 [expr {$x - $RW / 2}] $y0 [expr {$x + $RW / 2}] $y1
-            port make [expr {$idx + 1}]
+        # Tracks, each from its first via to its last
+        foreach k [array names track] {
+            if {![info exists via1($k)]} {set via1($k) {}}
+            set yt $track($k)
+            set xs [lsort -real [concat $via1($k) [lindex [array get reach $k] 1] [lindex [array get extra $k] 1]]]
+            if {$xs eq {}} {continue}
+            R m2 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - $TW / 2}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + $TW / 2}]
+            foreach x $via1($k) {
+                R via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+            }
+            set x [expr {[lindex $xs 0] - 0.17}]
+            L [lindex [split $k ,] 1] m2 $x $yt $x $yt
         }
-    }
-    # Tracks, each from its first via to its last
-    foreach k [array names track] {
-        if {![info exists via1($k)]} {set via1($k) {}}
-        set yt $track($k)
-        set xs [lsort -real [concat $via1($k) [lindex [array get reach $k] 1]]]
-        if {$xs eq {}} {continue}
-        R m2 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - $TW / 2}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + $TW / 2}]
-        foreach x $via1($k) {
-            R via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
-        }
-        set x [expr {[lindex $xs 0] - 0.17}]
-        L [lindex [split $k ,] 1] m2 $x $yt $x $yt
     }
     foreach p $ports($name) {
         if {![info exists pin($name,$p)]} {error "$name: port $p has no riser"}
@@ -454,77 +567,114 @@ block apc {
     {VSSD -2.8} {CLK -2.1} {LP -1.4} {LN -0.7} {CLKB 0} {CLKI 0.7} {ENB 1.4} {EN 2.1} {VDDD 2.8}
 }
 
-# TEST MUX: transmission gates from the column and ramp, or from the test pins
+# TEST MUX: transmission gates from the column and ramp, or from the test pins; the NMOS halves
+# in one row with INP and INN between the fingers of each gate, the PMOS halves a row each
 block testmux {
     {ch nsd {VSSD COL INP TPA TESTB TPB INN RAMP}}
-    {row N n 1 {TAP {XMGN1 XMGN3} XMIN {~ XMGN2 XMGN4} TAP}}
+    {row N n 1 {TAP {XMGN1 XMGN1} {XMGN3 XMGN3} XMIN {XMGN4 XMGN4} {XMGN2 XMGN2} TAP}}
     {ch ng {TEST TESTB}}
-    {ch pg {TEST TESTB}}
-    {row P p 0 {TAP {XMGP1 XMGP3} XMIP {~ XMGP2 XMGP4} TAP}}
-    {ch psd {COL INP TPA TESTB TPB INN RAMP VDDD}}
+    {ch p1g {TEST}}
+    {row P1 p 0 {TAP {[all XMGP1]} XMIP TAP}}
+    {ch p1sd {COL INP TESTB VDDD}}
+    {ch p3sd {TPA INP VDDD}}
+    {row P3 p 1 {TAP {[all XMGP3]} TAP}}
+    {ch p34g {TESTB}}
+    {row P4 p 0 {TAP {[all XMGP4]} TAP}}
+    {ch p4sd {TPB INN VDDD}}
+    {ch p2sd {RAMP INN VDDD}}
+    {row P2 p 1 {TAP {[all XMGP2]} TAP}}
+    {ch p2g {TEST}}
 } {
     {VSSD -3.5} {COL -2.8} {INP -2.1} {TPA -1.4} {TESTB -0.7} {TEST 0} {TPB 1.4} {INN 2.1} {RAMP 2.8} {VDDD 3.5}
 }
 
 # LATCH: the cross-coupled pair, its reset and the split detectors mirrored about x = 0,
-# with the reset delay and the foot control in rows of their own below and above
+# with the reset and foot delay chains and the foot control in rows of their own below and above
 block latch {
-    {ch xg {CLKI D1 CLKR SPL LP LN HB HOLD}}
-    {row XN n 0 {TAP XMD1N XMD1C {XMD2N XMNF} {XMSN1 XMSN2 XMHN2 XMHN1} XMHN3 TAP}}
-    {ch xsd {D1 CLKR SPL HB HOLD FT VSSD}}
-    {ch lsd {VSSD FT LP DP OP ON DN LN}}
+    {ch xg {CLKI D1 D2 D3 D4 D5 CLKR E1 E2 E3 CLKF HOLD LP LN SPL HB}}
+    {row XN n 0 {TAP {XMD1N XMD2N} {XMD3N XMD4N} {XMD5N XMF1N} {XMF2N XMF3N} {XMF4N XMHN4} {XMD6N XMNF}
+        {XMSN1 XMSN2 XMHN2 XMHN1} XMHN3 TAP}}
+    {ch xsd {VSSD D1 D2 D3 D4 D5 CLKR E1 E2 E3 CLKF HX FT SPL HB HOLD}}
+    {ch lsd {FT LP DP OP ON DN LN VSSD} fixed}
     {row LN n 1 {TAP {XMBN1 XMTN1} {XMN7 XMN8} {XMTN2 XMBN2} TAP}}
-    {ch lng {DP OP ON DN}}
-    {ch lpg {CLKR DP OP ON DN}}
+    {ch lng {DP OP ON DN} fixed}
+    {ch lpg {CLKR DP OP ON DN} fixed}
     {row LP p 0 {TAP XMBP1 XMTP1 XMR1 {XMP5 XMP6} {~ XMR2} {~ XMTP2} {~ XMBP2} TAP}}
-    {ch lpsd {LP DP OP ON DN LN VDDD}}
-    {ch xpsd {VDDD D1 CLKR SPL HB HOLD}}
-    {row XP p 1 {TAP XMD1P XMD2P {XMSP1 XMSP2 XMHP2 XMHP1} XMHP3 TAP}}
-    {ch xpg {CLKI D1 CLKR SPL LP LN HB}}
+    {ch lpsd {LP DP OP VDDD ON DN LN} fixed}
+    {ch xpsd {VDDD D1 D2 D3 D4 D5 CLKR E1 E2 E3 CLKF SPL HB HOLD}}
+    {row XP p 1 {TAP {XMD1P XMD2P} {XMD3P XMD4P} {XMD5P XMF1P} {XMF2P XMF3P}
+        {XMF4P XMHP4 XMHP2 XMHP1 XMSP1 XMSP2} XMD6P XMHP3 TAP}}
+    {ch xpg {CLKI D1 D2 D3 D4 D5 CLKR E1 E2 E3 CLKF SPL HB LP LN}}
 } {
-    {VSSD -5.6} {CLKI -4.9} {LP -4.2} {DP -3.5} {OP -2.8} {CLKR -2.1} {SPL -1.4} {HB -0.7} {FT 0}
-    {HOLD 0.7} {D1 2.1} {ON 2.8} {DN 3.5} {LN 4.2} {VDDD 5.6}
+    {D5 -7.7} {CLKI -7.0} {D1 -6.3} {D2 -5.6} {D3 -4.9} {D4 -4.2} {LP -3.5} {DP -2.8} {OP -2.1}
+    {VSSD -1.4 full} {FT -0.7} {CLKR 0} {HB 0.7} {VDDD 1.4 full} {ON 2.1} {DN 2.8} {LN 3.5}
+    {SPL 4.2} {E1 4.9} {E2 5.6} {E3 6.3} {CLKF 7.0} {HOLD 7.7}
 }
 
-# PREAMPLIFIER: NMOS rows below, PMOS rows above, in a VSSA tap ring over a substrate of its own;
-# pairs ABBA with dummies, sinks and sources cross-quad over two rows, cascodes interleaved
-block preamp {
-    {ch c0 {VSSA K1 K2}}
-    {row N1a n 1 {TAP [cc [half XMK1 XMK2]] TAP}}
-    {ch c1 {NB}}
-    {row N1b n 0 {TAP [cc [half XMK2 XMK1]] TAP}}
-    {ch c2 {VSSA K1 K2}}
-    {ch c3 {VSSA TN SN F1 F2 S1 S2 K1 K2}}
-    {row N2 n 1 {TAP {[all XMNT]} XMNS XMKS1 [cc [abba XMN1 XMN2]] {~ XMKS2} TAP}}
-    {ch c4 {NB EN INP INN}}
-    {ch c5 {NC EN}}
-    {row N3 n 0 {TAP [inter XMD1 XMD2] XMDS1 {~ XMDS2} TAP}}
-    {ch c6 {VSSA S1 S2 D1 D2 OP ON}}
-    {ch c7 {S1 S2 F1 F2 U1 U2 VDDA}}
-    {row P3 p 1 {TAP [inter XMC1 XMC2] XMSS1 {~ XMSS2} TAP}}
-    {ch c8 {PC ENB}}
-    {ch c9 {PB ENB INP INN}}
-    {row P2 p 0 {TAP {[all XMPT]} XMPS [cc [abba XMP1 XMP2]] TAP}}
-    {ch c10 {VDDA TP SP S1 S2}}
-    {ch c11 {VDDA U1 U2}}
-    {row P1a p 1 {TAP [cc [half XMS1 XMS2]] TAP}}
-    {ch c12 {PB}}
-    {row P1b p 0 {TAP [cc [half XMS2 XMS1]] TAP}}
-    {ch c13 {VDDA U1 U2}}
-} {
-    {INP -15.1} {INN -10.9} {ENB -1.6} {EN -0.9} {OP 6.2} {ON 11.8}
-    {NB -7.0} {NC -6.3} {VSSA -5.6} {VDDA 2.8} {PB 3.5} {PC 4.2}
-    {SN -4.9} {SP -4.2} {F1 -3.5} {F2 -2.8} {S1 0} {S2 0.7} {K1 1.4} {K2 2.1} {U1 1.4} {U2 2.1}
-} VDDA VSSA VSSA
-
-# CORE: the test mux, power control and latch stand above the preamplifier, each placed so
-# that its pins meet the preamplifier's pins of the same nets on straight metal 4 lines; the
-# other pins reach horizontal metal 3 lines above the blocks, or the core's edge
+# PREAMPLIFIER: NMOS rows below, PMOS rows above, in a VSSA tap ring over a substrate of its own.
+# Pairs ABBA with dummies; sinks ABBA in five equal rows that share their channels; cascodes ABBA
+# beside their pair; sources cross-coupled over two rows; the lone dummies of the long sinks and
+# sources 1 um long. Matched nets run equally long, in channels that keep their mirrored order
+proc sinks {} {concat TAP [dummies {XMK1 XMK2 XMK2 XMK1} 1] TAP}
+set cascodes {{DUM XMD1} XMD1 {XMD2 XMD2} {XMD1 XMD1} {XMD2 XMD2} {XMD1 XMD1} {XMD2 XMD2} {~ XMD1} {DUM XMD1}}
+set pcascodes {{DUM XMC1} XMC1 {XMC2 XMC2} {~ XMC1} {DUM XMC1}}
+# Pins shared with the blocks above, which stand side by side 1.5 um apart, centred on x = 0,
+# each such pin straight above its pin here
 proc bbox {cell} {
     load $cell
     select top cell
     lmap v [box values] {expr {$v * 0.005}}
 }
+set above {}
+set x 0.75
+foreach c {testmux apc latch} {lassign [bbox $c] x0 - x1; set x [expr {$x - ($x1 - $x0 + 1.5) / 2}]}
+foreach {c nets} {testmux {INP INN} apc {EN ENB} latch {OP ON}} {
+    lassign [bbox $c] x0 - x1
+    foreach net $nets {lappend above [list $net [snap [expr {$x - $x0 + [lindex $pin($c,$net) 0 0]}]]]}
+    set x [expr {$x + $x1 - $x0 + 1.5}]
+}
+set matched(preamp) {{S1 S2} {F1 F2} {G1 G2} {D1 D2} {OP ON} {INP INN}}
+lappend fixed preamp
+block preamp {
+    {ch k0 {S1 VSSA S2}}
+    {row K1 n 1 {[sinks]}}
+    {ch k1 {NB}}
+    {row K2 n 0 {[sinks]}}
+    {ch k2 {S1 VSSA S2}}
+    {row K3 n 1 {[sinks]}}
+    {ch k3 {NB}}
+    {row K4 n 0 {[sinks]}}
+    {ch k4 {S1 VSSA S2}}
+    {row K5 n 1 {[sinks]}}
+    {ch k5 {NB}}
+    {tap tk VSSA}
+    {ch t0 {NB EN}}
+    {row T n 0 {TAP {[all XMNT] XMNS} XMCS1 {~ XMCS2} XMDS1 {~ XMDS2} TAP}}
+    {ch t1 {TN SN - S1 G1 D1 OP VSSA ON D2 G2 S2}}
+    {tap tn VSSA}
+    {ch i0 {S1 F1 D1 VSSA SN D2 F2 S2}}
+    {row IN n 1 {TAP [dummies [abba XMN1 XMN2]] $cascodes TAP}}
+    {ch i1 {INP INN NC}}
+    {ch p0 {INP INN PC}}
+    {row PP p 0 {TAP [dummies [abba XMP1 XMP2]] $pcascodes TAP}}
+    {ch p1 {S1 F1 G1 SP VDDA G2 F2 S2}}
+    {tap tp VDDA}
+    {ch p2 {VDDA TP SP}}
+    {row PT p 1 {TAP {[all XMPT] XMPS} TAP}}
+    {ch p3 {PB ENB}}
+    {ch s0 {F1 VDDA F2}}
+    {row SA p 1 {TAP [dummies {XMS1 XMS2 XMS2 XMS1 XMS1} 1] TAP}}
+    {ch s1 {PB}}
+    {row SB p 0 {TAP [dummies {XMS2 XMS1 XMS1 XMS2 XMS2} 1] TAP}}
+    {ch s2 {F1 VDDA F2}}
+} [concat $above {
+    {VSSA -10.5} {NB -9.8} {NC -9.1} {PB -8.4} {PC -7.7} {VDDA 7.7} {SN -2.8} {SP 2.8}
+    {G1 -6.3} {F1 -5.6} {S1 -4.9} {D1 -4.2} {D2 4.2} {S2 4.9} {F2 5.6} {G2 6.3}
+}] VDDA VSSA VSSA
+
+# CORE: the test mux, power control and latch stand above the preamplifier, each placed so
+# that its pins meet the preamplifier's pins of the same nets on straight metal 4 lines; the
+# other pins reach horizontal metal 3 lines above the blocks, or the core's edge
 proc via3 {x y} {R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]}
 proc core {align lines edge} {
     global pin ports at
@@ -538,7 +688,7 @@ proc core {align lines edge} {
     foreach {c net} $align {
         lassign $bb($c) x0 y0 x1 y1
         set dx [expr {[lindex $pin(preamp,$net) 0 0] - [lindex $pin($c,$net) 0 0]}]
-        if {$x0 + $dx < $right + 1.5} {error "$c overlaps its left neighbour"}
+        if {$x0 + $dx < $right + 1.49} {error "$c overlaps its left neighbour"}
         set right [expr {$x1 + $dx}]
         set at($c) [list $dx [expr {$py1 + 2.0 - $y0}]]
         set top [expr {max($top, $py1 + 2.0 + $y1 - $y0)}]

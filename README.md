@@ -15,7 +15,7 @@ olocomparator is a rail-to-rail clocked comparator macro for the column-parallel
 
 ## Results
 
-Figures from `signoff run signoff/olocomparator.toml`, the CI run of 2026-12-25, on the schematic netlists (no layout is drawn yet), at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The verdict is SIGNOFF OPEN; every unmet row stands in signoff/pending with its reason.
+Figures from `signoff run signoff/olocomparator.toml`, the CI run of 2026-12-25, on the schematic netlists, before the core was drawn, at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The verdict is SIGNOFF OPEN; every unmet row stands in signoff/pending with its reason.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -31,7 +31,11 @@ Figures from `signoff run signoff/olocomparator.toml`, the CI run of 2026-12-25,
 | Power (stretch) | 6 uW | 10.66 uW | tt | missed |
 | Input-referred noise, .noise estimate (stretch) | 300 uV | 925 uV | ss_hot | missed |
 
-The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted fault (test pins wired crosswise) is caught by the function row.
+The model, tally, fit and flow rows are not built yet and stand in signoff/pending. In that run the planted fault (test pins wired crosswise) was caught by the function row; since the benches simulate the extracted core, it stands in signoff/core.toml, where LVS catches it.
+
+The drawn core, from `signoff run signoff/core.toml` of 2026-12-25 (SIGNOFF PASS): DRC clean and LVS matched for the test mux, preamplifier, latch, power control and the core; the core measures 45.8 x 117.9 um (5400 um2) and carries 880 fF of extracted wiring; its own decide row, six decisions at +-5 mV about mid-rail behind 20 kOhm and 1 pF on the extracted core (bias cell and SR latch from their schematics), has no error at tt, ss_cold, ss_hot or ff_hot; both planted faults, the crosswise test pins and a sink's drain on the wrong summing node, are caught by LVS. The function bench on the extracted core at tt (`signoff sim signoff/olocomparator.toml function --corner tt`) judged 210 decisions with no error, the least overdrive judged being 6.37 mV.
+
+![The core as drawn](doc/core_layout.png)
 
 ![Ramp crossing at typical](docs/function_crossing.png)
 
@@ -44,7 +48,7 @@ make main
 make check
 ```
 
-Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` takes about 12 minutes on 8 cores, most of it the 150 offset samples and 44 delay points.
+Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` took about 12 minutes on 8 cores on the schematic netlists, most of it the 150 offset samples and 44 delay points; the extracted core makes each whole-circuit run about twice as long (the function bench at tt took 15 minutes on a busy machine), and signoff/core.toml adds about 2 minutes.
 
 `signoff` is the project's sign-off tool and this project needs it. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, where each unmet row is listed with its figure and reason.
 
@@ -54,11 +58,11 @@ Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the
 |---|---|
 | blocks/ | the six leaf blocks, hand-written SPICE with the reason for each size beside its device |
 | xschem/ | each leaf as an xschem schematic and symbol, typed out by scripts/typeout_xschem.py from blocks/ (generated, edit the source) |
-| spice/ | the levels above the leaves, core and olocomparator, hand-written, with estimated wire loads |
+| spice/ | the levels above the leaves, core and olocomparator, hand-written; olocomparator's wire loads are estimated, the core's come from its extraction |
 | layout/ | core.tcl: the core's layout as one Magic script, with every device's size in its table; `make layout` writes build/layout/core.gds and `make doc/core_layout.png` its picture |
-| benches/ | ngspice decks, one per measurement, sharing benches/conditions.inc |
+| benches/ | ngspice decks, one per measurement; those of the whole circuit share benches/conditions.inc, core_decide.sp drives the core alone |
 | olocomparator/ | measurements the benches call: the function judge and the preamplifier's off-current figure |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (olocomparator.toml: the whole circuit, with the core as drawn and extracted; core.toml: the core's DRC, LVS and its own decisions at every corner), the locked limits and the pending list |
 | docs/ | datasheet, design review table, design failures |
 | doc/ | design_review.rst: the two cases of the second reading of the plan, in brief; core_layout.png: the core as drawn |
 | tests/ | tests of the measurements and the type-out, their cases, and the planted faults |

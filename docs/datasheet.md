@@ -2,7 +2,7 @@
 
 olocomparator is a clocked comparator for the column-parallel single-slope ADC of a low-power image sensor, on SKY130's 1.8 V devices. A complementary preamplifier (NMOS and PMOS input pairs, folded into the latch by current mirrors) drives a cross-coupled latch with PMOS reset. Adaptive power control turns the preamplifier on at the rising clock edge and off as soon as one of the latch's two split detectors fires, so the preamplifier conducts for a few nanoseconds of each 100 ns cycle. An SR latch holds the decision through reset, and a test mux lets a tester take the comparator's inputs from two shared analog pins.
 
-Every figure here comes from the schematic netlists (no layout exists yet), simulated in ngspice by `signoff run signoff/olocomparator.toml`; the run's table is spec/table.md.
+Every figure here comes from the schematic netlists, simulated in ngspice by `signoff run signoff/olocomparator.toml` before the core was drawn; the run's table is spec/table.md.
 
 ## Pins
 

@@ -68,7 +68,7 @@ A metal 3 riser stretches each metal 2 track of its net to its own x. The first 
 
 ## Layout: two rows sharing one gate channel
 
-In the APC's first draft the NMOS row took its gates up and the PMOS row down into one channel. Where a metal 1 stub from below ran to a track above that of a stub from above at the same x, the two overlapped, and LP, LN and CLKI extracted as one net. Each row now has a gate channel of its own, joined by risers; two rows share a channel only where it holds one net (NB and PB between the cross-quad rows).
+In the APC's first draft the NMOS row took its gates up and the PMOS row down into one channel. Where a metal 1 stub from below ran to a track above that of a stub from above at the same x, the two overlapped, and LP, LN and CLKI extracted as one net. Each row now has a gate channel of its own, joined by risers; two rows share a channel only where they are drawn alike, so that each x brings the same net from both sides (the preamplifier's sink rows, the gates of its two source rows, two PMOS rows of the test mux).
 
 ## Layout: contacts with no metal 1
 
@@ -89,3 +89,28 @@ VSSA taps the substrate in the preamplifier and VSSD in the latch, APC and test 
 ## Layout: metal 4 lines crossing between blocks
 
 The first core routed the preamplifier's pins and the APC's pins of the same nets to metal 3 lines between the blocks, each on a vertical metal 4 line. The APC's EN line came down 0.19 um beside the preamplifier's ENB line going up, the two overlapped, and EN and ENB extracted as one net. Each block above the preamplifier is now placed so that its pins meet the preamplifier's pins of the same nets on one straight metal 4 line each.
+
+## Layout: long rows beyond a tap's latch-up reach
+
+The revision-2 preamplifier has rows some 50 um long (sinks of L = 8 um, sources of L = 6 um), with taps at their ends and in the ring only. Magic's LU.2 and LU.3 found source and drain regions in the middle of the tail, NMOS pair, PMOS pair and source rows more than 15 um from a tap. Two substrate tap stripes now run across the block, below and above the NMOS tail row, joined to the VSSA ring, and a well tap stripe on VDDA between the PMOS pair and PMOS tail rows.
+
+## Layout: a well tap stripe wider than its n-well
+
+The first well tap stripe spanned the widest row of the block, an NMOS sink row, and so stood out of the n-well of the narrower PMOS rows (diff/tap.10 and nwell.2a in Magic). It now spans the PMOS rows alone.
+
+## Layout: stripe vias beside the ring's
+
+The substrate stripe's first via1 stood 0.3 um from the via1 that joins the ring to the VSSA track (via.2). The stripe's vias now start 1 um inside its ends.
+
+## Bench: the bias cell listed with no layout
+
+signoff/core.toml first listed the bias cell and the SR latch, which its deck needs beside the core, as cells with no layout. signoff then took the decide row as met on the schematic only and failed it ("bias, srlatch has no layout yet"). The deck now includes both from build/netlist/bias_srlatch.spice, which make writes from their xschem netlists, and only the core and its four leaves are listed.
+
+## Layout: the extracted core decided one way at ff_hot
+
+With the channels packed and the preamplifier narrowed, the core_decide bench on the extracted core gave all six decisions high at ff_hot, at +-5 mV and also at +-10 mV (+-20 mV decided right); tt, ss_cold and ss_hot and the schematic at ff_hot were right. At ff_hot the latch is released when the preamplifier has built little signal, and OP and ON took unequal kicks: OP's metal 3 riser ran beside that of D5, a reset-delay node that switches just before the release, and ON's beside that of HOLD (1.5 fF each); packed tracks gave OP and ON different neighbours, so CLKR coupled 1.3 fF into OP against 0.9 fF into ON; and S1's tracks spanned whole sink rows against S2's short ones (59 against 36 fF of wiring). Moving D5 and HOLD away alone turned every decision low. The generator now gives matched nets equal track spans, keeps the listed order in the channels that hold OP and ON and in the preamplifier's (mirror orders, switching nets beyond both, so that the stubs of OP and ON cross the same tracks), runs the supply risers beside OP's and ON's through the whole latch, and puts CLKR's riser on the axis. OP and ON now differ by 0.1 fF towards CLKR, and at ff_hot the extracted core decides right at +-2 mV and not yet at +-1 mV (core_decide deck at smaller steps, ngspice on the extracted core).
+
+## Simulation: the function bench on the extracted core past ten minutes
+
+signoff stopped the first run of the function bench on the extracted core at its default limit of ten minutes (ngspice exit code -15). The extracted core's 600 wiring capacitors double the time of each clock: the first 3 us of the bench took 92 s against 43 s on the schematic. The bench now has minutes = 30 in signoff/olocomparator.toml; the run at tt took 15 minutes on a busy machine.
+
