@@ -23,7 +23,7 @@ Figures on the schematic netlists, from `signoff sim signoff/olocomparator.toml 
 | Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 8.39 ns | ss_cold, cm = 0.6 | met |
 | Preamplifier current 5 ns after the split, share of evaluation | 1 % | 16.4 % | ss_hot | missed |
 | Supply current with the clock low, bias excluded | 200 nA | 21.8 nA | ff_hot | met |
-| Offset sigma from mismatch, 30 samples | 5 mV | OFFSET_FIGURE | tt | missed |
+| Offset sigma from mismatch, 30 samples | 5 mV | 23.6 mV | tt, cm = 0.5 | missed |
 | Kickback at either input, 20 kOhm and 1 pF | 5 mV | 18.2 mV | ss_hot, 1.6 V | missed |
 | Whole circuit, wrong decisions at typical | 0 | 0 | tt | met |
 | Whole circuit, wrong decisions at every corner | 0 | 0 | all four | met |
@@ -32,7 +32,11 @@ Figures on the schematic netlists, from `signoff sim signoff/olocomparator.toml 
 | Power (stretch) | 6 uW | 11.63 uW | tt | missed |
 | Input-referred noise, .noise estimate (stretch) | 300 uV | 840 uV | ss_hot | missed |
 
-The stretch rows gate nothing and are printed by signoff, not listed in signoff/pending. The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted fault (test pins wired crosswise) is caught by the function row. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The stretch rows gate nothing and are printed by signoff, not listed in signoff/pending. The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted circuit fault (test pins wired crosswise) is caught by the function row. The crossings of the specification's ranges are recorded in doc/crossings.md.
+
+The core (test mux, preamplifier, latch and power control) is drawn by layout/core.tcl and signed off by `signoff run signoff/core.toml` of 2026-12-25, SIGNOFF PASS: no DRC error and an LVS match for the four leaves and the core, 45.8 x 117.9 um (5400 um2) with 880 fF of extracted wiring, and its own row, six decisions at +-5 mV about mid-rail on the extracted core, with no error at the four corners. The planted layout fault (a sink's drain left on the other summing node) is caught by LVS. The function bench on the extracted core at tt judged 210 decisions with no error. The rows above are on the schematic: on the extracted core the offset and delay runs would take over two hours on 8 cores, so they stand in signoff/pending as not run there.
+
+![The core as drawn](doc/core_layout.png)
 
 ![Ramp crossing at typical](doc/function_crossing.png)
 
@@ -45,7 +49,7 @@ make main
 make check
 ```
 
-Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` takes about CHECK_MINUTES minutes on 8 cores, most of it the 150 offset samples and 44 delay points.
+Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` takes about CHECK_MINUTES minutes on 8 cores, most of it the 150 offset samples and 44 delay points.
 
 `signoff` is the project's sign-off tool and this project needs it. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, where each unmet row is listed with its figure and reason.
 
@@ -56,9 +60,9 @@ Both need the kit under PDK_ROOT (sky130A), ngspice, xschem and `signoff` on the
 | blocks/ | the six leaf blocks, hand-written SPICE with the reason for each size beside its device |
 | xschem/ | each leaf as an xschem schematic and symbol, typed out by scripts/typeout_xschem.py from blocks/ (generated, edit the source) |
 | spice/ | the levels above the leaves, core and olocomparator, hand-written |
-| benches/ | ngspice decks, one per measurement, sharing benches/conditions.inc |
+| benches/ | ngspice decks, one per measurement; those of the whole circuit share benches/conditions.inc, core_decide.sp drives the extracted core |
 | olocomparator/ | measurements the benches call: the function judge and the preamplifier's off-current figure |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (olocomparator.toml: the whole circuit on the schematic leaves; core.toml: the drawn core's DRC, LVS and its own decisions on the extracted netlist), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run once by `make crossings` |
 | layout/ | the core drawn by one Magic Tcl script |
 | doc/ | datasheet, design review table, design failures, crossings, plots |

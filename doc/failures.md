@@ -68,7 +68,7 @@ A metal 3 riser stretches each metal 2 track of its net to its own x. The first 
 
 ## Layout: two rows sharing one gate channel
 
-In the APC's first draft the NMOS row took its gates up and the PMOS row down into one channel. Where a metal 1 stub from below ran to a track above that of a stub from above at the same x, the two overlapped, and LP, LN and CLKI extracted as one net. Each row now has a gate channel of its own, joined by risers; two rows share a channel only where it holds one net (NB and PB between the cross-quad rows).
+In the APC's first draft the NMOS row took its gates up and the PMOS row down into one channel. Where a metal 1 stub from below ran to a track above that of a stub from above at the same x, the two overlapped, and LP, LN and CLKI extracted as one net. Each row now has a gate channel of its own, joined by risers; two rows share a channel only where they are drawn alike, so that each x brings the same net from both sides (the preamplifier's sink rows, the gates of its two source rows, two PMOS rows of the test mux).
 
 ## Layout: contacts with no metal 1
 
@@ -92,7 +92,7 @@ The first core routed the preamplifier's pins and the APC's pins of the same net
 
 ## Preamplifier revision 2
 
-The notes below were met while the folded-cascode preamplifier replaced the mirror fold, all on the schematic. Figures name the bench and corner that gave them.
+The mirror-fold preamplifier of the first cut, whose failures are noted above, was removed and replaced by a folded-cascode current sum. The notes below were met while it was built, all on the schematic. Figures name the bench and corner that gave them.
 
 ### Broken model bins at nf = 2
 
@@ -116,12 +116,48 @@ With 1 to 2 pF on each bias line, NB stepped 40 mV, NC 36 mV, PB 29 mV and PC 22
 
 ### Off-current after the split
 
-With the sources and sinks unswitched, each pair's common source floats once its tail switch opens, and the pair keeps conducting in weak inversion from a held fold or summing node into it. That draws a decaying current from VDDA of 9 to 11 % of the evaluation current 5 ns after the split at tt (preamp_current bench). Three changes were tried. Shorter source and sink units (L = 3 and 4 um) left it at 11.7 %, so the channels' recharge is not the cause. Drain-side switches on sources and sinks cut it to 3.75 %, but F and S then floated through the clock-low half and the decisions followed the last one (trip points beyond +-25 mV at every corner, delay bench). Source-side switches on all four current devices left the supplies carrying 0.5 uA with the clock low. The unswitched version stands, with preamp_off open.
+With the sources and sinks unswitched, each pair's common source floats once its tail switch opens, and the pair keeps conducting in weak inversion from a held fold or summing node into it (about 150 fF with the pair's gate). The long sources and sinks also recharge their channels once the cascode path is cut. That draws a decaying current of 10.3 to 16.4 % of the evaluation current 5 ns after the split (preamp_current bench, four corners). These changes were tried, each on the schematic:
+
+- Shorter source and sink units (L = 3 and 4 um, then L = 2 um) left it at 11.7 and 17.9 % at tt.
+- Drain-side switches on sources and sinks cut it to 3.75 % at tt, but F and S then floated through the clock-low half and the decisions followed the last one (trip points beyond +-25 mV at every corner, delay bench).
+- Source-side switches on the tails, sources and sinks let the floating inner nodes swing past the rails at the rising edge (the NMOS pair's common source to 2.6 V at tt) and left 0.5 uA in the supplies with the clock low.
+- Switches in the pairs' drains (an lvt PMOS of W = 2 um, L = 1 um on the NMOS side, since a pfet_01v8 could not pass the fold node at ss_hot) left no supply path to the common sources and cut it to 0.6 to 1.2 % at the four corners, with 1.4 % once the sources were also made shorter. The pairs' floating drains then carried the last decision, and the trip points moved beyond +-10 mV (delay bench, tt, ss_hot and ff_hot).
+
+The unswitched version stands, and preamp_off stays open.
 
 ### Offset set by the latch
 
-The preamplifier alone, with its latch nodes held, has an offset sigma of 1.5 to 2.6 mV over cm at tt (20 mismatch samples, operating point). The whole comparator gave 27 mV at cm = 1 with the first latch. The preamplifier's differential current integrates on the latch nodes for only as long as their common drop takes to reach the cross-coupled PMOS threshold, about |Vtp| x gm / I_common, a gain of 3 to 4 at cm = 1, so the latch's own mismatch dominates. A larger latch PMOS (W = 2 um, L = 1 um) and NMOS (W = 0.84 um, L = 0.5 um) with a delayed foot still gave a sigma near 15 mV in 8 samples at cm = 0 and 1, because the larger node capacitance cut the integration gain by as much as the larger devices cut the mismatch. A gain of ten needs the latch held off until the nodes have fallen by about 1 V, with a common-mode trigger for the latch enable. That is not built, and the offset row stays open.
+The preamplifier alone, with its latch nodes held, has an offset sigma of 1.5 to 2.6 mV over cm at tt (20 mismatch samples, operating point). The whole comparator gave 20.0 to 23.6 mV over the five cm at tt (offset bench, 24 to 30 samples a cm, some samples beyond the +-60 mV search). The preamplifier's differential current integrates on the latch nodes (about 40 fF each) only until the NMOS foot opens on its delayed phase, about 1.5 ns after the reset release at tt, which gives a gain of roughly gm x 1.5 ns / 40 fF, near 1, so the latch's own mismatch sets the offset. Three latches were tried:
+
+- The first latch (lvt PMOS W = 1 um, L = 0.35 um, foot on the split alone) gave 27 mV at cm = 1, with the weak reset of the note above.
+- The larger latch (lvt PMOS W = 2 um, L = 1 um, NMOS W = 0.84 um, L = 0.5 um) with the delayed foot gave the 20 to 24 mV above.
+- The larger latch with the foot on the split alone gave 4.6 mV at cm = 0.5 (10 samples), but the losing node then falls on the preamplifier's common current alone, and the 1 mV delay reached 17 to 34 ns at cm = 0 (delay bench; 12.9 to 33.8 ns with a smaller lvt PMOS of W = 1 um, L = 0.5 um), against the 15 ns limit.
+
+A latch that integrates for longer before its foot opens needs either more preamplifier current or a fallback phase several nanoseconds later, and each stage of such a delay costs about 0.2 uW against the 0.4 uW left in the power row. That is not built, and the offset row stays open.
 
 ### Kickback of the larger pairs
 
 The pairs are four units of 8 um2 each a side, for offset. At the rising edge the PMOS pair's common source steps 0.27 V at vcm = 0.2 V and the NMOS pair's 0.16 V at 1.6 V, and the pins kick 10.8 and 16.9 mV (kickback bench, tt). Nothing yet holds the common sources near their working levels while off, and the kickback row stays open.
+## Layout: long rows beyond a tap's latch-up reach
+
+The revision-2 preamplifier has rows some 50 um long (sinks of L = 8 um, sources of L = 6 um), with taps at their ends and in the ring only. Magic's LU.2 and LU.3 found source and drain regions in the middle of the tail, NMOS pair, PMOS pair and source rows more than 15 um from a tap. Two substrate tap stripes now run across the block, below and above the NMOS tail row, joined to the VSSA ring, and a well tap stripe on VDDA between the PMOS pair and PMOS tail rows.
+
+## Layout: a well tap stripe wider than its n-well
+
+The first well tap stripe spanned the widest row of the block, an NMOS sink row, and so stood out of the n-well of the narrower PMOS rows (diff/tap.10 and nwell.2a in Magic). It now spans the PMOS rows alone.
+
+## Layout: stripe vias beside the ring's
+
+The substrate stripe's first via1 stood 0.3 um from the via1 that joins the ring to the VSSA track (via.2). The stripe's vias now start 1 um inside its ends.
+
+## Bench: the bias cell listed with no layout
+
+signoff/core.toml first listed the bias cell and the SR latch, which its deck needs beside the core, as cells with no layout. signoff then took the decide row as met on the schematic only and failed it ("bias, srlatch has no layout yet"). The deck now includes both from build/netlist/bias_srlatch.spice, which make writes from their xschem netlists, and only the core and its four leaves are listed.
+
+## Layout: the extracted core decided one way at ff_hot
+
+With the channels packed and the preamplifier narrowed, the core_decide bench on the extracted core gave all six decisions high at ff_hot, at +-5 mV and also at +-10 mV (+-20 mV decided right); tt, ss_cold and ss_hot and the schematic at ff_hot were right. At ff_hot the latch is released when the preamplifier has built little signal, and OP and ON took unequal kicks: OP's metal 3 riser ran beside that of D5, a reset-delay node that switches just before the release, and ON's beside that of HOLD (1.5 fF each); packed tracks gave OP and ON different neighbours, so CLKR coupled 1.3 fF into OP against 0.9 fF into ON; and S1's tracks spanned whole sink rows against S2's short ones (59 against 36 fF of wiring). Moving D5 and HOLD away alone turned every decision low. The layout script now gives matched nets equal track spans, keeps the listed order in the channels that hold OP and ON and in the preamplifier's (mirror orders, switching nets beyond both, so that the stubs of OP and ON cross the same tracks), runs the supply risers beside OP's and ON's through the whole latch, and puts CLKR's riser on the axis. OP and ON now differ by 0.1 fF towards CLKR, and at ff_hot the extracted core decides right at +-2 mV and not yet at +-1 mV (core_decide deck at smaller steps, ngspice on the extracted core).
+
+## Simulation: the benches on the extracted core are too slow for CI
+
+signoff stopped the first run of the function bench on the extracted core at its default limit of ten minutes (ngspice exit code -15). The extracted core holds 263 devices, since every finger and dummy of the layout is a device of its own, against 145 in the schematic, and 600 wiring capacitors: the first 3 us of the function bench took 92 s against 43 s on the schematic, the idle bench 29 s against 9 s (tt, one run each), and the whole function bench 15 minutes at tt on a busy machine. At that rate the 150 offset samples and 44 delay points alone would take over two hours on 8 cores, past CI's time. signoff/olocomparator.toml therefore still simulates the schematic leaves with their estimated wire loads. The drawn core is signed off by signoff/core.toml (DRC, LVS and its decide row on the extracted netlist at the four corners), and the function bench was run once on the extracted core (0 errors at tt, least judged difference 6.37 mV). The rows of olocomparator.toml on the extracted core stand in signoff/pending.
