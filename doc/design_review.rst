@@ -11,8 +11,10 @@ status on the present schematic.
 Unless a row says otherwise, figures come from
 ``signoff sim signoff/olocomparator.toml function power preamp_current idle
 kickback testleak handover noise delay`` on the schematic netlists at the four
-corners (tt, ss_cold, ss_hot, ff_hot), run on 2026-12-25. Offset figures come
-from the offset row of the CI run named in the README.
+corners (tt, ss_cold, ss_hot, ff_hot), run on 2026-12-25, with 15 pF on NB;
+the CI run of the same day, with 18 pF, gave the same figures within 1 %
+but for the bias-line steps of N5. Offset figures come from
+``signoff sim signoff/olocomparator.toml offset --corner tt`` of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -151,10 +153,8 @@ from the offset row of the CI run named in the README.
      - serious
      - Hold capacitors of 15, 7, 9 and 3.6 pF on NB, NC, PB and PC.
      - delay prints step_nb_mv, step_pb_mv, step_nc_mv, step_pc_mv
-     - Largest steps 11.4 mV on NB (ff_hot), 9.1 mV on PB, 9.4 mV on NC and
-       3.8 mV on PC with 15 pF on NB. NB's capacitor was then raised to
-       18 pF, which scales its step to about 9.5 mV; the CI run's delay
-       table prints the new figure.
+     - Closed. Largest steps 9.6 mV on NB, 9.4 mV on NC, 9.1 mV on PB and
+       3.8 mV on PC, all at ff_hot (CI run of 2026-12-25).
    * - N6
      - Cascode lines can't come from devices stacked in existing branches.
      - serious

@@ -161,3 +161,8 @@ With the channels packed and the preamplifier narrowed, the core_decide bench on
 ## Simulation: the benches on the extracted core are too slow for CI
 
 signoff stopped the first run of the function bench on the extracted core at its default limit of ten minutes (ngspice exit code -15). The extracted core holds 263 devices, since every finger and dummy of the layout is a device of its own, against 145 in the schematic, and 600 wiring capacitors: the first 3 us of the function bench took 92 s against 43 s on the schematic, the idle bench 29 s against 9 s (tt, one run each), and the whole function bench 15 minutes at tt on a busy machine. At that rate the 150 offset samples and 44 delay points alone would take over two hours on 8 cores, past CI's time. signoff/olocomparator.toml therefore still simulates the schematic leaves with their estimated wire loads. The drawn core is signed off by signoff/core.toml (DRC, LVS and its decide row on the extracted netlist at the four corners), and the function bench was run once on the extracted core (0 errors at tt, least judged difference 6.37 mV). The rows of olocomparator.toml on the extracted core stand in signoff/pending.
+
+## Layout: the delay chains' wiring on the extracted core
+
+To run the whole circuit on the drawn core within CI's time, the core was also simulated as its 145 schematic devices with the 600 wiring capacitors of Magic's extraction (1.6 times the schematic's run time on the idle bench, against three to five times for Magic's own netlist). The delay bench at tt, cm = 0.5 then gave a reset release 6.3 ns after EN, against 1.5 ns on the schematic, and a 1 mV delay of 17.8 ns, over the 15 ns limit. The nodes of the reset-delay and foot-phase chains carry 15 to 20 fF of wiring each in the drawn latch, against about 5 fF of gates, so each L = 0.8 um stage runs four times slower. Chain devices three times wider gave a release at 3.5 ns and a delay of 13.3 ns at tt, but the memory row then read 0.18 mV, and the chains' switched capacitance would add several microwatts at 10 MHz. The chains need shorter routes in the layout rather than stronger devices. Neither change was kept: the whole-circuit rows stay on the schematic, and their run on the drawn core stands in signoff/pending.
+
