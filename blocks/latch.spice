@@ -1,6 +1,6 @@
 * The cross-coupled NMOS reach VSSD only through the foot XMNF, which opens on the split or on the delayed phase CLKF,
 * whichever comes first, and closes with the reset, so nothing conducts from VDDD to VSSD in reset. The split detectors
-* are equal inverters with a weak PMOS, tripping well under the latch's metastable level, buffered to LP and LN.
+* are equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.
 .subckt latch VDDD VSSD CLKI OP ON LP LN
 * RESET RELEASE DELAY
 XMD1N D1 CLKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ five L = 0.8 stages hold the reset about 2 ns after EN at ss_cold, each edge under 1 ns
@@ -30,12 +30,12 @@ XMR2 ON CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 $ matched to XM
 * CROSS-COUPLED INVERTERS
 XMP5 OP ON VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 $ lvt starts regeneration 0.4 to 0.65 V below VDDD; 2 um2 for the latch's share of offset
 XMP6 ON OP VDDD VDDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 $ matched to XMP5
-XMN7 OP ON FT VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 $ acts once the PMOS pair has regenerated; 0.4 um2 keeps its offset well under that swing
+XMN7 OP ON FT VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 $ 0.4 um2; conducts once the foot opens, whose early phase leaves its mismatch in the offset
 XMN8 ON OP FT VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 nf=1 $ matched to XMN7
 XMNF FT HOLD VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 $ foot, on from the split or the delayed phase CLKF until the reset returns
 * SPLIT DETECTORS
-XMTN1 DP OP VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ weak PMOS puts the trip well under the metastable level
-XMTP1 DP OP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ weak PMOS puts the trip well under the metastable level
+XMTN1 DP OP VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ strong NMOS against a weak PMOS keeps the trip low, 0.71 to 0.79 V over the corners
+XMTP1 DP OP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ weak PMOS keeps the trip low; L = 0.25 for its leakage at ff_hot
 XMBN1 LP DP VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ buffer, drives the SR latch and the APC gate
 XMBP1 LP DP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 nf=1 $ buffer, drives the SR latch and the APC gate
 XMTN2 DN ON VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ matched to XMTN1

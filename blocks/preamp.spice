@@ -73,7 +73,7 @@ XMK2H S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
 XMK2I S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
 XMK2J S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
 * NMOS CASCODES
-XMD1A D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ lvt and wide, so that NC = NB leaves the sinks 100 mV in saturation
+XMD1A D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ lvt and wide, so that NC = NB leaves the sinks in saturation, 36 mV over Vdsat at worst
 XMD1B D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
 XMD1C D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
 XMD1D D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1

@@ -43,8 +43,10 @@ but for the bias-line steps of N5. Offset figures come from
        low stays low until CLK falls.
      - preamp_current prints en_after_split_ns; function counts every Q and QB
        edge; row memory
-     - Closed. EN falls 0.3 to 0.9 ns after the split; function 0 errors at
-       every corner.
+     - Partly open. EN falls 0.3 to 0.9 ns after the split; function 0
+       errors at every corner. The detectors trip at 0.71 to 0.79 V (DC
+       sweep), which at ss_cold with 3.5 uA a side lies only 40 mV under the
+       PMOS pair's metastable level of 0.75 V, not the 150 mV the plan asks.
    * - R3
      - NMOS pair in triode at the top of the range.
      - delay, offset, kickback at cm = 1

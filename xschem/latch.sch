@@ -7,7 +7,7 @@ S {}
 E {}
 T {The cross-coupled NMOS reach VSSD only through the foot XMNF, which opens on the split or on the delayed phase CLKF,} 0 -295 0 0 0.5 0.5 {}
 T {whichever comes first, and closes with the reset, so nothing conducts from VDDD to VSSD in reset. The split detectors} 0 -265 0 0 0.5 0.5 {}
-T {are equal inverters with a weak PMOS, tripping well under the latch's metastable level, buffered to LP and LN.} 0 -235 0 0 0.5 0.5 {}
+T {are equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/latch.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/latch.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {RESET RELEASE DELAY} 320 -125 0 0 0.4 0.4 {layer=4}
@@ -48,18 +48,19 @@ T {lvt starts regeneration 0.4 to} 3000 -30 0 0 0.3 0.3 {}
 T {0.65 V below VDDD; 2 um2 for the} 3000 -10 0 0 0.3 0.3 {}
 T {latch's share of offset} 3000 10 0 0 0.3 0.3 {}
 T {matched to XMP5} 3000 150 0 0 0.3 0.3 {}
-T {acts once the PMOS pair has} 3000 330 0 0 0.3 0.3 {}
-T {regenerated; 0.4 um2 keeps its} 3000 350 0 0 0.3 0.3 {}
-T {offset well under that swing} 3000 370 0 0 0.3 0.3 {}
+T {0.4 um2; conducts once the foot} 3000 330 0 0 0.3 0.3 {}
+T {opens, whose early phase leaves} 3000 350 0 0 0.3 0.3 {}
+T {its mismatch in the offset} 3000 370 0 0 0.3 0.3 {}
 T {matched to XMN7} 3000 510 0 0 0.3 0.3 {}
 T {foot, on from the split or the} 3000 690 0 0 0.3 0.3 {}
 T {delayed phase CLKF until the} 3000 710 0 0 0.3 0.3 {}
 T {reset returns} 3000 730 0 0 0.3 0.3 {}
 T {SPLIT DETECTORS} 3370 -125 0 0 0.4 0.4 {layer=4}
-T {weak PMOS puts the trip well} 3610 -30 0 0 0.3 0.3 {}
-T {under the metastable level} 3610 -10 0 0 0.3 0.3 {}
-T {weak PMOS puts the trip well} 3610 150 0 0 0.3 0.3 {}
-T {under the metastable level} 3610 170 0 0 0.3 0.3 {}
+T {strong NMOS against a weak PMOS} 3610 -30 0 0 0.3 0.3 {}
+T {keeps the trip low, 0.71 to 0.79} 3610 -10 0 0 0.3 0.3 {}
+T {V over the corners} 3610 10 0 0 0.3 0.3 {}
+T {weak PMOS keeps the trip low; L} 3610 150 0 0 0.3 0.3 {}
+T {= 0.25 for its leakage at ff_hot} 3610 170 0 0 0.3 0.3 {}
 T {buffer, drives the SR latch and} 3610 330 0 0 0.3 0.3 {}
 T {the APC gate} 3610 350 0 0 0.3 0.3 {}
 T {buffer, drives the SR latch and} 3610 510 0 0 0.3 0.3 {}
@@ -68,23 +69,23 @@ T {matched to XMTN1} 3610 690 0 0 0.3 0.3 {}
 T {matched to XMTP1} 3610 870 0 0 0.3 0.3 {}
 T {matched to XMBN1} 3610 1050 0 0 0.3 0.3 {}
 T {matched to XMBP1} 3610 1230 0 0 0.3 0.3 {}
-T {FOOT CONTROL} 3990 -125 0 0 0.4 0.4 {layer=4}
-T {NAND of the detectors, high once} 4230 -30 0 0 0.3 0.3 {}
-T {either fired} 4230 -10 0 0 0.3 0.3 {}
-T {NAND of the detectors} 4230 150 0 0 0.3 0.3 {}
-T {NAND of the detectors} 4230 330 0 0 0.3 0.3 {}
-T {NAND of the detectors} 4230 510 0 0 0.3 0.3 {}
-T {NAND with the delayed clock, so} 4230 690 0 0 0.3 0.3 {}
-T {the foot is off in reset} 4230 710 0 0 0.3 0.3 {}
-T {the split, or} 4230 870 0 0 0.3 0.3 {}
-T {the delayed phase, whichever} 4230 1050 0 0 0.3 0.3 {}
-T {comes first} 4230 1070 0 0 0.3 0.3 {}
-T {NAND with the delayed clock} 4230 1230 0 0 0.3 0.3 {}
-T {two in series, the OR of split} 4860 -30 0 0 0.3 0.3 {}
-T {and CLKF} 4860 -10 0 0 0.3 0.3 {}
-T {two in series} 4860 150 0 0 0.3 0.3 {}
-T {foot driver} 4860 330 0 0 0.3 0.3 {}
-T {foot driver} 4860 510 0 0 0.3 0.3 {}
+T {FOOT CONTROL} 4000 -125 0 0 0.4 0.4 {layer=4}
+T {NAND of the detectors, high once} 4240 -30 0 0 0.3 0.3 {}
+T {either fired} 4240 -10 0 0 0.3 0.3 {}
+T {NAND of the detectors} 4240 150 0 0 0.3 0.3 {}
+T {NAND of the detectors} 4240 330 0 0 0.3 0.3 {}
+T {NAND of the detectors} 4240 510 0 0 0.3 0.3 {}
+T {NAND with the delayed clock, so} 4240 690 0 0 0.3 0.3 {}
+T {the foot is off in reset} 4240 710 0 0 0.3 0.3 {}
+T {the split, or} 4240 870 0 0 0.3 0.3 {}
+T {the delayed phase, whichever} 4240 1050 0 0 0.3 0.3 {}
+T {comes first} 4240 1070 0 0 0.3 0.3 {}
+T {NAND with the delayed clock} 4240 1230 0 0 0.3 0.3 {}
+T {two in series, the OR of split} 4870 -30 0 0 0.3 0.3 {}
+T {and CLKF} 4870 -10 0 0 0.3 0.3 {}
+T {two in series} 4870 150 0 0 0.3 0.3 {}
+T {foot driver} 4870 330 0 0 0.3 0.3 {}
+T {foot driver} 4870 510 0 0 0.3 0.3 {}
 N 400 -30 400 -70 {lab=D1}
 N 360 0 320 0 {lab=CLKI}
 N 400 30 400 70 {lab=VSSD}
@@ -225,54 +226,54 @@ N 3450 1290 3450 1330 {lab=LN}
 N 3410 1260 3370 1260 {lab=DN}
 N 3450 1230 3450 1190 {lab=VDDD}
 N 3450 1260 3510 1260 {lab=VDDD}
-N 4070 -30 4070 -70 {lab=SPL}
-N 4030 0 3990 0 {lab=LP}
-N 4070 30 4070 70 {lab=SX}
-N 4070 0 4130 0 {lab=VSSD}
-N 4070 150 4070 110 {lab=SX}
-N 4030 180 3990 180 {lab=LN}
-N 4070 210 4070 250 {lab=VSSD}
-N 4070 180 4130 180 {lab=VSSD}
-N 4070 390 4070 430 {lab=SPL}
-N 4030 360 3990 360 {lab=LP}
-N 4070 330 4070 290 {lab=VDDD}
-N 4070 360 4130 360 {lab=VDDD}
-N 4070 570 4070 610 {lab=SPL}
-N 4030 540 3990 540 {lab=LN}
-N 4070 510 4070 470 {lab=VDDD}
-N 4070 540 4130 540 {lab=VDDD}
-N 4070 690 4070 650 {lab=HB}
-N 4030 720 3990 720 {lab=CLKR}
-N 4070 750 4070 790 {lab=HX}
-N 4070 720 4130 720 {lab=VSSD}
-N 4070 870 4070 830 {lab=HX}
-N 4030 900 3990 900 {lab=SPL}
-N 4070 930 4070 970 {lab=VSSD}
-N 4070 900 4130 900 {lab=VSSD}
-N 4070 1050 4070 1010 {lab=HX}
-N 4030 1080 3990 1080 {lab=CLKF}
-N 4070 1110 4070 1150 {lab=VSSD}
-N 4070 1080 4130 1080 {lab=VSSD}
-N 4070 1290 4070 1330 {lab=HB}
-N 4030 1260 3990 1260 {lab=CLKR}
-N 4070 1230 4070 1190 {lab=VDDD}
-N 4070 1260 4130 1260 {lab=VDDD}
-N 4700 30 4700 70 {lab=HB}
-N 4660 0 4620 0 {lab=SPL}
-N 4700 -30 4700 -70 {lab=HY}
-N 4700 0 4760 0 {lab=VDDD}
-N 4700 210 4700 250 {lab=HY}
-N 4660 180 4620 180 {lab=CLKF}
-N 4700 150 4700 110 {lab=VDDD}
-N 4700 180 4760 180 {lab=VDDD}
-N 4700 330 4700 290 {lab=HOLD}
-N 4660 360 4620 360 {lab=HB}
-N 4700 390 4700 430 {lab=VSSD}
-N 4700 360 4760 360 {lab=VSSD}
-N 4700 570 4700 610 {lab=HOLD}
-N 4660 540 4620 540 {lab=HB}
-N 4700 510 4700 470 {lab=VDDD}
-N 4700 540 4760 540 {lab=VDDD}
+N 4080 -30 4080 -70 {lab=SPL}
+N 4040 0 4000 0 {lab=LP}
+N 4080 30 4080 70 {lab=SX}
+N 4080 0 4140 0 {lab=VSSD}
+N 4080 150 4080 110 {lab=SX}
+N 4040 180 4000 180 {lab=LN}
+N 4080 210 4080 250 {lab=VSSD}
+N 4080 180 4140 180 {lab=VSSD}
+N 4080 390 4080 430 {lab=SPL}
+N 4040 360 4000 360 {lab=LP}
+N 4080 330 4080 290 {lab=VDDD}
+N 4080 360 4140 360 {lab=VDDD}
+N 4080 570 4080 610 {lab=SPL}
+N 4040 540 4000 540 {lab=LN}
+N 4080 510 4080 470 {lab=VDDD}
+N 4080 540 4140 540 {lab=VDDD}
+N 4080 690 4080 650 {lab=HB}
+N 4040 720 4000 720 {lab=CLKR}
+N 4080 750 4080 790 {lab=HX}
+N 4080 720 4140 720 {lab=VSSD}
+N 4080 870 4080 830 {lab=HX}
+N 4040 900 4000 900 {lab=SPL}
+N 4080 930 4080 970 {lab=VSSD}
+N 4080 900 4140 900 {lab=VSSD}
+N 4080 1050 4080 1010 {lab=HX}
+N 4040 1080 4000 1080 {lab=CLKF}
+N 4080 1110 4080 1150 {lab=VSSD}
+N 4080 1080 4140 1080 {lab=VSSD}
+N 4080 1290 4080 1330 {lab=HB}
+N 4040 1260 4000 1260 {lab=CLKR}
+N 4080 1230 4080 1190 {lab=VDDD}
+N 4080 1260 4140 1260 {lab=VDDD}
+N 4710 30 4710 70 {lab=HB}
+N 4670 0 4630 0 {lab=SPL}
+N 4710 -30 4710 -70 {lab=HY}
+N 4710 0 4770 0 {lab=VDDD}
+N 4710 210 4710 250 {lab=HY}
+N 4670 180 4630 180 {lab=CLKF}
+N 4710 150 4710 110 {lab=VDDD}
+N 4710 180 4770 180 {lab=VDDD}
+N 4710 330 4710 290 {lab=HOLD}
+N 4670 360 4630 360 {lab=HB}
+N 4710 390 4710 430 {lab=VSSD}
+N 4710 360 4770 360 {lab=VSSD}
+N 4710 570 4710 610 {lab=HOLD}
+N 4670 540 4630 540 {lab=HB}
+N 4710 510 4710 470 {lab=VDDD}
+N 4710 540 4770 540 {lab=VDDD}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDDD}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSSD}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=CLKI}
@@ -700,7 +701,7 @@ C {devices/lab_pin.sym} 3450 1330 0 1 {name=l137 lab=LN}
 C {devices/lab_pin.sym} 3370 1260 0 0 {name=l138 lab=DN}
 C {devices/lab_pin.sym} 3450 1190 0 1 {name=l139 lab=VDDD}
 C {devices/lab_pin.sym} 3510 1260 0 1 {name=l140 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4050 0 0 0 {name=MSN1
+C {sky130_fd_pr/nfet_01v8.sym} 4060 0 0 0 {name=MSN1
 W=0.42
 L=0.15
 nf=1
@@ -708,11 +709,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4070 -70 0 1 {name=l141 lab=SPL}
-C {devices/lab_pin.sym} 3990 0 0 0 {name=l142 lab=LP}
-C {devices/lab_pin.sym} 4070 70 0 1 {name=l143 lab=SX}
-C {devices/lab_pin.sym} 4130 0 0 1 {name=l144 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 4050 180 0 0 {name=MSN2
+C {devices/lab_pin.sym} 4080 -70 0 1 {name=l141 lab=SPL}
+C {devices/lab_pin.sym} 4000 0 0 0 {name=l142 lab=LP}
+C {devices/lab_pin.sym} 4080 70 0 1 {name=l143 lab=SX}
+C {devices/lab_pin.sym} 4140 0 0 1 {name=l144 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 180 0 0 {name=MSN2
 W=0.42
 L=0.15
 nf=1
@@ -720,11 +721,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4070 110 0 1 {name=l145 lab=SX}
-C {devices/lab_pin.sym} 3990 180 0 0 {name=l146 lab=LN}
-C {devices/lab_pin.sym} 4070 250 0 1 {name=l147 lab=VSSD}
-C {devices/lab_pin.sym} 4130 180 0 1 {name=l148 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 4050 360 0 0 {name=MSP1
+C {devices/lab_pin.sym} 4080 110 0 1 {name=l145 lab=SX}
+C {devices/lab_pin.sym} 4000 180 0 0 {name=l146 lab=LN}
+C {devices/lab_pin.sym} 4080 250 0 1 {name=l147 lab=VSSD}
+C {devices/lab_pin.sym} 4140 180 0 1 {name=l148 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 4060 360 0 0 {name=MSP1
 W=0.42
 L=0.25
 nf=1
@@ -732,11 +733,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4070 430 0 1 {name=l149 lab=SPL}
-C {devices/lab_pin.sym} 3990 360 0 0 {name=l150 lab=LP}
-C {devices/lab_pin.sym} 4070 290 0 1 {name=l151 lab=VDDD}
-C {devices/lab_pin.sym} 4130 360 0 1 {name=l152 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4050 540 0 0 {name=MSP2
+C {devices/lab_pin.sym} 4080 430 0 1 {name=l149 lab=SPL}
+C {devices/lab_pin.sym} 4000 360 0 0 {name=l150 lab=LP}
+C {devices/lab_pin.sym} 4080 290 0 1 {name=l151 lab=VDDD}
+C {devices/lab_pin.sym} 4140 360 0 1 {name=l152 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4060 540 0 0 {name=MSP2
 W=0.42
 L=0.25
 nf=1
@@ -744,11 +745,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4070 610 0 1 {name=l153 lab=SPL}
-C {devices/lab_pin.sym} 3990 540 0 0 {name=l154 lab=LN}
-C {devices/lab_pin.sym} 4070 470 0 1 {name=l155 lab=VDDD}
-C {devices/lab_pin.sym} 4130 540 0 1 {name=l156 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4050 720 0 0 {name=MHN1
+C {devices/lab_pin.sym} 4080 610 0 1 {name=l153 lab=SPL}
+C {devices/lab_pin.sym} 4000 540 0 0 {name=l154 lab=LN}
+C {devices/lab_pin.sym} 4080 470 0 1 {name=l155 lab=VDDD}
+C {devices/lab_pin.sym} 4140 540 0 1 {name=l156 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 720 0 0 {name=MHN1
 W=0.42
 L=0.15
 nf=1
@@ -756,11 +757,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4070 650 0 1 {name=l157 lab=HB}
-C {devices/lab_pin.sym} 3990 720 0 0 {name=l158 lab=CLKR}
-C {devices/lab_pin.sym} 4070 790 0 1 {name=l159 lab=HX}
-C {devices/lab_pin.sym} 4130 720 0 1 {name=l160 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 4050 900 0 0 {name=MHN2
+C {devices/lab_pin.sym} 4080 650 0 1 {name=l157 lab=HB}
+C {devices/lab_pin.sym} 4000 720 0 0 {name=l158 lab=CLKR}
+C {devices/lab_pin.sym} 4080 790 0 1 {name=l159 lab=HX}
+C {devices/lab_pin.sym} 4140 720 0 1 {name=l160 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 900 0 0 {name=MHN2
 W=0.42
 L=0.15
 nf=1
@@ -768,11 +769,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4070 830 0 1 {name=l161 lab=HX}
-C {devices/lab_pin.sym} 3990 900 0 0 {name=l162 lab=SPL}
-C {devices/lab_pin.sym} 4070 970 0 1 {name=l163 lab=VSSD}
-C {devices/lab_pin.sym} 4130 900 0 1 {name=l164 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 4050 1080 0 0 {name=MHN4
+C {devices/lab_pin.sym} 4080 830 0 1 {name=l161 lab=HX}
+C {devices/lab_pin.sym} 4000 900 0 0 {name=l162 lab=SPL}
+C {devices/lab_pin.sym} 4080 970 0 1 {name=l163 lab=VSSD}
+C {devices/lab_pin.sym} 4140 900 0 1 {name=l164 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 1080 0 0 {name=MHN4
 W=0.42
 L=0.15
 nf=1
@@ -780,11 +781,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4070 1010 0 1 {name=l165 lab=HX}
-C {devices/lab_pin.sym} 3990 1080 0 0 {name=l166 lab=CLKF}
-C {devices/lab_pin.sym} 4070 1150 0 1 {name=l167 lab=VSSD}
-C {devices/lab_pin.sym} 4130 1080 0 1 {name=l168 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 4050 1260 0 0 {name=MHP1
+C {devices/lab_pin.sym} 4080 1010 0 1 {name=l165 lab=HX}
+C {devices/lab_pin.sym} 4000 1080 0 0 {name=l166 lab=CLKF}
+C {devices/lab_pin.sym} 4080 1150 0 1 {name=l167 lab=VSSD}
+C {devices/lab_pin.sym} 4140 1080 0 1 {name=l168 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 4060 1260 0 0 {name=MHP1
 W=0.42
 L=0.25
 nf=1
@@ -792,11 +793,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4070 1330 0 1 {name=l169 lab=HB}
-C {devices/lab_pin.sym} 3990 1260 0 0 {name=l170 lab=CLKR}
-C {devices/lab_pin.sym} 4070 1190 0 1 {name=l171 lab=VDDD}
-C {devices/lab_pin.sym} 4130 1260 0 1 {name=l172 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4680 0 0 0 {name=MHP2
+C {devices/lab_pin.sym} 4080 1330 0 1 {name=l169 lab=HB}
+C {devices/lab_pin.sym} 4000 1260 0 0 {name=l170 lab=CLKR}
+C {devices/lab_pin.sym} 4080 1190 0 1 {name=l171 lab=VDDD}
+C {devices/lab_pin.sym} 4140 1260 0 1 {name=l172 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4690 0 0 0 {name=MHP2
 W=0.42
 L=0.25
 nf=1
@@ -804,11 +805,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4700 70 0 1 {name=l173 lab=HB}
-C {devices/lab_pin.sym} 4620 0 0 0 {name=l174 lab=SPL}
-C {devices/lab_pin.sym} 4700 -70 0 1 {name=l175 lab=HY}
-C {devices/lab_pin.sym} 4760 0 0 1 {name=l176 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4680 180 0 0 {name=MHP4
+C {devices/lab_pin.sym} 4710 70 0 1 {name=l173 lab=HB}
+C {devices/lab_pin.sym} 4630 0 0 0 {name=l174 lab=SPL}
+C {devices/lab_pin.sym} 4710 -70 0 1 {name=l175 lab=HY}
+C {devices/lab_pin.sym} 4770 0 0 1 {name=l176 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4690 180 0 0 {name=MHP4
 W=0.42
 L=0.25
 nf=1
@@ -816,11 +817,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4700 250 0 1 {name=l177 lab=HY}
-C {devices/lab_pin.sym} 4620 180 0 0 {name=l178 lab=CLKF}
-C {devices/lab_pin.sym} 4700 110 0 1 {name=l179 lab=VDDD}
-C {devices/lab_pin.sym} 4760 180 0 1 {name=l180 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4680 360 0 0 {name=MHN3
+C {devices/lab_pin.sym} 4710 250 0 1 {name=l177 lab=HY}
+C {devices/lab_pin.sym} 4630 180 0 0 {name=l178 lab=CLKF}
+C {devices/lab_pin.sym} 4710 110 0 1 {name=l179 lab=VDDD}
+C {devices/lab_pin.sym} 4770 180 0 1 {name=l180 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4690 360 0 0 {name=MHN3
 W=0.42
 L=0.15
 nf=1
@@ -828,11 +829,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4700 290 0 1 {name=l181 lab=HOLD}
-C {devices/lab_pin.sym} 4620 360 0 0 {name=l182 lab=HB}
-C {devices/lab_pin.sym} 4700 430 0 1 {name=l183 lab=VSSD}
-C {devices/lab_pin.sym} 4760 360 0 1 {name=l184 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 4680 540 0 0 {name=MHP3
+C {devices/lab_pin.sym} 4710 290 0 1 {name=l181 lab=HOLD}
+C {devices/lab_pin.sym} 4630 360 0 0 {name=l182 lab=HB}
+C {devices/lab_pin.sym} 4710 430 0 1 {name=l183 lab=VSSD}
+C {devices/lab_pin.sym} 4770 360 0 1 {name=l184 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 4690 540 0 0 {name=MHP3
 W=0.84
 L=0.25
 nf=1
@@ -840,7 +841,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4700 610 0 1 {name=l185 lab=HOLD}
-C {devices/lab_pin.sym} 4620 540 0 0 {name=l186 lab=HB}
-C {devices/lab_pin.sym} 4700 470 0 1 {name=l187 lab=VDDD}
-C {devices/lab_pin.sym} 4760 540 0 1 {name=l188 lab=VDDD}
+C {devices/lab_pin.sym} 4710 610 0 1 {name=l185 lab=HOLD}
+C {devices/lab_pin.sym} 4630 540 0 0 {name=l186 lab=HB}
+C {devices/lab_pin.sym} 4710 470 0 1 {name=l187 lab=VDDD}
+C {devices/lab_pin.sym} 4770 540 0 1 {name=l188 lab=VDDD}

@@ -97,8 +97,8 @@ T {unit of XMK2} 5670 330 0 0 0.3 0.3 {}
 T {unit of XMK2} 5670 510 0 0 0.3 0.3 {}
 T {NMOS CASCODES} 5860 -125 0 0 0.4 0.4 {layer=4}
 T {lvt and wide, so that NC = NB} 6100 -30 0 0 0.3 0.3 {}
-T {leaves the sinks 100 mV in} 6100 -10 0 0 0.3 0.3 {}
-T {saturation} 6100 10 0 0 0.3 0.3 {}
+T {leaves the sinks in saturation,} 6100 -10 0 0 0.3 0.3 {}
+T {36 mV over Vdsat at worst} 6100 10 0 0 0.3 0.3 {}
 T {unit of XMD1} 6100 150 0 0 0.3 0.3 {}
 T {unit of XMD1} 6100 330 0 0 0.3 0.3 {}
 T {unit of XMD1} 6100 510 0 0 0.3 0.3 {}
@@ -107,12 +107,12 @@ T {unit of XMD1} 6100 870 0 0 0.3 0.3 {}
 T {APC switch, keeps a decided OP} 6100 1050 0 0 0.3 0.3 {}
 T {off the summing node} 6100 1070 0 0 0.3 0.3 {}
 T {matched to XMD1} 6100 1230 0 0 0.3 0.3 {}
-T {unit of XMD2} 6690 -30 0 0 0.3 0.3 {}
-T {unit of XMD2} 6690 150 0 0 0.3 0.3 {}
-T {unit of XMD2} 6690 330 0 0 0.3 0.3 {}
-T {unit of XMD2} 6690 510 0 0 0.3 0.3 {}
-T {unit of XMD2} 6690 690 0 0 0.3 0.3 {}
-T {matched to XMDS1} 6690 870 0 0 0.3 0.3 {}
+T {unit of XMD2} 6700 -30 0 0 0.3 0.3 {}
+T {unit of XMD2} 6700 150 0 0 0.3 0.3 {}
+T {unit of XMD2} 6700 330 0 0 0.3 0.3 {}
+T {unit of XMD2} 6700 510 0 0 0.3 0.3 {}
+T {unit of XMD2} 6700 690 0 0 0.3 0.3 {}
+T {matched to XMDS1} 6700 870 0 0 0.3 0.3 {}
 N 390 30 390 70 {lab=S1}
 N 350 0 310 0 {lab=INP}
 N 390 -30 390 -70 {lab=SP}
@@ -393,30 +393,30 @@ N 5940 1230 5940 1190 {lab=D2}
 N 5900 1260 5860 1260 {lab=NC}
 N 5940 1290 5940 1330 {lab=S2}
 N 5940 1260 6000 1260 {lab=VSSA}
-N 6530 -30 6530 -70 {lab=D2}
-N 6490 0 6450 0 {lab=NC}
-N 6530 30 6530 70 {lab=S2}
-N 6530 0 6590 0 {lab=VSSA}
-N 6530 150 6530 110 {lab=D2}
-N 6490 180 6450 180 {lab=NC}
-N 6530 210 6530 250 {lab=S2}
-N 6530 180 6590 180 {lab=VSSA}
-N 6530 330 6530 290 {lab=D2}
-N 6490 360 6450 360 {lab=NC}
-N 6530 390 6530 430 {lab=S2}
-N 6530 360 6590 360 {lab=VSSA}
-N 6530 510 6530 470 {lab=D2}
-N 6490 540 6450 540 {lab=NC}
-N 6530 570 6530 610 {lab=S2}
-N 6530 540 6590 540 {lab=VSSA}
-N 6530 690 6530 650 {lab=D2}
-N 6490 720 6450 720 {lab=NC}
-N 6530 750 6530 790 {lab=S2}
-N 6530 720 6590 720 {lab=VSSA}
-N 6530 870 6530 830 {lab=ON}
-N 6490 900 6450 900 {lab=EN}
-N 6530 930 6530 970 {lab=D2}
-N 6530 900 6590 900 {lab=VSSA}
+N 6540 -30 6540 -70 {lab=D2}
+N 6500 0 6460 0 {lab=NC}
+N 6540 30 6540 70 {lab=S2}
+N 6540 0 6600 0 {lab=VSSA}
+N 6540 150 6540 110 {lab=D2}
+N 6500 180 6460 180 {lab=NC}
+N 6540 210 6540 250 {lab=S2}
+N 6540 180 6600 180 {lab=VSSA}
+N 6540 330 6540 290 {lab=D2}
+N 6500 360 6460 360 {lab=NC}
+N 6540 390 6540 430 {lab=S2}
+N 6540 360 6600 360 {lab=VSSA}
+N 6540 510 6540 470 {lab=D2}
+N 6500 540 6460 540 {lab=NC}
+N 6540 570 6540 610 {lab=S2}
+N 6540 540 6600 540 {lab=VSSA}
+N 6540 690 6540 650 {lab=D2}
+N 6500 720 6460 720 {lab=NC}
+N 6540 750 6540 790 {lab=S2}
+N 6540 720 6600 720 {lab=VSSA}
+N 6540 870 6540 830 {lab=ON}
+N 6500 900 6460 900 {lab=EN}
+N 6540 930 6540 970 {lab=D2}
+N 6540 900 6600 900 {lab=VSSA}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=INP}
@@ -1269,7 +1269,7 @@ C {devices/lab_pin.sym} 5940 1190 0 1 {name=l277 lab=D2}
 C {devices/lab_pin.sym} 5860 1260 0 0 {name=l278 lab=NC}
 C {devices/lab_pin.sym} 5940 1330 0 1 {name=l279 lab=S2}
 C {devices/lab_pin.sym} 6000 1260 0 1 {name=l280 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6510 0 0 0 {name=MD2B
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 0 0 0 {name=MD2B
 W=4
 L=0.6
 nf=1
@@ -1277,11 +1277,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6530 -70 0 1 {name=l281 lab=D2}
-C {devices/lab_pin.sym} 6450 0 0 0 {name=l282 lab=NC}
-C {devices/lab_pin.sym} 6530 70 0 1 {name=l283 lab=S2}
-C {devices/lab_pin.sym} 6590 0 0 1 {name=l284 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6510 180 0 0 {name=MD2C
+C {devices/lab_pin.sym} 6540 -70 0 1 {name=l281 lab=D2}
+C {devices/lab_pin.sym} 6460 0 0 0 {name=l282 lab=NC}
+C {devices/lab_pin.sym} 6540 70 0 1 {name=l283 lab=S2}
+C {devices/lab_pin.sym} 6600 0 0 1 {name=l284 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 180 0 0 {name=MD2C
 W=4
 L=0.6
 nf=1
@@ -1289,11 +1289,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6530 110 0 1 {name=l285 lab=D2}
-C {devices/lab_pin.sym} 6450 180 0 0 {name=l286 lab=NC}
-C {devices/lab_pin.sym} 6530 250 0 1 {name=l287 lab=S2}
-C {devices/lab_pin.sym} 6590 180 0 1 {name=l288 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6510 360 0 0 {name=MD2D
+C {devices/lab_pin.sym} 6540 110 0 1 {name=l285 lab=D2}
+C {devices/lab_pin.sym} 6460 180 0 0 {name=l286 lab=NC}
+C {devices/lab_pin.sym} 6540 250 0 1 {name=l287 lab=S2}
+C {devices/lab_pin.sym} 6600 180 0 1 {name=l288 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 360 0 0 {name=MD2D
 W=4
 L=0.6
 nf=1
@@ -1301,11 +1301,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6530 290 0 1 {name=l289 lab=D2}
-C {devices/lab_pin.sym} 6450 360 0 0 {name=l290 lab=NC}
-C {devices/lab_pin.sym} 6530 430 0 1 {name=l291 lab=S2}
-C {devices/lab_pin.sym} 6590 360 0 1 {name=l292 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6510 540 0 0 {name=MD2E
+C {devices/lab_pin.sym} 6540 290 0 1 {name=l289 lab=D2}
+C {devices/lab_pin.sym} 6460 360 0 0 {name=l290 lab=NC}
+C {devices/lab_pin.sym} 6540 430 0 1 {name=l291 lab=S2}
+C {devices/lab_pin.sym} 6600 360 0 1 {name=l292 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 540 0 0 {name=MD2E
 W=4
 L=0.6
 nf=1
@@ -1313,11 +1313,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6530 470 0 1 {name=l293 lab=D2}
-C {devices/lab_pin.sym} 6450 540 0 0 {name=l294 lab=NC}
-C {devices/lab_pin.sym} 6530 610 0 1 {name=l295 lab=S2}
-C {devices/lab_pin.sym} 6590 540 0 1 {name=l296 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6510 720 0 0 {name=MD2F
+C {devices/lab_pin.sym} 6540 470 0 1 {name=l293 lab=D2}
+C {devices/lab_pin.sym} 6460 540 0 0 {name=l294 lab=NC}
+C {devices/lab_pin.sym} 6540 610 0 1 {name=l295 lab=S2}
+C {devices/lab_pin.sym} 6600 540 0 1 {name=l296 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 720 0 0 {name=MD2F
 W=4
 L=0.6
 nf=1
@@ -1325,11 +1325,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6530 650 0 1 {name=l297 lab=D2}
-C {devices/lab_pin.sym} 6450 720 0 0 {name=l298 lab=NC}
-C {devices/lab_pin.sym} 6530 790 0 1 {name=l299 lab=S2}
-C {devices/lab_pin.sym} 6590 720 0 1 {name=l300 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 6510 900 0 0 {name=MDS2
+C {devices/lab_pin.sym} 6540 650 0 1 {name=l297 lab=D2}
+C {devices/lab_pin.sym} 6460 720 0 0 {name=l298 lab=NC}
+C {devices/lab_pin.sym} 6540 790 0 1 {name=l299 lab=S2}
+C {devices/lab_pin.sym} 6600 720 0 1 {name=l300 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 6520 900 0 0 {name=MDS2
 W=1
 L=0.15
 nf=1
@@ -1337,7 +1337,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6530 830 0 1 {name=l301 lab=ON}
-C {devices/lab_pin.sym} 6450 900 0 0 {name=l302 lab=EN}
-C {devices/lab_pin.sym} 6530 970 0 1 {name=l303 lab=D2}
-C {devices/lab_pin.sym} 6590 900 0 1 {name=l304 lab=VSSA}
+C {devices/lab_pin.sym} 6540 830 0 1 {name=l301 lab=ON}
+C {devices/lab_pin.sym} 6460 900 0 0 {name=l302 lab=EN}
+C {devices/lab_pin.sym} 6540 970 0 1 {name=l303 lab=D2}
+C {devices/lab_pin.sym} 6600 900 0 1 {name=l304 lab=VSSA}
