@@ -3,13 +3,7 @@
 .param mid={vdd / 2}
 .param lo={vdd / 2 - 0.005} hi={vdd / 2 + 0.005}
 
-* SUPPLIES AND BIAS CURRENT
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vddd vddd 0 {vdd}
-vssd vssd 0 0
-vbias vbias 0 {vdd}
-ibias vbias ibias 0.5u
+.include sources.inc
 
 * CELLS: THE CORE AS EXTRACTED, THE BIAS CELL AND SR LATCH FROM THEIR SCHEMATICS
 .include ../build/netlist/bias_srlatch.spice
@@ -19,18 +13,11 @@ xsr vddd vssd lp ln q qb srlatch
 cq q 0 10f
 cqb qb 0 10f
 
-* SOURCE IMPEDANCES
-rcol cols col 20k
-ccol col 0 1p
-rramp ramps ramp 20k
-cramp ramp 0 1p
-rclk clks clk 1k
-
 * CLOCK: 10 MHZ, RISING EDGES AT 100 NS + K * 100 NS
 vclk clks 0 pulse(0 {vdd} 100n 0.5n 0.5n 49.5n 100n 12)
-vtest test 0 0
-vtpa tpa 0 {mid}
-vtpb tpb 0 {mid}
+vtest tests 0 0
+vtpa tpas 0 {mid}
+vtpb tpbs 0 {mid}
 vramp ramps 0 {mid}
 
 * COLUMN: + - - + + -, EACH LEVEL HELD FOR TWO CLOCKS FROM 65 NS AFTER AN EDGE; THE SECOND DECISION

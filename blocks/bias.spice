@@ -1,5 +1,5 @@
 * From power-up, PB takes 1.5 ms to come within 10 mV, slewed by its 7 nA branch (supply-ramp study of this block at
-* tt, ss_cold and ff_hot); NB and NC 30 us, PC 0.3 ms. Standing VDDA current 12 to 16 nA (preamp_current bench).
+* tt and ss_cold); NB 30 to 34 us, PC 0.3 ms. Standing VDDA current 12 to 16 nA (preamp_current bench).
 .subckt bias VDDA VSSA IBIAS NB PB NC PC
 * IBIAS DIODE AND FILTERS
 XMNB IBIAS IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ one unit of the tails and sinks at the 0.5 uA bench current

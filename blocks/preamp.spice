@@ -1,7 +1,7 @@
 * Headroom, Vds - Vdsat 4 ns into a 1 mV decision (delay bench, schematic):
 * PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 626 mV over Vsdsat at ss_cold, 247 mV at ff_hot.
 * NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 410 mV over Vdsat at ss_cold, 99 mV at ff_hot.
-* Sinks 35 mV and sources 45 mV over Vdsat at worst, over every corner and cm.
+* Sinks 36 mV and sources 45 mV over Vdsat at worst, over every corner and cm.
 .subckt preamp VDDA VSSA INP INN NB PB NC PC EN ENB OP ON
 * PMOS PAIR
 XMP1A S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 $ lvt keeps the pair on down to cm = 0 at ss_cold; four 8 um2 units for offset
@@ -52,7 +52,7 @@ XMC2A G2 PC F2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ matched to XMC1
 XMC2B G2 PC F2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ unit of XMC2
 XMCS2 G2 EN S2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ matched to XMCS1
 * SINKS
-XMK1A S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ ten units on NB, 5 uA, 0.5 uA above source plus PMOS tail; no switch, so it holds S1 at VSSA while off
+XMK1A S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ ten units on NB, about 5 uA, just above source plus PMOS tail; no switch, so it holds S1 at VSSA while off
 XMK1B S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
 XMK1C S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
 XMK1D S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1

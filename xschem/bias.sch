@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {From power-up, PB takes 1.5 ms to come within 10 mV, slewed by its 7 nA branch (supply-ramp study of this block at} 0 -265 0 0 0.5 0.5 {}
-T {tt, ss_cold and ff_hot); NB and NC 30 us, PC 0.3 ms. Standing VDDA current 12 to 16 nA (preamp_current bench).} 0 -235 0 0 0.5 0.5 {}
+T {tt and ss_cold); NB 30 to 34 us, PC 0.3 ms. Standing VDDA current 12 to 16 nA (preamp_current bench).} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/bias.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/bias.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {IBIAS DIODE AND FILTERS} 330 -125 0 0 0.4 0.4 {layer=4}

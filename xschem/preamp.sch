@@ -8,7 +8,7 @@ E {}
 T {Headroom, Vds - Vdsat 4 ns into a 1 mV decision (delay bench, schematic):} 0 -325 0 0 0.5 0.5 {}
 T {PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 626 mV over Vsdsat at ss_cold, 247 mV at ff_hot.} 0 -295 0 0 0.5 0.5 {}
 T {NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 410 mV over Vdsat at ss_cold, 99 mV at ff_hot.} 0 -265 0 0 0.5 0.5 {}
-T {Sinks 35 mV and sources 45 mV over Vdsat at worst, over every corner and cm.} 0 -235 0 0 0.5 0.5 {}
+T {Sinks 36 mV and sources 45 mV over Vdsat at worst, over every corner and cm.} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/preamp.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/preamp.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {PMOS PAIR} 310 -125 0 0 0.4 0.4 {layer=4}
@@ -72,10 +72,10 @@ T {matched to XMC1} 4000 510 0 0 0.3 0.3 {}
 T {unit of XMC2} 4000 690 0 0 0.3 0.3 {}
 T {matched to XMCS1} 4000 870 0 0 0.3 0.3 {}
 T {SINKS} 4370 -125 0 0 0.4 0.4 {layer=4}
-T {ten units on NB, 5 uA, 0.5 uA} 4610 -30 0 0 0.3 0.3 {}
-T {above source plus PMOS tail; no} 4610 -10 0 0 0.3 0.3 {}
-T {switch, so it holds S1 at VSSA} 4610 10 0 0 0.3 0.3 {}
-T {while off} 4610 30 0 0 0.3 0.3 {}
+T {ten units on NB, about 5 uA,} 4610 -30 0 0 0.3 0.3 {}
+T {just above source plus PMOS} 4610 -10 0 0 0.3 0.3 {}
+T {tail; no switch, so it holds S1} 4610 10 0 0 0.3 0.3 {}
+T {at VSSA while off} 4610 30 0 0 0.3 0.3 {}
 T {unit of XMK1} 4610 150 0 0 0.3 0.3 {}
 T {unit of XMK1} 4610 330 0 0 0.3 0.3 {}
 T {unit of XMK1} 4610 510 0 0 0.3 0.3 {}
