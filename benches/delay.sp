@@ -3,9 +3,11 @@
 .param vdd=1.8 cm=0.5
 
 .control
-* 10 UV RESOLUTION OVER +-10 MV FOR THE MEMORY ROW
-set range = 0.01
-set steps = 11
+* 10 UV RESOLUTION FOR THE MEMORY ROW: +-5 MV FOR THE FIRST TRIP POINT, +-0.31 MV ABOUT IT FOR THE SECOND
+set range = 0.005
+set steps = 10
+set window = 0.0003125
+set wsteps = 6
 .include trip_search.ctl
 
 * 1 MV ABOVE AFTER A LOW HISTORY, Q RISES

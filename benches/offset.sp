@@ -1,11 +1,63 @@
-* offset: trip point after either history, one mismatch sample a run
-.include trip.inc
+* offset: trip point at the 10 MHz clock with the input held, one mismatch sample a run
+.include conditions.inc
 .param vdd=1.8 cm=0.5
+.param vd=0
+
+* CLOCK: TWO DECISIONS AT 10 MHZ, THE SECOND JUDGED
+* The first decision from the operating point trips up to 12 mV away from the later ones (mismatch
+* sample at tt, cm = 0.5), which agree from the second on: the common sources and bias lines start it from
+* rest, not from the previous cycle.
+vclk clks 0 pulse(0 {vdd} 10n 0.5n 0.5n 49.5n 100n 2)
+vtest tests 0 0
+
+* INPUTS: VCM + VD AGAINST VCM, VCM = 0.05 + CM (VDD - 0.1), HELD FROM THE OPERATING POINT ON
+vcol cols 0 {0.05 + cm * (vdd - 0.1) + vd}
+vramp ramps 0 {0.05 + cm * (vdd - 0.1)}
+vtpa tpas 0 {0.05 + cm * (vdd - 0.1)}
+vtpb tpbs 0 {0.05 + cm * (vdd - 0.1)}
 
 .control
-* 0.12 MV RESOLUTION OVER +-60 MV
+* BISECTION OVER +-60 MV IN 10 HALVINGS, 0.12 MV RESOLUTION
 set range = 0.06
 set steps = 10
-.include trip_search.ctl
+set resolved = 1
+let lo0 = -$range
+set lo = "$&lo0"
+set hi = $range
+repeat $steps
+  let mid = ($lo + $hi) / 2
+  set try = "$&mid"
+  alterparam vd = $try
+  reset
+  save v(q) v(qb) v(vddd) v(xdut.lp) v(xdut.ln)
+  tran 0.2n 160n 0 2n
+  meas tran supply find v(vddd) at=159n
+  meas tran qend find v(q) at=159n
+  meas tran qbend find v(qb) at=159n
+  meas tran lpend find v(xdut.lp) at=159n
+  meas tran lnend find v(xdut.ln) at=159n
+  if abs(lpend - lnend) < supply / 2
+    set resolved = 0
+  end
+  if qend > qbend
+    set hi = "$try"
+  else
+    set lo = "$try"
+  end
+  destroy all
+end
+
+* A TRIP POINT AT THE EDGE OF THE RANGE, OR A DECISION NOT SPLIT, IS NO FIGURE
+let vos = ($lo + $hi) / 2
+let vos_mv = 1000 * vos
+if abs(vos) > 0.996 * $range
+  echo "Error: the trip point lies outside the search range"
+else
+  if $resolved < 1
+    echo "Error: the judged decision had not split when Q was read"
+  else
+    print vos_mv
+  end
+end
 .endc
 .end

@@ -1,14 +1,20 @@
-* Trip point by bisection after a high and after a low history over +-$range V, in $steps halvings; sets vos and vosv,
-* prints vos_mv, hyst_mv and the two trip points.
-* A trip point at the edge of the search range is no figure: nothing is printed, so the rows that read it fail.
+* Trip point by bisection after a high history over +-$range V in $steps halvings, then after a low
+* history over +-$window V about the first in $wsteps halvings; sets vos and vosv, prints vos_mv,
+* hyst_mv and the two trip points.
+* A trip point at the edge of its search range is no figure: nothing is printed, so the rows that read it fail.
 set inrange = 1
+set centre = 0
+set span = $range
+set halvings = $steps
+
 * BISECTION AFTER EACH HISTORY
 foreach h 1 -1
-  let lo0 = -$range
+  let lo0 = $centre - $span
+  let hi0 = $centre + $span
   set lo = "$&lo0"
-  set hi = $range
+  set hi = "$&hi0"
   alterparam hist = $h
-  repeat $steps
+  repeat $halvings
     let mid = ($lo + $hi) / 2
     set try = "$&mid"
     alterparam vd = $try
@@ -25,12 +31,15 @@ foreach h 1 -1
     destroy all
   end
   let trip = ($lo + $hi) / 2
-  if abs(trip) > 0.996 * $range
+  if abs(trip - $centre) > 0.996 * $span
     echo "Error: the trip point lies outside the search range"
     set inrange = 0
   end
   if $h > 0
     set triphigh = "$&trip"
+    set centre = "$&trip"
+    set span = $window
+    set halvings = $wsteps
   else
     set triplow = "$&trip"
   end
