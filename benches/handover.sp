@@ -18,9 +18,16 @@ setscale cm_v
 set wr_singlescale
 set wr_vecnames
 wrdata handover.dat idiff_na
+* ONE PAIR ALONE AT EACH END OF THE RANGE; THE SMALLEST CURRENT AGAINST THE SMALLER OF THE TWO
 let gm_min_na = vecmin(idiff_na)
-let gm_ratio = gm_min_na / vecmax(idiff_na)
 let cm_at_min_v = vecmax(cm_v * (idiff_na eq gm_min_na))
-print gm_ratio gm_min_na cm_at_min_v
+let last = length(idiff_na) - 1
+let one_pair_na = idiff_na[0]
+if idiff_na[last] < one_pair_na
+  let one_pair_na = idiff_na[last]
+end
+let gm_ratio = gm_min_na / one_pair_na
+let both_ratio = gm_min_na / vecmax(idiff_na)
+print gm_ratio gm_min_na one_pair_na cm_at_min_v both_ratio
 .endc
 .end
