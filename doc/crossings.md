@@ -26,6 +26,10 @@ The benches cover the blocks as follows: handover holds the bias and the preampl
 | ff_rc_high | 21.8 | 0.299 | 10.3 | 0.32 | 0.24 | 0.46 |
 | ss_rc_low | 16.3 | 0.005 | 15.7 | 0.94 | 0.14 | 0.44 |
 
-Every block kept working at every crossing: all decisions of preamp_current came out right, with EN falling after the split, and the idle and testleak rows hold there too. The preamplifier's off-current misses its limit at every crossing, as it does at the signed-off corners (signoff/pending). The least handover current is lowest at fs (0.39 of the greatest, near cm = 0.21 V), below the one-half the plan asks. The delay row was not run at the crossings, so no crossing is known to be the slowest.
+Every block kept working at every crossing: all decisions of preamp_current came out right, with EN falling after the split, and the idle and testleak rows hold there too. The preamplifier's off-current misses its limit at every crossing, as it does at the signed-off corners (signoff/pending). The least handover current is lowest at fs (0.39 of the greatest, near cm = 0.21 V). The greatest is where both pairs conduct, so this ratio is not the one the plan bounds, which is against one pair alone (see below). The delay row was not run at the crossings, so no crossing is known to be the slowest.
 
 The passives crossings give the same figures as their signed-off neighbours (ff_rc_high as ff_hot, ss_rc_low as ss_cold), because the macro holds no kit resistor or capacitor: its capacitors are MOS devices, which follow the device corner. No crossing case was added as a row.
+
+## Handover against one pair
+
+The handover bench was changed afterwards to hold its least differential current against the one-pair value, the smaller of the two at the ends of the input range, where one pair alone conducts. We ran it again at all ten corners on the schematic netlists (`signoff sim crossings/olocomparator.toml handover`, 2026-12-25). The least current was 0.98 to 1.00 of the one-pair value at every corner, lowest at ss_cold and ss_rc_low (19.1 against 19.5 nA at 1 mV, near cm = 0.29 V). It lies next to the PMOS pair's end of the range at every corner, with no dip where the pairs hand over.
