@@ -77,14 +77,14 @@ set sizes {
         XMGP4 pfet_01v8     24   0.25 24 INN   TESTB TPB  VDDD
     }
     preamp {
-        XMP1  pfet_01v8_lvt 16   2    4  S1 INP SP   VDDA
-        XMP2  pfet_01v8_lvt 16   2    4  S2 INN SP   VDDA
-        XMPT  pfet_01v8     8    6    4  TP PB  VDDA VDDA
+        XMP1  pfet_01v8_lvt 11.2 1.4  4  S1 INP SP   VDDA
+        XMP2  pfet_01v8_lvt 11.2 1.4  4  S2 INN SP   VDDA
+        XMPT  pfet_01v8     2.25 3    3  TP PB  VDDA VDDA
         XMPS  pfet_01v8     2    0.25 1  SP ENB TP   VDDA
-        XMN1  nfet_01v8_lvt 16   2    4  F1 INP SN   VSSA
-        XMN2  nfet_01v8_lvt 16   2    4  F2 INN SN   VSSA
+        XMN1  nfet_01v8_lvt 8    0.5  4  F1 INP SN   VSSA
+        XMN2  nfet_01v8_lvt 8    0.5  4  F2 INN SN   VSSA
         XMNS  nfet_01v8     2    0.15 1  SN EN  TN   VSSA
-        XMNT  nfet_01v8     8    8    4  TN NB  VSSA VSSA
+        XMNT  nfet_01v8     3.75 3    5  TN NB  VSSA VSSA
         XMS1  pfet_01v8     10   6    5  F1 PB  VDDA VDDA
         XMS2  pfet_01v8     10   6    5  F2 PB  VDDA VDDA
         XMC1  pfet_01v8_lvt 4    0.6  2  G1 PC  F1   VDDA
@@ -649,7 +649,7 @@ block preamp {
     {ch k5 {NB}}
     {tap tk VSSA}
     {ch t0 {NB EN}}
-    {row T n 0 {TAP {[all XMNT] XMNS} XMCS1 {~ XMCS2} XMDS1 {~ XMDS2} TAP}}
+    {row T n 0 {TAP {[all XMNT]} XMNS XMCS1 {~ XMCS2} XMDS1 {~ XMDS2} TAP}}
     {ch t1 {TN SN - S1 G1 D1 OP VSSA ON D2 G2 S2}}
     {tap tn VSSA}
     {ch i0 {S1 F1 D1 VSSA SN D2 F2 S2}}
@@ -660,7 +660,7 @@ block preamp {
     {ch p1 {S1 F1 G1 SP VDDA G2 F2 S2}}
     {tap tp VDDA}
     {ch p2 {VDDA TP SP}}
-    {row PT p 1 {TAP {[all XMPT] XMPS} TAP}}
+    {row PT p 1 {TAP {[all XMPT]} XMPS TAP}}
     {ch p3 {PB ENB}}
     {ch s0 {F1 VDDA F2}}
     {row SA p 1 {TAP [dummies {XMS1 XMS2 XMS2 XMS1 XMS1} 1] TAP}}

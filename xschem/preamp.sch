@@ -5,16 +5,21 @@ K {}
 V {}
 S {}
 E {}
-T {Headroom, Vds - Vdsat 4 ns into a 1 mV decision (delay bench, schematic):} 0 -325 0 0 0.5 0.5 {}
-T {PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 626 mV over Vsdsat at ss_cold, 247 mV at ff_hot.} 0 -295 0 0 0.5 0.5 {}
-T {NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 410 mV over Vdsat at ss_cold, 99 mV at ff_hot.} 0 -265 0 0 0.5 0.5 {}
-T {Sinks 36 mV and sources 45 mV over Vdsat at worst, over every corner and cm.} 0 -235 0 0 0.5 0.5 {}
+T {Headroom, Vds - Vdsat 4 ns into a 1 mV decision (delay bench, schematic):} 0 -445 0 0 0.5 0.5 {}
+T {PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 638 mV over Vsdsat at ss_cold, 271 mV at ff_hot.} 0 -415 0 0 0.5 0.5 {}
+T {NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 425 mV over Vdsat at ss_cold, 108 mV at ff_hot.} 0 -385 0 0 0.5 0.5 {}
+T {Sinks 32 mV and sources 56 mV over Vdsat at worst, over four corners and 11 cm.} 0 -355 0 0 0.5 0.5 {}
+T {The pins take each pair's gate charge when its common source steps at the rising edge, and the step overshoots by the} 0 -325 0 0 0.5 0.5 {}
+T {charge that the tail's drain node, parked at its rail while off, dumps into the common source. Small pair and tail} 0 -295 0 0 0.5 0.5 {}
+T {units keep the kick at most 2.8 mV (kickback bench, four corners, schematic); smaller tails leave the common sources} 0 -265 0 0 0.5 0.5 {}
+T {too slow at mid-rail, and the trip point then follows the last decision (delay bench, tt).} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/preamp.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/preamp.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {PMOS PAIR} 310 -125 0 0 0.4 0.4 {layer=4}
 T {lvt keeps the pair on down to cm} 550 -30 0 0 0.3 0.3 {}
-T {= 0 at ss_cold; four 8 um2 units} 550 -10 0 0 0.3 0.3 {}
-T {for offset} 550 10 0 0 0.3 0.3 {}
+T {= 0 at ss_cold; its gate charge} 550 -10 0 0 0.3 0.3 {}
+T {kicks the pins, so four 3.9 um2} 550 10 0 0 0.3 0.3 {}
+T {units} 550 30 0 0 0.3 0.3 {}
 T {unit of XMP1} 550 150 0 0 0.3 0.3 {}
 T {unit of XMP1} 550 330 0 0 0.3 0.3 {}
 T {unit of XMP1} 550 510 0 0 0.3 0.3 {}
@@ -23,16 +28,20 @@ T {unit of XMP2} 550 870 0 0 0.3 0.3 {}
 T {unit of XMP2} 550 1050 0 0 0.3 0.3 {}
 T {unit of XMP2} 550 1230 0 0 0.3 0.3 {}
 T {PMOS TAIL} 930 -125 0 0 0.4 0.4 {layer=4}
-T {four units on PB, 2 uA} 1170 -30 0 0 0.3 0.3 {}
+T {three short units on PB: a} 1170 -30 0 0 0.3 0.3 {}
+T {longer tail dumps more channel} 1170 -10 0 0 0.3 0.3 {}
+T {charge into SP at switch-on, a} 1170 10 0 0 0.3 0.3 {}
+T {shorter one settles SP too} 1170 30 0 0 0.3 0.3 {}
+T {slowly} 1170 50 0 0 0.3 0.3 {}
 T {unit of the tail} 1170 150 0 0 0.3 0.3 {}
 T {unit of the tail} 1170 330 0 0 0.3 0.3 {}
-T {unit of the tail} 1170 510 0 0 0.3 0.3 {}
-T {APC switch on the tail's drain} 1170 690 0 0 0.3 0.3 {}
-T {side} 1170 710 0 0 0.3 0.3 {}
+T {APC switch on the tail's drain} 1170 510 0 0 0.3 0.3 {}
+T {side} 1170 530 0 0 0.3 0.3 {}
 T {NMOS PAIR} 1530 -125 0 0 0.4 0.4 {layer=4}
 T {lvt keeps the pair on up to cm =} 1770 -30 0 0 0.3 0.3 {}
-T {1 at ss_cold; four 8 um2 units} 1770 -10 0 0 0.3 0.3 {}
-T {for offset} 1770 10 0 0 0.3 0.3 {}
+T {1 at ss_cold; its gate charge} 1770 -10 0 0 0.3 0.3 {}
+T {kicks the pins, so four 1 um2} 1770 10 0 0 0.3 0.3 {}
+T {units} 1770 30 0 0 0.3 0.3 {}
 T {unit of XMN1} 1770 150 0 0 0.3 0.3 {}
 T {unit of XMN1} 1770 330 0 0 0.3 0.3 {}
 T {unit of XMN1} 1770 510 0 0 0.3 0.3 {}
@@ -43,10 +52,12 @@ T {unit of XMN2} 1770 1230 0 0 0.3 0.3 {}
 T {NMOS TAIL} 2140 -125 0 0 0.4 0.4 {layer=4}
 T {APC switch on the tail's drain} 2380 -30 0 0 0.3 0.3 {}
 T {side} 2380 -10 0 0 0.3 0.3 {}
-T {four units on NB, 2 uA} 2380 150 0 0 0.3 0.3 {}
+T {five short units on NB, sized} 2380 150 0 0 0.3 0.3 {}
+T {like the PMOS tail} 2380 170 0 0 0.3 0.3 {}
 T {unit of the tail} 2380 330 0 0 0.3 0.3 {}
 T {unit of the tail} 2380 510 0 0 0.3 0.3 {}
 T {unit of the tail} 2380 690 0 0 0.3 0.3 {}
+T {unit of the tail} 2380 870 0 0 0.3 0.3 {}
 T {FOLDING SOURCES} 2730 -125 0 0 0.4 0.4 {layer=4}
 T {five units on PB, 2.5 uA, above} 2970 -30 0 0 0.3 0.3 {}
 T {the NMOS tail so the PMOS} 2970 -10 0 0 0.3 0.3 {}
@@ -98,7 +109,8 @@ T {unit of XMK2} 5670 510 0 0 0.3 0.3 {}
 T {NMOS CASCODES} 5860 -125 0 0 0.4 0.4 {layer=4}
 T {lvt and wide, so that NC = NB} 6100 -30 0 0 0.3 0.3 {}
 T {leaves the sinks in saturation,} 6100 -10 0 0 0.3 0.3 {}
-T {36 mV over Vdsat at worst} 6100 10 0 0 0.3 0.3 {}
+T {32 mV over Vdsat at worst (delay} 6100 10 0 0 0.3 0.3 {}
+T {bench, ss_hot)} 6100 30 0 0 0.3 0.3 {}
 T {unit of XMD1} 6100 150 0 0 0.3 0.3 {}
 T {unit of XMD1} 6100 330 0 0 0.3 0.3 {}
 T {unit of XMD1} 6100 510 0 0 0.3 0.3 {}
@@ -107,12 +119,12 @@ T {unit of XMD1} 6100 870 0 0 0.3 0.3 {}
 T {APC switch, keeps a decided OP} 6100 1050 0 0 0.3 0.3 {}
 T {off the summing node} 6100 1070 0 0 0.3 0.3 {}
 T {matched to XMD1} 6100 1230 0 0 0.3 0.3 {}
-T {unit of XMD2} 6700 -30 0 0 0.3 0.3 {}
-T {unit of XMD2} 6700 150 0 0 0.3 0.3 {}
-T {unit of XMD2} 6700 330 0 0 0.3 0.3 {}
-T {unit of XMD2} 6700 510 0 0 0.3 0.3 {}
-T {unit of XMD2} 6700 690 0 0 0.3 0.3 {}
-T {matched to XMDS1} 6700 870 0 0 0.3 0.3 {}
+T {unit of XMD2} 6710 -30 0 0 0.3 0.3 {}
+T {unit of XMD2} 6710 150 0 0 0.3 0.3 {}
+T {unit of XMD2} 6710 330 0 0 0.3 0.3 {}
+T {unit of XMD2} 6710 510 0 0 0.3 0.3 {}
+T {unit of XMD2} 6710 690 0 0 0.3 0.3 {}
+T {matched to XMDS1} 6710 870 0 0 0.3 0.3 {}
 N 390 30 390 70 {lab=S1}
 N 350 0 310 0 {lab=INP}
 N 390 -30 390 -70 {lab=SP}
@@ -157,14 +169,10 @@ N 1010 390 1010 430 {lab=TP}
 N 970 360 930 360 {lab=PB}
 N 1010 330 1010 290 {lab=VDDA}
 N 1010 360 1070 360 {lab=VDDA}
-N 1010 570 1010 610 {lab=TP}
-N 970 540 930 540 {lab=PB}
-N 1010 510 1010 470 {lab=VDDA}
+N 1010 570 1010 610 {lab=SP}
+N 970 540 930 540 {lab=ENB}
+N 1010 510 1010 470 {lab=TP}
 N 1010 540 1070 540 {lab=VDDA}
-N 1010 750 1010 790 {lab=SP}
-N 970 720 930 720 {lab=ENB}
-N 1010 690 1010 650 {lab=TP}
-N 1010 720 1070 720 {lab=VDDA}
 N 1610 -30 1610 -70 {lab=F1}
 N 1570 0 1530 0 {lab=INP}
 N 1610 30 1610 70 {lab=SN}
@@ -217,6 +225,10 @@ N 2220 690 2220 650 {lab=TN}
 N 2180 720 2140 720 {lab=NB}
 N 2220 750 2220 790 {lab=VSSA}
 N 2220 720 2280 720 {lab=VSSA}
+N 2220 870 2220 830 {lab=TN}
+N 2180 900 2140 900 {lab=NB}
+N 2220 930 2220 970 {lab=VSSA}
+N 2220 900 2280 900 {lab=VSSA}
 N 2810 30 2810 70 {lab=F1}
 N 2770 0 2730 0 {lab=PB}
 N 2810 -30 2810 -70 {lab=VDDA}
@@ -393,30 +405,30 @@ N 5940 1230 5940 1190 {lab=D2}
 N 5900 1260 5860 1260 {lab=NC}
 N 5940 1290 5940 1330 {lab=S2}
 N 5940 1260 6000 1260 {lab=VSSA}
-N 6540 -30 6540 -70 {lab=D2}
-N 6500 0 6460 0 {lab=NC}
-N 6540 30 6540 70 {lab=S2}
-N 6540 0 6600 0 {lab=VSSA}
-N 6540 150 6540 110 {lab=D2}
-N 6500 180 6460 180 {lab=NC}
-N 6540 210 6540 250 {lab=S2}
-N 6540 180 6600 180 {lab=VSSA}
-N 6540 330 6540 290 {lab=D2}
-N 6500 360 6460 360 {lab=NC}
-N 6540 390 6540 430 {lab=S2}
-N 6540 360 6600 360 {lab=VSSA}
-N 6540 510 6540 470 {lab=D2}
-N 6500 540 6460 540 {lab=NC}
-N 6540 570 6540 610 {lab=S2}
-N 6540 540 6600 540 {lab=VSSA}
-N 6540 690 6540 650 {lab=D2}
-N 6500 720 6460 720 {lab=NC}
-N 6540 750 6540 790 {lab=S2}
-N 6540 720 6600 720 {lab=VSSA}
-N 6540 870 6540 830 {lab=ON}
-N 6500 900 6460 900 {lab=EN}
-N 6540 930 6540 970 {lab=D2}
-N 6540 900 6600 900 {lab=VSSA}
+N 6550 -30 6550 -70 {lab=D2}
+N 6510 0 6470 0 {lab=NC}
+N 6550 30 6550 70 {lab=S2}
+N 6550 0 6610 0 {lab=VSSA}
+N 6550 150 6550 110 {lab=D2}
+N 6510 180 6470 180 {lab=NC}
+N 6550 210 6550 250 {lab=S2}
+N 6550 180 6610 180 {lab=VSSA}
+N 6550 330 6550 290 {lab=D2}
+N 6510 360 6470 360 {lab=NC}
+N 6550 390 6550 430 {lab=S2}
+N 6550 360 6610 360 {lab=VSSA}
+N 6550 510 6550 470 {lab=D2}
+N 6510 540 6470 540 {lab=NC}
+N 6550 570 6550 610 {lab=S2}
+N 6550 540 6610 540 {lab=VSSA}
+N 6550 690 6550 650 {lab=D2}
+N 6510 720 6470 720 {lab=NC}
+N 6550 750 6550 790 {lab=S2}
+N 6550 720 6610 720 {lab=VSSA}
+N 6550 870 6550 830 {lab=ON}
+N 6510 900 6470 900 {lab=EN}
+N 6550 930 6550 970 {lab=D2}
+N 6550 900 6610 900 {lab=VSSA}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=INP}
@@ -430,8 +442,8 @@ C {devices/ipin.sym} 0 360 0 0 {name=p10 lab=ENB}
 C {devices/opin.sym} 0 400 0 0 {name=p11 lab=OP}
 C {devices/opin.sym} 0 440 0 0 {name=p12 lab=ON}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 0 0 0 {name=MP1A
-W=4
-L=2
+W=2.8
+L=1.4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -442,8 +454,8 @@ C {devices/lab_pin.sym} 310 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 390 -70 0 1 {name=l3 lab=SP}
 C {devices/lab_pin.sym} 450 0 0 1 {name=l4 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 180 0 0 {name=MP1B
-W=4
-L=2
+W=2.8
+L=1.4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -454,8 +466,8 @@ C {devices/lab_pin.sym} 310 180 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 390 110 0 1 {name=l7 lab=SP}
 C {devices/lab_pin.sym} 450 180 0 1 {name=l8 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 360 0 0 {name=MP1C
-W=4
-L=2
+W=2.8
+L=1.4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -466,8 +478,8 @@ C {devices/lab_pin.sym} 310 360 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 390 290 0 1 {name=l11 lab=SP}
 C {devices/lab_pin.sym} 450 360 0 1 {name=l12 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 540 0 0 {name=MP1D
-W=4
-L=2
+W=2.8
+L=1.4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -478,8 +490,8 @@ C {devices/lab_pin.sym} 310 540 0 0 {name=l14 lab=INP}
 C {devices/lab_pin.sym} 390 470 0 1 {name=l15 lab=SP}
 C {devices/lab_pin.sym} 450 540 0 1 {name=l16 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 720 0 0 {name=MP2A
-W=4
-L=2
+W=2.8
+L=1.4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -490,8 +502,8 @@ C {devices/lab_pin.sym} 310 720 0 0 {name=l18 lab=INN}
 C {devices/lab_pin.sym} 390 650 0 1 {name=l19 lab=SP}
 C {devices/lab_pin.sym} 450 720 0 1 {name=l20 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 900 0 0 {name=MP2B
-W=4
-L=2
+W=2.8
+L=1.4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -502,8 +514,8 @@ C {devices/lab_pin.sym} 310 900 0 0 {name=l22 lab=INN}
 C {devices/lab_pin.sym} 390 830 0 1 {name=l23 lab=SP}
 C {devices/lab_pin.sym} 450 900 0 1 {name=l24 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 1080 0 0 {name=MP2C
-W=4
-L=2
+W=2.8
+L=1.4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -514,8 +526,8 @@ C {devices/lab_pin.sym} 310 1080 0 0 {name=l26 lab=INN}
 C {devices/lab_pin.sym} 390 1010 0 1 {name=l27 lab=SP}
 C {devices/lab_pin.sym} 450 1080 0 1 {name=l28 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 1260 0 0 {name=MP2D
-W=4
-L=2
+W=2.8
+L=1.4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -526,8 +538,8 @@ C {devices/lab_pin.sym} 310 1260 0 0 {name=l30 lab=INN}
 C {devices/lab_pin.sym} 390 1190 0 1 {name=l31 lab=SP}
 C {devices/lab_pin.sym} 450 1260 0 1 {name=l32 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 990 0 0 0 {name=MPTA
-W=2
-L=6
+W=0.75
+L=3
 nf=1
 mult=1
 model=pfet_01v8
@@ -538,8 +550,8 @@ C {devices/lab_pin.sym} 930 0 0 0 {name=l34 lab=PB}
 C {devices/lab_pin.sym} 1010 -70 0 1 {name=l35 lab=VDDA}
 C {devices/lab_pin.sym} 1070 0 0 1 {name=l36 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 990 180 0 0 {name=MPTB
-W=2
-L=6
+W=0.75
+L=3
 nf=1
 mult=1
 model=pfet_01v8
@@ -550,8 +562,8 @@ C {devices/lab_pin.sym} 930 180 0 0 {name=l38 lab=PB}
 C {devices/lab_pin.sym} 1010 110 0 1 {name=l39 lab=VDDA}
 C {devices/lab_pin.sym} 1070 180 0 1 {name=l40 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 990 360 0 0 {name=MPTC
-W=2
-L=6
+W=0.75
+L=3
 nf=1
 mult=1
 model=pfet_01v8
@@ -561,19 +573,7 @@ C {devices/lab_pin.sym} 1010 430 0 1 {name=l41 lab=TP}
 C {devices/lab_pin.sym} 930 360 0 0 {name=l42 lab=PB}
 C {devices/lab_pin.sym} 1010 290 0 1 {name=l43 lab=VDDA}
 C {devices/lab_pin.sym} 1070 360 0 1 {name=l44 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 990 540 0 0 {name=MPTD
-W=2
-L=6
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1010 610 0 1 {name=l45 lab=TP}
-C {devices/lab_pin.sym} 930 540 0 0 {name=l46 lab=PB}
-C {devices/lab_pin.sym} 1010 470 0 1 {name=l47 lab=VDDA}
-C {devices/lab_pin.sym} 1070 540 0 1 {name=l48 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 990 720 0 0 {name=MPS
+C {sky130_fd_pr/pfet_01v8.sym} 990 540 0 0 {name=MPS
 W=2
 L=0.25
 nf=1
@@ -581,106 +581,106 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1010 790 0 1 {name=l49 lab=SP}
-C {devices/lab_pin.sym} 930 720 0 0 {name=l50 lab=ENB}
-C {devices/lab_pin.sym} 1010 650 0 1 {name=l51 lab=TP}
-C {devices/lab_pin.sym} 1070 720 0 1 {name=l52 lab=VDDA}
+C {devices/lab_pin.sym} 1010 610 0 1 {name=l45 lab=SP}
+C {devices/lab_pin.sym} 930 540 0 0 {name=l46 lab=ENB}
+C {devices/lab_pin.sym} 1010 470 0 1 {name=l47 lab=TP}
+C {devices/lab_pin.sym} 1070 540 0 1 {name=l48 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 0 0 0 {name=MN1A
-W=4
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1610 -70 0 1 {name=l53 lab=F1}
-C {devices/lab_pin.sym} 1530 0 0 0 {name=l54 lab=INP}
-C {devices/lab_pin.sym} 1610 70 0 1 {name=l55 lab=SN}
-C {devices/lab_pin.sym} 1670 0 0 1 {name=l56 lab=VSSA}
+C {devices/lab_pin.sym} 1610 -70 0 1 {name=l49 lab=F1}
+C {devices/lab_pin.sym} 1530 0 0 0 {name=l50 lab=INP}
+C {devices/lab_pin.sym} 1610 70 0 1 {name=l51 lab=SN}
+C {devices/lab_pin.sym} 1670 0 0 1 {name=l52 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 180 0 0 {name=MN1B
-W=4
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1610 110 0 1 {name=l57 lab=F1}
-C {devices/lab_pin.sym} 1530 180 0 0 {name=l58 lab=INP}
-C {devices/lab_pin.sym} 1610 250 0 1 {name=l59 lab=SN}
-C {devices/lab_pin.sym} 1670 180 0 1 {name=l60 lab=VSSA}
+C {devices/lab_pin.sym} 1610 110 0 1 {name=l53 lab=F1}
+C {devices/lab_pin.sym} 1530 180 0 0 {name=l54 lab=INP}
+C {devices/lab_pin.sym} 1610 250 0 1 {name=l55 lab=SN}
+C {devices/lab_pin.sym} 1670 180 0 1 {name=l56 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 360 0 0 {name=MN1C
-W=4
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1610 290 0 1 {name=l61 lab=F1}
-C {devices/lab_pin.sym} 1530 360 0 0 {name=l62 lab=INP}
-C {devices/lab_pin.sym} 1610 430 0 1 {name=l63 lab=SN}
-C {devices/lab_pin.sym} 1670 360 0 1 {name=l64 lab=VSSA}
+C {devices/lab_pin.sym} 1610 290 0 1 {name=l57 lab=F1}
+C {devices/lab_pin.sym} 1530 360 0 0 {name=l58 lab=INP}
+C {devices/lab_pin.sym} 1610 430 0 1 {name=l59 lab=SN}
+C {devices/lab_pin.sym} 1670 360 0 1 {name=l60 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 540 0 0 {name=MN1D
-W=4
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1610 470 0 1 {name=l65 lab=F1}
-C {devices/lab_pin.sym} 1530 540 0 0 {name=l66 lab=INP}
-C {devices/lab_pin.sym} 1610 610 0 1 {name=l67 lab=SN}
-C {devices/lab_pin.sym} 1670 540 0 1 {name=l68 lab=VSSA}
+C {devices/lab_pin.sym} 1610 470 0 1 {name=l61 lab=F1}
+C {devices/lab_pin.sym} 1530 540 0 0 {name=l62 lab=INP}
+C {devices/lab_pin.sym} 1610 610 0 1 {name=l63 lab=SN}
+C {devices/lab_pin.sym} 1670 540 0 1 {name=l64 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 720 0 0 {name=MN2A
-W=4
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1610 650 0 1 {name=l69 lab=F2}
-C {devices/lab_pin.sym} 1530 720 0 0 {name=l70 lab=INN}
-C {devices/lab_pin.sym} 1610 790 0 1 {name=l71 lab=SN}
-C {devices/lab_pin.sym} 1670 720 0 1 {name=l72 lab=VSSA}
+C {devices/lab_pin.sym} 1610 650 0 1 {name=l65 lab=F2}
+C {devices/lab_pin.sym} 1530 720 0 0 {name=l66 lab=INN}
+C {devices/lab_pin.sym} 1610 790 0 1 {name=l67 lab=SN}
+C {devices/lab_pin.sym} 1670 720 0 1 {name=l68 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 900 0 0 {name=MN2B
-W=4
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1610 830 0 1 {name=l73 lab=F2}
-C {devices/lab_pin.sym} 1530 900 0 0 {name=l74 lab=INN}
-C {devices/lab_pin.sym} 1610 970 0 1 {name=l75 lab=SN}
-C {devices/lab_pin.sym} 1670 900 0 1 {name=l76 lab=VSSA}
+C {devices/lab_pin.sym} 1610 830 0 1 {name=l69 lab=F2}
+C {devices/lab_pin.sym} 1530 900 0 0 {name=l70 lab=INN}
+C {devices/lab_pin.sym} 1610 970 0 1 {name=l71 lab=SN}
+C {devices/lab_pin.sym} 1670 900 0 1 {name=l72 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 1080 0 0 {name=MN2C
-W=4
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1610 1010 0 1 {name=l77 lab=F2}
-C {devices/lab_pin.sym} 1530 1080 0 0 {name=l78 lab=INN}
-C {devices/lab_pin.sym} 1610 1150 0 1 {name=l79 lab=SN}
-C {devices/lab_pin.sym} 1670 1080 0 1 {name=l80 lab=VSSA}
+C {devices/lab_pin.sym} 1610 1010 0 1 {name=l73 lab=F2}
+C {devices/lab_pin.sym} 1530 1080 0 0 {name=l74 lab=INN}
+C {devices/lab_pin.sym} 1610 1150 0 1 {name=l75 lab=SN}
+C {devices/lab_pin.sym} 1670 1080 0 1 {name=l76 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1590 1260 0 0 {name=MN2D
-W=4
-L=2
+W=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1610 1190 0 1 {name=l81 lab=F2}
-C {devices/lab_pin.sym} 1530 1260 0 0 {name=l82 lab=INN}
-C {devices/lab_pin.sym} 1610 1330 0 1 {name=l83 lab=SN}
-C {devices/lab_pin.sym} 1670 1260 0 1 {name=l84 lab=VSSA}
+C {devices/lab_pin.sym} 1610 1190 0 1 {name=l77 lab=F2}
+C {devices/lab_pin.sym} 1530 1260 0 0 {name=l78 lab=INN}
+C {devices/lab_pin.sym} 1610 1330 0 1 {name=l79 lab=SN}
+C {devices/lab_pin.sym} 1670 1260 0 1 {name=l80 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MNS
 W=2
 L=0.15
@@ -689,58 +689,70 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 -70 0 1 {name=l85 lab=SN}
-C {devices/lab_pin.sym} 2140 0 0 0 {name=l86 lab=EN}
-C {devices/lab_pin.sym} 2220 70 0 1 {name=l87 lab=TN}
-C {devices/lab_pin.sym} 2280 0 0 1 {name=l88 lab=VSSA}
+C {devices/lab_pin.sym} 2220 -70 0 1 {name=l81 lab=SN}
+C {devices/lab_pin.sym} 2140 0 0 0 {name=l82 lab=EN}
+C {devices/lab_pin.sym} 2220 70 0 1 {name=l83 lab=TN}
+C {devices/lab_pin.sym} 2280 0 0 1 {name=l84 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 180 0 0 {name=MNTA
-W=2
-L=8
+W=0.75
+L=3
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 110 0 1 {name=l89 lab=TN}
-C {devices/lab_pin.sym} 2140 180 0 0 {name=l90 lab=NB}
-C {devices/lab_pin.sym} 2220 250 0 1 {name=l91 lab=VSSA}
-C {devices/lab_pin.sym} 2280 180 0 1 {name=l92 lab=VSSA}
+C {devices/lab_pin.sym} 2220 110 0 1 {name=l85 lab=TN}
+C {devices/lab_pin.sym} 2140 180 0 0 {name=l86 lab=NB}
+C {devices/lab_pin.sym} 2220 250 0 1 {name=l87 lab=VSSA}
+C {devices/lab_pin.sym} 2280 180 0 1 {name=l88 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 360 0 0 {name=MNTB
-W=2
-L=8
+W=0.75
+L=3
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 290 0 1 {name=l93 lab=TN}
-C {devices/lab_pin.sym} 2140 360 0 0 {name=l94 lab=NB}
-C {devices/lab_pin.sym} 2220 430 0 1 {name=l95 lab=VSSA}
-C {devices/lab_pin.sym} 2280 360 0 1 {name=l96 lab=VSSA}
+C {devices/lab_pin.sym} 2220 290 0 1 {name=l89 lab=TN}
+C {devices/lab_pin.sym} 2140 360 0 0 {name=l90 lab=NB}
+C {devices/lab_pin.sym} 2220 430 0 1 {name=l91 lab=VSSA}
+C {devices/lab_pin.sym} 2280 360 0 1 {name=l92 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 540 0 0 {name=MNTC
-W=2
-L=8
+W=0.75
+L=3
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 470 0 1 {name=l97 lab=TN}
-C {devices/lab_pin.sym} 2140 540 0 0 {name=l98 lab=NB}
-C {devices/lab_pin.sym} 2220 610 0 1 {name=l99 lab=VSSA}
-C {devices/lab_pin.sym} 2280 540 0 1 {name=l100 lab=VSSA}
+C {devices/lab_pin.sym} 2220 470 0 1 {name=l93 lab=TN}
+C {devices/lab_pin.sym} 2140 540 0 0 {name=l94 lab=NB}
+C {devices/lab_pin.sym} 2220 610 0 1 {name=l95 lab=VSSA}
+C {devices/lab_pin.sym} 2280 540 0 1 {name=l96 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 720 0 0 {name=MNTD
-W=2
-L=8
+W=0.75
+L=3
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 650 0 1 {name=l101 lab=TN}
-C {devices/lab_pin.sym} 2140 720 0 0 {name=l102 lab=NB}
-C {devices/lab_pin.sym} 2220 790 0 1 {name=l103 lab=VSSA}
-C {devices/lab_pin.sym} 2280 720 0 1 {name=l104 lab=VSSA}
+C {devices/lab_pin.sym} 2220 650 0 1 {name=l97 lab=TN}
+C {devices/lab_pin.sym} 2140 720 0 0 {name=l98 lab=NB}
+C {devices/lab_pin.sym} 2220 790 0 1 {name=l99 lab=VSSA}
+C {devices/lab_pin.sym} 2280 720 0 1 {name=l100 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 900 0 0 {name=MNTE
+W=0.75
+L=3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 830 0 1 {name=l101 lab=TN}
+C {devices/lab_pin.sym} 2140 900 0 0 {name=l102 lab=NB}
+C {devices/lab_pin.sym} 2220 970 0 1 {name=l103 lab=VSSA}
+C {devices/lab_pin.sym} 2280 900 0 1 {name=l104 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 2790 0 0 0 {name=MS1A
 W=2
 L=6
@@ -1269,7 +1281,7 @@ C {devices/lab_pin.sym} 5940 1190 0 1 {name=l277 lab=D2}
 C {devices/lab_pin.sym} 5860 1260 0 0 {name=l278 lab=NC}
 C {devices/lab_pin.sym} 5940 1330 0 1 {name=l279 lab=S2}
 C {devices/lab_pin.sym} 6000 1260 0 1 {name=l280 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 0 0 0 {name=MD2B
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6530 0 0 0 {name=MD2B
 W=4
 L=0.6
 nf=1
@@ -1277,11 +1289,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6540 -70 0 1 {name=l281 lab=D2}
-C {devices/lab_pin.sym} 6460 0 0 0 {name=l282 lab=NC}
-C {devices/lab_pin.sym} 6540 70 0 1 {name=l283 lab=S2}
-C {devices/lab_pin.sym} 6600 0 0 1 {name=l284 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 180 0 0 {name=MD2C
+C {devices/lab_pin.sym} 6550 -70 0 1 {name=l281 lab=D2}
+C {devices/lab_pin.sym} 6470 0 0 0 {name=l282 lab=NC}
+C {devices/lab_pin.sym} 6550 70 0 1 {name=l283 lab=S2}
+C {devices/lab_pin.sym} 6610 0 0 1 {name=l284 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6530 180 0 0 {name=MD2C
 W=4
 L=0.6
 nf=1
@@ -1289,11 +1301,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6540 110 0 1 {name=l285 lab=D2}
-C {devices/lab_pin.sym} 6460 180 0 0 {name=l286 lab=NC}
-C {devices/lab_pin.sym} 6540 250 0 1 {name=l287 lab=S2}
-C {devices/lab_pin.sym} 6600 180 0 1 {name=l288 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 360 0 0 {name=MD2D
+C {devices/lab_pin.sym} 6550 110 0 1 {name=l285 lab=D2}
+C {devices/lab_pin.sym} 6470 180 0 0 {name=l286 lab=NC}
+C {devices/lab_pin.sym} 6550 250 0 1 {name=l287 lab=S2}
+C {devices/lab_pin.sym} 6610 180 0 1 {name=l288 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6530 360 0 0 {name=MD2D
 W=4
 L=0.6
 nf=1
@@ -1301,11 +1313,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6540 290 0 1 {name=l289 lab=D2}
-C {devices/lab_pin.sym} 6460 360 0 0 {name=l290 lab=NC}
-C {devices/lab_pin.sym} 6540 430 0 1 {name=l291 lab=S2}
-C {devices/lab_pin.sym} 6600 360 0 1 {name=l292 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 540 0 0 {name=MD2E
+C {devices/lab_pin.sym} 6550 290 0 1 {name=l289 lab=D2}
+C {devices/lab_pin.sym} 6470 360 0 0 {name=l290 lab=NC}
+C {devices/lab_pin.sym} 6550 430 0 1 {name=l291 lab=S2}
+C {devices/lab_pin.sym} 6610 360 0 1 {name=l292 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6530 540 0 0 {name=MD2E
 W=4
 L=0.6
 nf=1
@@ -1313,11 +1325,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6540 470 0 1 {name=l293 lab=D2}
-C {devices/lab_pin.sym} 6460 540 0 0 {name=l294 lab=NC}
-C {devices/lab_pin.sym} 6540 610 0 1 {name=l295 lab=S2}
-C {devices/lab_pin.sym} 6600 540 0 1 {name=l296 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6520 720 0 0 {name=MD2F
+C {devices/lab_pin.sym} 6550 470 0 1 {name=l293 lab=D2}
+C {devices/lab_pin.sym} 6470 540 0 0 {name=l294 lab=NC}
+C {devices/lab_pin.sym} 6550 610 0 1 {name=l295 lab=S2}
+C {devices/lab_pin.sym} 6610 540 0 1 {name=l296 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6530 720 0 0 {name=MD2F
 W=4
 L=0.6
 nf=1
@@ -1325,11 +1337,11 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6540 650 0 1 {name=l297 lab=D2}
-C {devices/lab_pin.sym} 6460 720 0 0 {name=l298 lab=NC}
-C {devices/lab_pin.sym} 6540 790 0 1 {name=l299 lab=S2}
-C {devices/lab_pin.sym} 6600 720 0 1 {name=l300 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 6520 900 0 0 {name=MDS2
+C {devices/lab_pin.sym} 6550 650 0 1 {name=l297 lab=D2}
+C {devices/lab_pin.sym} 6470 720 0 0 {name=l298 lab=NC}
+C {devices/lab_pin.sym} 6550 790 0 1 {name=l299 lab=S2}
+C {devices/lab_pin.sym} 6610 720 0 1 {name=l300 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 6530 900 0 0 {name=MDS2
 W=1
 L=0.15
 nf=1
@@ -1337,7 +1349,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 6540 830 0 1 {name=l301 lab=ON}
-C {devices/lab_pin.sym} 6460 900 0 0 {name=l302 lab=EN}
-C {devices/lab_pin.sym} 6540 970 0 1 {name=l303 lab=D2}
-C {devices/lab_pin.sym} 6600 900 0 1 {name=l304 lab=VSSA}
+C {devices/lab_pin.sym} 6550 830 0 1 {name=l301 lab=ON}
+C {devices/lab_pin.sym} 6470 900 0 0 {name=l302 lab=EN}
+C {devices/lab_pin.sym} 6550 970 0 1 {name=l303 lab=D2}
+C {devices/lab_pin.sym} 6610 900 0 1 {name=l304 lab=VSSA}
