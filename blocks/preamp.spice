@@ -1,10 +1,10 @@
 * Headroom, Vds - Vdsat 4 ns into a 1 mV decision (delay bench, schematic):
-* PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 638 mV over Vsdsat at ss_cold, 271 mV at ff_hot.
-* NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 425 mV over Vdsat at ss_cold, 108 mV at ff_hot.
+* PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 637 mV over Vsdsat at ss_cold, 267 mV at ff_hot.
+* NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 426 mV over Vdsat at ss_cold, 108 mV at ff_hot.
 * Sinks 32 mV and sources 56 mV over Vdsat at worst, over four corners and 11 cm.
 * The pins take each pair's gate charge when its common source steps at the rising edge, and the step overshoots by the
 * charge that the tail's drain node, parked at its rail while off, dumps into the common source. Small pair and tail
-* units keep the kick at most 2.8 mV (kickback bench, four corners, schematic); smaller tails leave the common sources
+* units keep the kick at most 4.0 mV (kickback bench, four corners, schematic); smaller tails leave the common sources
 * too slow at mid-rail, and the trip point then follows the last decision (delay bench, tt).
 .subckt preamp VDDA VSSA INP INN NB PB NC PC EN ENB OP ON
 * PMOS PAIR
@@ -17,9 +17,10 @@ XMP2B S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP2
 XMP2C S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP2
 XMP2D S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP2
 * PMOS TAIL
-XMPTA TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.75 L=3 nf=1 $ three short units on PB: a longer tail dumps more channel charge into SP at switch-on, a shorter one settles SP too slowly
-XMPTB TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail
-XMPTC TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail
+XMPTA TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 $ four short units on PB: longer ones dump more channel charge into SP at switch-on, shorter ones settle SP slowly and leave more of the latch's offset at cm = 0
+XMPTB TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 $ unit of the tail
+XMPTC TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 $ unit of the tail
+XMPTD TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 $ unit of the tail
 XMPS SP ENB TP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 $ APC switch on the tail's drain side
 * NMOS PAIR
 XMN1A F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ lvt keeps the pair on up to cm = 1 at ss_cold; its gate charge kicks the pins, so four 1 um2 units
@@ -32,7 +33,7 @@ XMN2C F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMN2
 XMN2D F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMN2
 * NMOS TAIL
 XMNS SN EN TN VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 $ APC switch on the tail's drain side
-XMNTA TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ five short units on NB, sized like the PMOS tail
+XMNTA TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ five short units on NB, for the same reasons as the PMOS tail
 XMNTB TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail
 XMNTC TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail
 XMNTD TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail

@@ -79,7 +79,7 @@ set sizes {
     preamp {
         XMP1  pfet_01v8_lvt 11.2 1.4  4  S1 INP SP   VDDA
         XMP2  pfet_01v8_lvt 11.2 1.4  4  S2 INN SP   VDDA
-        XMPT  pfet_01v8     2.25 3    3  TP PB  VDDA VDDA
+        XMPT  pfet_01v8     3.2  4    4  TP PB  VDDA VDDA
         XMPS  pfet_01v8     2    0.25 1  SP ENB TP   VDDA
         XMN1  nfet_01v8_lvt 8    0.5  4  F1 INP SN   VSSA
         XMN2  nfet_01v8_lvt 8    0.5  4  F2 INN SN   VSSA
