@@ -135,9 +135,54 @@ The preamplifier alone, with its latch nodes held, has an offset sigma of 1.5 to
 
 A latch that integrates for longer before its foot opens needs either more preamplifier current or a fallback phase several nanoseconds later, and each stage of such a delay costs about 0.2 uW against the 0.4 uW left in the power row. That is not built, and the offset row stays open.
 
+### Foot opened by a common-mode trigger
+
+We replaced the fixed foot phase by a trigger on the latch nodes, so that the preamplifier's current integrates until the nodes have fallen by a set amount. At the old foot phase, 1.34 ns after a release 1.53 ns after EN, OP and ON stood at 1.53 V and carried 0.67 mV for 1 mV at the input, a gain of about 0.7 (decision study, tt, cm = 0.5). A static skewed NAND of OP and ON (lvt PMOS against NMOS stacks) fired only at 0.84 to 0.98 V, because its NMOS, driven near VDDD, outran the PMOS, and it drew 5 to 14 uA from VDDD while the nodes crossed. A dynamic node, pulled low through the reset and pulled up by lvt PMOS gated by OP and ON, fired at a 0.5 to 0.7 V fall at tt. It gave 3.7 mV at cm = 0.5 and 5.0 to 6.0 mV at cm = 1 (offset study, tt, 9 to 15 samples, one decision from the operating point), but the lvt threshold moves from 0.42 V at tt to 0.67 V at ss_cold, so the 1 mV delay reached 16.1 to 16.8 ns at ss_cold, cm = 0 (decision study). With the preamplifier's mismatch removed the latch contributed 2.0 mV at cm = 1, and with the latch's removed the preamplifier contributed 4.4 mV. None of these was kept.
+
+### Preamplifier transient in the integrated offset
+
+The preamplifier's differential current reaches half its final value only 3 to 4 ns after the clock edge, and 5 to 8 ns at ss_cold, while the common current on OP and ON is 6.5 uA 2 ns after the edge against 2.5 uA settled (held latch nodes, tt, cm = 0.5). A reset released 1.5 ns after EN therefore integrates the mismatch of the switch-on transient. With the latch mismatch-free, the preamplifier gave 4.4 mV at cm = 1 with the present release, 3.0 mV with two more chain stages and 2.5 mV with four (offset study, tt, 15 samples). Two more stages with the dynamic trigger gave 3.65 mV at cm = 1 in the study and 4.83 mV on the offset bench (tt, cm = 1, 9 samples, the bench of that day), but 17.3 ns at ss_cold, cm = 0 (decision study), where the common current is about 1.6 uA on some 20 fF, of which only about 9 fF is the latch's. A preamplifier with twice the NMOS tail current gave 2.97 mV at cm = 1 with the same latch (scratch copy, offset study), and with 12 sink units a side as well, 4.25 mV and 13.1 ns at ss_cold, cm = 0; its power was not run. The row stays open until the preamplifier gives more differential current, settled earlier, for its common current.
+
+### Later regeneration of the latch PMOS
+
+Cross-coupled PMOS that regenerate later leave the decision to the NMOS pair when the foot opens, at about a third of the input-referred gain (trip shift per mV at one NMOS gate 0.23 to 0.39 at cm = 1, tt). Longer lvt PMOS (W = 2 to 4 um, L = 2 um) raised the latch's node capacitance to 15 to 22 fF, and the 1 mV delay reached 16.9 to 20.8 ns at tt and 23.5 to 26.4 ns at ss_cold, cm = 0 (decision study). A pfet_01v8 pair moved the latch's metastable level below the split detectors' trip point, and at a tie both LP and LN fell (decision study, tt, cm = 0.5). PMOS sources on HOLD, off until the foot opens, gave 16.3 to 17.3 ns at ss_cold, cm = 0, and 5.7 mV at cm = 1 with an NMOS pair of W = 4 um, L = 1 um. An equalizer between OP and ON, opened two stages after the reset, gave 4.8 mV with 16.7 ns, or 7.0 mV with 14.8 ns. None was kept.
+
 ### Kickback of the larger pairs
 
-The pairs are four units of 8 um2 each a side, for offset. At the rising edge the PMOS pair's common source steps 0.27 V at vcm = 0.2 V and the NMOS pair's 0.16 V at 1.6 V, and the pins kick 10.8 and 16.9 mV (kickback bench, tt). Nothing yet holds the common sources near their working levels while off, and the kickback row stays open.
+The pairs were four units of 8 um2 each a side, for offset. At the rising edge the PMOS pair's common source stepped 0.27 V at vcm = 0.2 V and the NMOS pair's 0.16 V at 1.6 V, and the pins kicked 10.8 and 16.9 mV (kickback bench, tt). A transient study at tt found the cause. While EN is low the tail's drain-side switch is open, the tail pulls its drain node (TN, TP) to the rail with its long channel in triode, and the pair, still conducting weakly, lets its common source drift (SN from 0.98 to 1.14 V at 1.6 V). When the switch closes, TN dumps its charge into SN, which undershoots to 0.886 V within 0.4 ns before settling at 0.98 V, and the pins take the pair's gate charge with that step (14.9 fC on one side of the NMOS pair). The pairs and tails are now small units (below), and the attempts on the way follow.
+
+### Tail switches on the source side
+
+With the tails' switches moved between each tail and its rail, the kick fell to 1.8 mV at 0.2 V and 8.1 mV at 1.6 V (kickback bench, tt). But each tail's channel formed at the rising edge from its drain, the common source. SP fell from 0.74 V to -0.2 V and SN rose from 1.10 to 1.30 V, which cut both pairs off for the first 5 ns of evaluation. The switches stay on the drain side.
+
+### Tail drain nodes held on capacitors
+
+With a switch on each side of the tail and 1 pF on TN and TP (nfet W = 10 um, L = 12 um), the tail drain nodes kept their working level through the clock-low half. The kick rose to 19.3 mV at 0.2 V and 39.5 mV at 1.6 V (kickback bench, tt). At each edge the tail's forming channel took charge from the held node, which sat 50 to 130 mV below its working level, and the pair then ran overdriven for over 5 ns to recharge it (SN 0.90 against 0.98 V). The second switches and capacitors were removed.
+
+### Cancellation devices on the tail drain nodes
+
+An lvt device of W = L = 1 um on each input, with source and drain on TN (NMOS) or TP (PMOS), added an opposite step at the edge. The peak after 3 ns fell from 11.2 to 7.1 mV at 1.6 V but rose from 8.1 to 10.0 mV at 0.6 V, and the edge peak rose from 16.9 to 18.5 mV (kickback bench, tt). The devices' own capacitance adds to the charge that the tail node dumps into the common source, and that charge reaches the pins through the pair's gate, so the devices cancel little of their own step. They were removed.
+
+### Short tails with the large pairs
+
+Tails of W = 1 um units (NMOS 4 x L 4 um, PMOS 4 x L 3 um) on the long-L bias lines brought the kick to 3.9 mV at 0.2 V and 7.2 mV at 1.6 V (kickback bench, tt). But the trip points after a full-scale history lay beyond +-10 mV at cm 0.5 and 1 (delay bench, tt). Against their long-L reference the short units carried 0.76 times (NMOS) and 1.41 times (PMOS) the unit current (unit study, tt), so the PMOS tail's 3 uA exceeded the 2.5 uA that the sinks leave after the sources, and SN came down slowly on the smaller NMOS tail.
+
+### Smaller NMOS pair alone
+
+With the NMOS pair at 4 x W 2 L 1 um and the long tails kept, the kick at 1.6 V fell only from 16.9 to 10.4 mV (kickback bench, tt). Once the pair's gate capacitance is most of SN's, the charge that TN dumps into SN reaches the pins whatever the pair's size, so the tails had to shrink with the pairs.
+
+### Tail dump too small at mid-rail
+
+With an NMOS tail of 5 x W 0.75 L 3 and the 4 x W 2 L 1 NMOS pair, the kick fell to 3.5 mV at 1.6 V, but at cm = 0.5 the trip points after the two histories lay 1.37 mV apart and a 1 mV decision was not made (delay bench, tt). At vcm 0.9 V TN rises only 0.3 V, and its dump no longer brings SN to its working level before the reset is released. With 1 um2 NMOS units and the old PMOS pair, both tails reduced, the kick was at most 2.74 mV over four corners, but the memory row read -0.107 mV at tt, cm = 0. A larger PMOS tail (4 x W 0.8 L 4) brought the memory row to -0.02 mV but the kick at 0.2 V to 3.55 mV (tt) and 4.25 mV (ff_hot), which led to halving the PMOS pair's unit area.
+
+### PMOS tail too small for the latch's offset
+
+Three PMOS tail units of W 0.75 L 3 kept the kick at 0.2 V to 2.1 mV (kickback bench, ff_hot), and the delay and memory rows were met. But the comparator's offset at cm = 0 widened: 3 of 10 samples fell beyond the +-60 mV search (one seed), and sigma was 28.8 against 19.5 mV (another seed) (offset bench of that day, tt). SP settled more slowly, so less of the latch's offset was divided down before the foot opened. Four units of W 0.8 L 4 gave 15.3 and 20.6 mV for the two seeds at cm = 0, for a kick of 3.98 mV (ff_hot, 0.2 V), and were kept.
+
+### The pairs' own offset against kickback
+
+Pair area sets both the kick and the pairs' own offset. With 1 um2 NMOS units and 3.9 um2 PMOS units, the preamplifier alone has an offset sigma of 4.3 mV at cm = 0 and 4.1 mV at cm = 1, against 2.9 and 1.6 mV with the old pairs (20 samples, operating point, latch nodes held at 1.2 V, tt), above the 2.5 mV share that the plan gives the pairs. NMOS units of 1.44 um2 gave 3.4 mV at cm = 1 with a kick of 3.7 mV at 1.6 V (ss_hot), not run at every corner. The kickback row is met with the small units, and the offset row, already set by the latch, stays open. Meeting both rows needs another measure against the kick than pair area.
+
 ## Layout: long rows beyond a tap's latch-up reach
 
 The revision-2 preamplifier has rows some 50 um long (sinks of L = 8 um, sources of L = 6 um), with taps at their ends and in the ring only. Magic's LU.2 and LU.3 found source and drain regions in the middle of the tail, NMOS pair, PMOS pair and source rows more than 15 um from a tap. Two substrate tap stripes now run across the block, below and above the NMOS tail row, joined to the VSSA ring, and a well tap stripe on VDDA between the PMOS pair and PMOS tail rows.
@@ -166,3 +211,6 @@ signoff stopped the first run of the function bench on the extracted core at its
 
 To run the whole circuit on the drawn core within CI's time, the core was also simulated as its 145 schematic devices with the 600 wiring capacitors of Magic's extraction (1.6 times the schematic's run time on the idle bench, against three to five times for Magic's own netlist). The delay bench at tt, cm = 0.5 then gave a reset release 6.3 ns after EN, against 1.5 ns on the schematic, and a 1 mV delay of 17.8 ns, over the 15 ns limit. The nodes of the reset-delay and foot-phase chains carry 15 to 20 fF of wiring each in the drawn latch, against about 5 fF of gates, so each L = 0.8 um stage runs four times slower. Chain devices three times wider gave a release at 3.5 ns and a delay of 13.3 ns at tt, but the memory row then read 0.18 mV, and the chains' switched capacitance would add several microwatts at 10 MHz. The chains need shorter routes in the layout rather than stronger devices. Neither change was kept: the whole-circuit rows stay on the schematic, and their run on the drawn core stands in signoff/pending.
 
+## Bench: the offset measured after a long clock-low half
+
+The offset bench judged one decision 340 ns after a full-scale one, from a search over +-60 mV of 20 runs a sample, and took 45 s of one core a sample. Swept by 2 mV steps on one mismatch sample at tt, cm = 0.5, with the input held and the clock at 10 MHz, the first decision from the operating point tripped near -17 mV and every later one near -5 mV, while the history bench gave -9.7 mV. The first decision starts with the common sources and bias lines at rest, and the decision after 340 ns of clock-low with them further from their levels in running; a column at its trip point sees neither. The bench now judges the second of two decisions at 10 MHz with the input held, in 10 runs a sample (28 s of one core), and the trip points after either history stay with the delay bench, whose second search now runs only 0.31 mV either side of the first.
