@@ -3,9 +3,9 @@
 .param vdd=1.8 cm=0.5
 
 .control
-* 10 UV RESOLUTION FOR THE MEMORY ROW: +-5 MV FOR THE FIRST TRIP POINT, +-0.31 MV ABOUT IT FOR THE SECOND
-set range = 0.005
-set steps = 10
+* 10 UV RESOLUTION FOR THE MEMORY ROW: +-2.5 MV FOR THE FIRST TRIP POINT, +-0.31 MV ABOUT IT FOR THE SECOND
+set range = 0.0025
+set steps = 9
 set window = 0.0003125
 set wsteps = 6
 .include trip_search.ctl

@@ -17,9 +17,9 @@ vtpa tpas 0 {0.05 + cm * (vdd - 0.1)}
 vtpb tpbs 0 {0.05 + cm * (vdd - 0.1)}
 
 .control
-* BISECTION OVER +-60 MV IN 10 HALVINGS, 0.12 MV RESOLUTION
+* BISECTION OVER +-60 MV IN 9 HALVINGS, 0.23 MV RESOLUTION
 set range = 0.06
-set steps = 10
+set steps = 9
 set resolved = 1
 let lo0 = -$range
 set lo = "$&lo0"
@@ -47,10 +47,15 @@ repeat $steps
   destroy all
 end
 
-* A TRIP POINT AT THE EDGE OF THE RANGE, OR A DECISION NOT SPLIT, IS NO FIGURE
+* A TRIP POINT IN THE OUTERMOST STEP OF THE RANGE, OR A DECISION NOT SPLIT, IS NO FIGURE
 let vos = ($lo + $hi) / 2
 let vos_mv = 1000 * vos
-if abs(vos) > 0.996 * $range
+let bin = $range
+repeat $steps
+  let bin = bin / 2
+end
+let edge = $range - 1.5 * bin
+if abs(vos) > edge
   echo "Error: the trip point lies outside the search range"
 else
   if $resolved < 1
