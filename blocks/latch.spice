@@ -16,7 +16,7 @@ XMD5P D5 D4 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
 XMD6N CLKR D5 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 $ drives two reset gates and a NAND input
 XMD6P CLKR D5 VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 nf=1 $ drives two reset gates and a NAND input
 * FOOT PHASE
-XMF1N E1 CLKR VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ four more L = 0.8 stages open the foot about 1.5 to 2 ns after the reset release at tt (chain study)
+XMF1N E1 CLKR VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ four more L = 0.8 stages open the foot about 1.3 ns after the reset release at tt, cm = 0.5 (decision study)
 XMF1P E1 CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
 XMF2N E2 E1 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
 XMF2P E2 E1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N

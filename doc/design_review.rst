@@ -8,13 +8,10 @@ the review of the new plan). Each fault is listed with its failing case, its
 severity, the fix, the bench, row or test that keeps it covered, and its
 status on the present schematic.
 
-Unless a row says otherwise, figures come from
-``signoff sim signoff/olocomparator.toml function power preamp_current idle
-kickback testleak handover noise delay`` on the schematic netlists at the four
-corners (tt, ss_cold, ss_hot, ff_hot), run on 2026-12-25, with 15 pF on NB;
-the CI run of the same day, with 18 pF, gave the same figures within 1 %
-but for the bias-line steps of N5. Offset figures come from
-``signoff sim signoff/olocomparator.toml offset --corner tt`` of the same day.
+Unless a row says otherwise, figures come from the CI run of 2026-12-25 on a
+clean clone (``make check``), on the schematic netlists at the four corners
+(tt, ss_cold, ss_hot, ff_hot). Handover figures come from
+``signoff sim crossings/olocomparator.toml handover`` of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -53,14 +50,14 @@ but for the bias-line steps of N5. Offset figures come from
      - PMOS sources with PMOS lvt cascodes set the fold node; headroom stated
        in the preamp file.
      - delay prints margin_n_mv at every cm
-     - Closed. Vds - Vdsat of the NMOS pair at cm = 1 is 100 mV at ff_hot and
-       270 to 410 mV elsewhere.
+     - Closed. Vds - Vdsat of the NMOS pair at cm = 1 is 108 mV at ff_hot and
+       426 mV at ss_cold.
    * - R4
      - Dead band where the pairs hand over at ss_cold.
      - delay past 15 ns
      - lvt pairs; replaced by N10's handover current.
      - delay row at 11 cm; handover bench
-     - Closed for delay (8.4 ns worst). See N10 for the handover figure.
+     - Closed for delay (8.6 ns worst). See N10 for the handover figure.
    * - R5
      - PB held only on gate capacitance drifts in a clock stop.
      - first decision after a stop wrong
@@ -83,9 +80,11 @@ but for the bias-line steps of N5. Offset figures come from
      - Folded currents integrate first; the NMOS foot opens on the split or a
        delayed phase; no path to VSSD in reset.
      - offset row; idle row; power row
-     - Open. Idle (21.8 nA at ff_hot) and power (11.63 uW) met; the offset is
+     - Open. Idle (18.3 nA at ff_hot) and power (11.02 uW) met; the offset is
        set by the latch's own mismatch, because the integration before the
-       foot opens gives a gain of only 1 to 3.
+       foot opens gives a gain of about 0.7 (decision study, tt). Latches
+       that integrate longer missed the delay row at ss_cold, cm = 0
+       (doc/failures.md).
    * - R8
      - Function stimulus on ties, and a judge from source voltages.
      - errors miscounted
@@ -98,7 +97,7 @@ but for the bias-line steps of N5. Offset figures come from
      - kickback over 5 mV
      - Kick budget per pair; see N4.
      - kickback row at 0.2 to 1.6 V, printing the edge and split kicks apart
-     - Open, with N4.
+     - Closed, with N4.
    * - S1
      - A line or node keeps the last decision, so a small overdrive after a
        large opposite one repeats it.
@@ -107,7 +106,7 @@ but for the bias-line steps of N5. Offset figures come from
        summing and fold nodes rest at the rails while EN is low.
      - row memory (trip points after either full-scale history); delay
        precedes each 1 mV decision with an opposite full-scale one
-     - Closed. Memory within -0.088 to +0.049 mV at 11 cm and four corners.
+     - Closed. Memory within -0.054 to +0.015 mV at 11 cm and four corners.
    * - S2
      - Off-current near the rails with one pair conducting.
      - preamp_off over 1 %
@@ -121,42 +120,48 @@ but for the bias-line steps of N5. Offset figures come from
      - Folded-cascode current sum; no signal passes a diode; sources and sinks
        strong-inversion units sized for offset.
      - offset row at 5 cm; preamp_off row at cm 0, 0.5, 1; memory row
-     - Memory closed. Preamp alone, latch nodes held: offset sigma 1.5 to
-       2.6 mV over cm at tt. preamp_off open at 10.3 to 16.4 %: once EN falls
-       each pair's common source charges through the pair from a held fold or
+     - Memory closed. preamp_off open at 3.0 to 6.2 %: once EN falls each
+       pair's common source charges through the pair from a held fold or
        summing node, and the long sources and sinks recharge their channels
-       (doc/failures.md, three variants recorded).
+       (doc/failures.md, four variants recorded). Preamp alone, latch nodes
+       held: offset sigma 4.1 to 4.3 mV at cm 0 and 1 with the small pairs of
+       N4 (operating-point study, tt).
    * - N2
      - Standing bias current against the one-pair evaluation current.
      - serious
      - PB and PC branches of about 7 nA each from ten-device stacks; NB and NC
        from the IBIAS path.
      - preamp_current prints standing_na, evaluation_ua and standing_pct
-     - Closed at tt (0.22 %, 14 nA against 6.6 uA); the other corners are in
-       the run's table.
+     - Closed. 0.13 to 0.24 % over the four corners (12 to 16 nA against 6.3
+       to 9.2 uA).
    * - N3
      - VDDD crowbar current from a slow delay edge.
      - serious
      - Reset delay from five L = 0.8 um inverters and a driver, every edge
        under 1 ns.
      - power prints avg_vdda_uw, avg_vddd_uw, avg_bias_uw
-     - Crowbar removed, but VDDD still draws 7.65 of the 11.63 uW at tt. Its
+     - Crowbar removed, but VDDD still draws 7.76 of the 11.02 uW at tt. Its
        shares were not measured apart; an estimate from device sizes puts
        about 5 uW in lifting the unswitched sinks' drains and channels at
        every rising edge, through the cascodes from the latch nodes.
    * - N4
      - Kickback from the common sources' step at each switch edge.
      - serious
-     - None yet. The pairs grew to four 8 um2 units a side for offset.
+     - Small pair and tail units (PMOS pair 4 x W 2.8 L 1.4 um, NMOS pair
+       4 x W 2 L 0.5 um, tails of W 0.8 L 4 um and W 0.75 L 3 um), so the
+       tail's drain node dumps less charge into the common source and the
+       pins take less gate charge with its step.
      - kickback prints step_sp_mv, step_sn_mv, peak_edge_mv and peak_split_mv
-     - Open: 4.6 to 18.2 mV; the common sources step 0.17 to 0.29 V.
+     - Closed: 0.94 to 3.98 mV over 32 points, worst at ff_hot, 0.2 V. The
+       common sources still step up to 0.28 V, and the preamplifier's own
+       offset rose to 4.1 to 4.3 mV.
    * - N5
      - Bias lines pulled by the switched devices' channel charge.
      - serious
      - Hold capacitors of 15, 7, 9 and 3.6 pF on NB, NC, PB and PC.
      - delay prints step_nb_mv, step_pb_mv, step_nc_mv, step_pc_mv
-     - Closed. Largest steps 9.6 mV on NB, 9.4 mV on NC, 9.1 mV on PB and
-       3.8 mV on PC, all at ff_hot (CI run of 2026-12-25).
+     - Closed. Largest steps 8.0 mV on NB, 8.5 mV on NC, 7.4 mV on PB and
+       3.8 mV on PC, all at ff_hot.
    * - N6
      - Cascode lines can't come from devices stacked in existing branches.
      - serious
@@ -171,7 +176,7 @@ but for the bias-line steps of N5. Offset figures come from
        has L >= 0.25 um (latch, apc, srlatch, testmux checked by reading each
        device line).
      - idle row at ff_hot
-     - Closed. 21.8 nA at ff_hot.
+     - Closed. 18.3 nA at ff_hot.
    * - N8
      - Summing nodes remember the last decision.
      - serious
@@ -179,8 +184,8 @@ but for the bias-line steps of N5. Offset figures come from
        switch between each NMOS cascode and its latch node; reset released
        after the summing nodes settle (1.2 ns after EN at ff_hot, 2.2 to
        2.3 ns at ss_cold and ss_hot).
-     - memory row; offset prints the trip points after a high and a low
-       decision
+     - memory row; delay prints the trip points after a high and a low
+       full-scale decision
      - Closed (see S1).
    * - N9
      - A latch whose only pull-down is the folded current leaves the decided
@@ -189,17 +194,17 @@ but for the bias-line steps of N5. Offset figures come from
      - Cross-coupled NMOS through a foot that opens on the split or on a
        delayed phase four L = 0.8 um stages after the reset release.
      - function row; preamp_current's en_after_split_ns
-     - Closed. Delay 4.5 to 8.4 ns at 1 mV.
+     - Closed. Delay 4.4 to 8.6 ns at 1 mV.
    * - N10
      - Mid-rail at ss_cold: mux resistance and the pairs' handover.
      - minor
      - Mux of lvt NMOS W = 6 um L = 0.5 um and pfet_01v8 W = 24 um in 1 um
        fingers; handover held by current.
      - handover bench at ss_cold; delay row at 11 cm; testleak row
-     - Partly open. Mux 2.5 kOhm at 0.81 V but 34 kOhm at 0.97 V at ss_cold;
-       test-pin leakage 0.30 nA at ff_hot (row met). Handover: least
-       differential current 0.44 of the greatest at ss_cold (0.40 to 0.46
-       over the corners), under the one-half the plan asks.
+     - Closed. Mux 2.5 kOhm at 0.81 V and 34 kOhm at 0.97 V at ss_cold, with
+       the delay row met at every cm; test-pin leakage 0.30 nA at ff_hot (row
+       met). Handover: least differential current 0.98 of the one-pair value
+       at ss_cold, 0.98 to 1.00 at all ten corners of doc/crossings.md.
    * - N11
      - PB settles tens of microseconds after power-up.
      - minor

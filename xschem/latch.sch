@@ -29,9 +29,9 @@ T {drives two reset gates and a} 1150 510 0 0 0.3 0.3 {}
 T {NAND input} 1150 530 0 0 0.3 0.3 {}
 T {FOOT PHASE} 1510 -125 0 0 0.4 0.4 {layer=4}
 T {four more L = 0.8 stages open} 1750 -30 0 0 0.3 0.3 {}
-T {the foot about 1.5 to 2 ns after} 1750 -10 0 0 0.3 0.3 {}
-T {the reset release at tt (chain} 1750 10 0 0 0.3 0.3 {}
-T {study)} 1750 30 0 0 0.3 0.3 {}
+T {the foot about 1.3 ns after the} 1750 -10 0 0 0.3 0.3 {}
+T {reset release at tt, cm = 0.5} 1750 10 0 0 0.3 0.3 {}
+T {(decision study)} 1750 30 0 0 0.3 0.3 {}
 T {as XMF1N} 1750 150 0 0 0.3 0.3 {}
 T {as XMF1N} 1750 330 0 0 0.3 0.3 {}
 T {as XMF1N} 1750 510 0 0 0.3 0.3 {}
@@ -39,54 +39,54 @@ T {as XMF1N} 1750 690 0 0 0.3 0.3 {}
 T {as XMF1N} 1750 870 0 0 0.3 0.3 {}
 T {as XMF1N} 1750 1050 0 0 0.3 0.3 {}
 T {as XMF1N} 1750 1230 0 0 0.3 0.3 {}
-T {PMOS RESET} 2140 -125 0 0 0.4 0.4 {layer=4}
-T {holds OP near VDDD against the} 2380 -30 0 0 0.3 0.3 {}
-T {cascodes' inrush at EN; on while} 2380 -10 0 0 0.3 0.3 {}
-T {CLK is low, so minimum L} 2380 10 0 0 0.3 0.3 {}
-T {matched to XMR1} 2380 150 0 0 0.3 0.3 {}
-T {CROSS-COUPLED INVERTERS} 2770 -125 0 0 0.4 0.4 {layer=4}
-T {lvt starts regeneration 0.4 to} 3010 -30 0 0 0.3 0.3 {}
-T {0.65 V below VDDD; 2 um2 for the} 3010 -10 0 0 0.3 0.3 {}
-T {latch's share of offset} 3010 10 0 0 0.3 0.3 {}
-T {matched to XMP5} 3010 150 0 0 0.3 0.3 {}
-T {0.4 um2; conducts once the foot} 3010 330 0 0 0.3 0.3 {}
-T {opens, whose early phase leaves} 3010 350 0 0 0.3 0.3 {}
-T {its mismatch in the offset} 3010 370 0 0 0.3 0.3 {}
-T {matched to XMN7} 3010 510 0 0 0.3 0.3 {}
-T {foot, on from the split or the} 3010 690 0 0 0.3 0.3 {}
-T {delayed phase CLKF until the} 3010 710 0 0 0.3 0.3 {}
-T {reset returns} 3010 730 0 0 0.3 0.3 {}
-T {SPLIT DETECTORS} 3380 -125 0 0 0.4 0.4 {layer=4}
-T {strong NMOS against a weak PMOS} 3620 -30 0 0 0.3 0.3 {}
-T {keeps the trip low, 0.71 to 0.79} 3620 -10 0 0 0.3 0.3 {}
-T {V over the corners} 3620 10 0 0 0.3 0.3 {}
-T {weak PMOS keeps the trip low; L} 3620 150 0 0 0.3 0.3 {}
-T {= 0.25 for its leakage at ff_hot} 3620 170 0 0 0.3 0.3 {}
-T {buffer, drives the SR latch and} 3620 330 0 0 0.3 0.3 {}
-T {the APC gate} 3620 350 0 0 0.3 0.3 {}
-T {buffer, drives the SR latch and} 3620 510 0 0 0.3 0.3 {}
-T {the APC gate} 3620 530 0 0 0.3 0.3 {}
-T {matched to XMTN1} 3620 690 0 0 0.3 0.3 {}
-T {matched to XMTP1} 3620 870 0 0 0.3 0.3 {}
-T {matched to XMBN1} 3620 1050 0 0 0.3 0.3 {}
-T {matched to XMBP1} 3620 1230 0 0 0.3 0.3 {}
-T {FOOT CONTROL} 4010 -125 0 0 0.4 0.4 {layer=4}
-T {NAND of the detectors, high once} 4250 -30 0 0 0.3 0.3 {}
-T {either fired} 4250 -10 0 0 0.3 0.3 {}
-T {NAND of the detectors} 4250 150 0 0 0.3 0.3 {}
-T {NAND of the detectors} 4250 330 0 0 0.3 0.3 {}
-T {NAND of the detectors} 4250 510 0 0 0.3 0.3 {}
-T {NAND with the delayed clock, so} 4250 690 0 0 0.3 0.3 {}
-T {the foot is off in reset} 4250 710 0 0 0.3 0.3 {}
-T {the split, or} 4250 870 0 0 0.3 0.3 {}
-T {the delayed phase, whichever} 4250 1050 0 0 0.3 0.3 {}
-T {comes first} 4250 1070 0 0 0.3 0.3 {}
-T {NAND with the delayed clock} 4250 1230 0 0 0.3 0.3 {}
-T {two in series, the OR of split} 4880 -30 0 0 0.3 0.3 {}
-T {and CLKF} 4880 -10 0 0 0.3 0.3 {}
-T {two in series} 4880 150 0 0 0.3 0.3 {}
-T {foot driver} 4880 330 0 0 0.3 0.3 {}
-T {foot driver} 4880 510 0 0 0.3 0.3 {}
+T {PMOS RESET} 2130 -125 0 0 0.4 0.4 {layer=4}
+T {holds OP near VDDD against the} 2370 -30 0 0 0.3 0.3 {}
+T {cascodes' inrush at EN; on while} 2370 -10 0 0 0.3 0.3 {}
+T {CLK is low, so minimum L} 2370 10 0 0 0.3 0.3 {}
+T {matched to XMR1} 2370 150 0 0 0.3 0.3 {}
+T {CROSS-COUPLED INVERTERS} 2760 -125 0 0 0.4 0.4 {layer=4}
+T {lvt starts regeneration 0.4 to} 3000 -30 0 0 0.3 0.3 {}
+T {0.65 V below VDDD; 2 um2 for the} 3000 -10 0 0 0.3 0.3 {}
+T {latch's share of offset} 3000 10 0 0 0.3 0.3 {}
+T {matched to XMP5} 3000 150 0 0 0.3 0.3 {}
+T {0.4 um2; conducts once the foot} 3000 330 0 0 0.3 0.3 {}
+T {opens, whose early phase leaves} 3000 350 0 0 0.3 0.3 {}
+T {its mismatch in the offset} 3000 370 0 0 0.3 0.3 {}
+T {matched to XMN7} 3000 510 0 0 0.3 0.3 {}
+T {foot, on from the split or the} 3000 690 0 0 0.3 0.3 {}
+T {delayed phase CLKF until the} 3000 710 0 0 0.3 0.3 {}
+T {reset returns} 3000 730 0 0 0.3 0.3 {}
+T {SPLIT DETECTORS} 3370 -125 0 0 0.4 0.4 {layer=4}
+T {strong NMOS against a weak PMOS} 3610 -30 0 0 0.3 0.3 {}
+T {keeps the trip low, 0.71 to 0.79} 3610 -10 0 0 0.3 0.3 {}
+T {V over the corners} 3610 10 0 0 0.3 0.3 {}
+T {weak PMOS keeps the trip low; L} 3610 150 0 0 0.3 0.3 {}
+T {= 0.25 for its leakage at ff_hot} 3610 170 0 0 0.3 0.3 {}
+T {buffer, drives the SR latch and} 3610 330 0 0 0.3 0.3 {}
+T {the APC gate} 3610 350 0 0 0.3 0.3 {}
+T {buffer, drives the SR latch and} 3610 510 0 0 0.3 0.3 {}
+T {the APC gate} 3610 530 0 0 0.3 0.3 {}
+T {matched to XMTN1} 3610 690 0 0 0.3 0.3 {}
+T {matched to XMTP1} 3610 870 0 0 0.3 0.3 {}
+T {matched to XMBN1} 3610 1050 0 0 0.3 0.3 {}
+T {matched to XMBP1} 3610 1230 0 0 0.3 0.3 {}
+T {FOOT CONTROL} 4000 -125 0 0 0.4 0.4 {layer=4}
+T {NAND of the detectors, high once} 4240 -30 0 0 0.3 0.3 {}
+T {either fired} 4240 -10 0 0 0.3 0.3 {}
+T {NAND of the detectors} 4240 150 0 0 0.3 0.3 {}
+T {NAND of the detectors} 4240 330 0 0 0.3 0.3 {}
+T {NAND of the detectors} 4240 510 0 0 0.3 0.3 {}
+T {NAND with the delayed clock, so} 4240 690 0 0 0.3 0.3 {}
+T {the foot is off in reset} 4240 710 0 0 0.3 0.3 {}
+T {the split, or} 4240 870 0 0 0.3 0.3 {}
+T {the delayed phase, whichever} 4240 1050 0 0 0.3 0.3 {}
+T {comes first} 4240 1070 0 0 0.3 0.3 {}
+T {NAND with the delayed clock} 4240 1230 0 0 0.3 0.3 {}
+T {two in series, the OR of split} 4870 -30 0 0 0.3 0.3 {}
+T {and CLKF} 4870 -10 0 0 0.3 0.3 {}
+T {two in series} 4870 150 0 0 0.3 0.3 {}
+T {foot driver} 4870 330 0 0 0.3 0.3 {}
+T {foot driver} 4870 510 0 0 0.3 0.3 {}
 N 400 -30 400 -70 {lab=D1}
 N 360 0 320 0 {lab=CLKI}
 N 400 30 400 70 {lab=VSSD}
@@ -167,114 +167,114 @@ N 1590 1290 1590 1330 {lab=CLKF}
 N 1550 1260 1510 1260 {lab=E3}
 N 1590 1230 1590 1190 {lab=VDDD}
 N 1590 1260 1650 1260 {lab=VDDD}
-N 2220 30 2220 70 {lab=OP}
-N 2180 0 2140 0 {lab=CLKR}
-N 2220 -30 2220 -70 {lab=VDDD}
-N 2220 0 2280 0 {lab=VDDD}
-N 2220 210 2220 250 {lab=ON}
-N 2180 180 2140 180 {lab=CLKR}
-N 2220 150 2220 110 {lab=VDDD}
-N 2220 180 2280 180 {lab=VDDD}
-N 2850 30 2850 70 {lab=OP}
-N 2810 0 2770 0 {lab=ON}
-N 2850 -30 2850 -70 {lab=VDDD}
-N 2850 0 2910 0 {lab=VDDD}
-N 2850 210 2850 250 {lab=ON}
-N 2810 180 2770 180 {lab=OP}
-N 2850 150 2850 110 {lab=VDDD}
-N 2850 180 2910 180 {lab=VDDD}
-N 2850 330 2850 290 {lab=OP}
-N 2810 360 2770 360 {lab=ON}
-N 2850 390 2850 430 {lab=FT}
-N 2850 360 2910 360 {lab=VSSD}
-N 2850 510 2850 470 {lab=ON}
-N 2810 540 2770 540 {lab=OP}
-N 2850 570 2850 610 {lab=FT}
-N 2850 540 2910 540 {lab=VSSD}
-N 2850 690 2850 650 {lab=FT}
-N 2810 720 2770 720 {lab=HOLD}
-N 2850 750 2850 790 {lab=VSSD}
-N 2850 720 2910 720 {lab=VSSD}
-N 3460 -30 3460 -70 {lab=DP}
-N 3420 0 3380 0 {lab=OP}
-N 3460 30 3460 70 {lab=VSSD}
-N 3460 0 3520 0 {lab=VSSD}
-N 3460 210 3460 250 {lab=DP}
-N 3420 180 3380 180 {lab=OP}
-N 3460 150 3460 110 {lab=VDDD}
-N 3460 180 3520 180 {lab=VDDD}
-N 3460 330 3460 290 {lab=LP}
-N 3420 360 3380 360 {lab=DP}
-N 3460 390 3460 430 {lab=VSSD}
-N 3460 360 3520 360 {lab=VSSD}
-N 3460 570 3460 610 {lab=LP}
-N 3420 540 3380 540 {lab=DP}
-N 3460 510 3460 470 {lab=VDDD}
-N 3460 540 3520 540 {lab=VDDD}
-N 3460 690 3460 650 {lab=DN}
-N 3420 720 3380 720 {lab=ON}
-N 3460 750 3460 790 {lab=VSSD}
-N 3460 720 3520 720 {lab=VSSD}
-N 3460 930 3460 970 {lab=DN}
-N 3420 900 3380 900 {lab=ON}
-N 3460 870 3460 830 {lab=VDDD}
-N 3460 900 3520 900 {lab=VDDD}
-N 3460 1050 3460 1010 {lab=LN}
-N 3420 1080 3380 1080 {lab=DN}
-N 3460 1110 3460 1150 {lab=VSSD}
-N 3460 1080 3520 1080 {lab=VSSD}
-N 3460 1290 3460 1330 {lab=LN}
-N 3420 1260 3380 1260 {lab=DN}
-N 3460 1230 3460 1190 {lab=VDDD}
-N 3460 1260 3520 1260 {lab=VDDD}
-N 4090 -30 4090 -70 {lab=SPL}
-N 4050 0 4010 0 {lab=LP}
-N 4090 30 4090 70 {lab=SX}
-N 4090 0 4150 0 {lab=VSSD}
-N 4090 150 4090 110 {lab=SX}
-N 4050 180 4010 180 {lab=LN}
-N 4090 210 4090 250 {lab=VSSD}
-N 4090 180 4150 180 {lab=VSSD}
-N 4090 390 4090 430 {lab=SPL}
-N 4050 360 4010 360 {lab=LP}
-N 4090 330 4090 290 {lab=VDDD}
-N 4090 360 4150 360 {lab=VDDD}
-N 4090 570 4090 610 {lab=SPL}
-N 4050 540 4010 540 {lab=LN}
-N 4090 510 4090 470 {lab=VDDD}
-N 4090 540 4150 540 {lab=VDDD}
-N 4090 690 4090 650 {lab=HB}
-N 4050 720 4010 720 {lab=CLKR}
-N 4090 750 4090 790 {lab=HX}
-N 4090 720 4150 720 {lab=VSSD}
-N 4090 870 4090 830 {lab=HX}
-N 4050 900 4010 900 {lab=SPL}
-N 4090 930 4090 970 {lab=VSSD}
-N 4090 900 4150 900 {lab=VSSD}
-N 4090 1050 4090 1010 {lab=HX}
-N 4050 1080 4010 1080 {lab=CLKF}
-N 4090 1110 4090 1150 {lab=VSSD}
-N 4090 1080 4150 1080 {lab=VSSD}
-N 4090 1290 4090 1330 {lab=HB}
-N 4050 1260 4010 1260 {lab=CLKR}
-N 4090 1230 4090 1190 {lab=VDDD}
-N 4090 1260 4150 1260 {lab=VDDD}
-N 4720 30 4720 70 {lab=HB}
-N 4680 0 4640 0 {lab=SPL}
-N 4720 -30 4720 -70 {lab=HY}
-N 4720 0 4780 0 {lab=VDDD}
-N 4720 210 4720 250 {lab=HY}
-N 4680 180 4640 180 {lab=CLKF}
-N 4720 150 4720 110 {lab=VDDD}
-N 4720 180 4780 180 {lab=VDDD}
-N 4720 330 4720 290 {lab=HOLD}
-N 4680 360 4640 360 {lab=HB}
-N 4720 390 4720 430 {lab=VSSD}
-N 4720 360 4780 360 {lab=VSSD}
-N 4720 570 4720 610 {lab=HOLD}
-N 4680 540 4640 540 {lab=HB}
-N 4720 510 4720 470 {lab=VDDD}
-N 4720 540 4780 540 {lab=VDDD}
+N 2210 30 2210 70 {lab=OP}
+N 2170 0 2130 0 {lab=CLKR}
+N 2210 -30 2210 -70 {lab=VDDD}
+N 2210 0 2270 0 {lab=VDDD}
+N 2210 210 2210 250 {lab=ON}
+N 2170 180 2130 180 {lab=CLKR}
+N 2210 150 2210 110 {lab=VDDD}
+N 2210 180 2270 180 {lab=VDDD}
+N 2840 30 2840 70 {lab=OP}
+N 2800 0 2760 0 {lab=ON}
+N 2840 -30 2840 -70 {lab=VDDD}
+N 2840 0 2900 0 {lab=VDDD}
+N 2840 210 2840 250 {lab=ON}
+N 2800 180 2760 180 {lab=OP}
+N 2840 150 2840 110 {lab=VDDD}
+N 2840 180 2900 180 {lab=VDDD}
+N 2840 330 2840 290 {lab=OP}
+N 2800 360 2760 360 {lab=ON}
+N 2840 390 2840 430 {lab=FT}
+N 2840 360 2900 360 {lab=VSSD}
+N 2840 510 2840 470 {lab=ON}
+N 2800 540 2760 540 {lab=OP}
+N 2840 570 2840 610 {lab=FT}
+N 2840 540 2900 540 {lab=VSSD}
+N 2840 690 2840 650 {lab=FT}
+N 2800 720 2760 720 {lab=HOLD}
+N 2840 750 2840 790 {lab=VSSD}
+N 2840 720 2900 720 {lab=VSSD}
+N 3450 -30 3450 -70 {lab=DP}
+N 3410 0 3370 0 {lab=OP}
+N 3450 30 3450 70 {lab=VSSD}
+N 3450 0 3510 0 {lab=VSSD}
+N 3450 210 3450 250 {lab=DP}
+N 3410 180 3370 180 {lab=OP}
+N 3450 150 3450 110 {lab=VDDD}
+N 3450 180 3510 180 {lab=VDDD}
+N 3450 330 3450 290 {lab=LP}
+N 3410 360 3370 360 {lab=DP}
+N 3450 390 3450 430 {lab=VSSD}
+N 3450 360 3510 360 {lab=VSSD}
+N 3450 570 3450 610 {lab=LP}
+N 3410 540 3370 540 {lab=DP}
+N 3450 510 3450 470 {lab=VDDD}
+N 3450 540 3510 540 {lab=VDDD}
+N 3450 690 3450 650 {lab=DN}
+N 3410 720 3370 720 {lab=ON}
+N 3450 750 3450 790 {lab=VSSD}
+N 3450 720 3510 720 {lab=VSSD}
+N 3450 930 3450 970 {lab=DN}
+N 3410 900 3370 900 {lab=ON}
+N 3450 870 3450 830 {lab=VDDD}
+N 3450 900 3510 900 {lab=VDDD}
+N 3450 1050 3450 1010 {lab=LN}
+N 3410 1080 3370 1080 {lab=DN}
+N 3450 1110 3450 1150 {lab=VSSD}
+N 3450 1080 3510 1080 {lab=VSSD}
+N 3450 1290 3450 1330 {lab=LN}
+N 3410 1260 3370 1260 {lab=DN}
+N 3450 1230 3450 1190 {lab=VDDD}
+N 3450 1260 3510 1260 {lab=VDDD}
+N 4080 -30 4080 -70 {lab=SPL}
+N 4040 0 4000 0 {lab=LP}
+N 4080 30 4080 70 {lab=SX}
+N 4080 0 4140 0 {lab=VSSD}
+N 4080 150 4080 110 {lab=SX}
+N 4040 180 4000 180 {lab=LN}
+N 4080 210 4080 250 {lab=VSSD}
+N 4080 180 4140 180 {lab=VSSD}
+N 4080 390 4080 430 {lab=SPL}
+N 4040 360 4000 360 {lab=LP}
+N 4080 330 4080 290 {lab=VDDD}
+N 4080 360 4140 360 {lab=VDDD}
+N 4080 570 4080 610 {lab=SPL}
+N 4040 540 4000 540 {lab=LN}
+N 4080 510 4080 470 {lab=VDDD}
+N 4080 540 4140 540 {lab=VDDD}
+N 4080 690 4080 650 {lab=HB}
+N 4040 720 4000 720 {lab=CLKR}
+N 4080 750 4080 790 {lab=HX}
+N 4080 720 4140 720 {lab=VSSD}
+N 4080 870 4080 830 {lab=HX}
+N 4040 900 4000 900 {lab=SPL}
+N 4080 930 4080 970 {lab=VSSD}
+N 4080 900 4140 900 {lab=VSSD}
+N 4080 1050 4080 1010 {lab=HX}
+N 4040 1080 4000 1080 {lab=CLKF}
+N 4080 1110 4080 1150 {lab=VSSD}
+N 4080 1080 4140 1080 {lab=VSSD}
+N 4080 1290 4080 1330 {lab=HB}
+N 4040 1260 4000 1260 {lab=CLKR}
+N 4080 1230 4080 1190 {lab=VDDD}
+N 4080 1260 4140 1260 {lab=VDDD}
+N 4710 30 4710 70 {lab=HB}
+N 4670 0 4630 0 {lab=SPL}
+N 4710 -30 4710 -70 {lab=HY}
+N 4710 0 4770 0 {lab=VDDD}
+N 4710 210 4710 250 {lab=HY}
+N 4670 180 4630 180 {lab=CLKF}
+N 4710 150 4710 110 {lab=VDDD}
+N 4710 180 4770 180 {lab=VDDD}
+N 4710 330 4710 290 {lab=HOLD}
+N 4670 360 4630 360 {lab=HB}
+N 4710 390 4710 430 {lab=VSSD}
+N 4710 360 4770 360 {lab=VSSD}
+N 4710 570 4710 610 {lab=HOLD}
+N 4670 540 4630 540 {lab=HB}
+N 4710 510 4710 470 {lab=VDDD}
+N 4710 540 4770 540 {lab=VDDD}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDDD}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSSD}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=CLKI}
@@ -522,7 +522,7 @@ C {devices/lab_pin.sym} 1590 1330 0 1 {name=l77 lab=CLKF}
 C {devices/lab_pin.sym} 1510 1260 0 0 {name=l78 lab=E3}
 C {devices/lab_pin.sym} 1590 1190 0 1 {name=l79 lab=VDDD}
 C {devices/lab_pin.sym} 1650 1260 0 1 {name=l80 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MR1
+C {sky130_fd_pr/pfet_01v8.sym} 2190 0 0 0 {name=MR1
 W=1.5
 L=0.15
 nf=1
@@ -530,11 +530,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 70 0 1 {name=l81 lab=OP}
-C {devices/lab_pin.sym} 2140 0 0 0 {name=l82 lab=CLKR}
-C {devices/lab_pin.sym} 2220 -70 0 1 {name=l83 lab=VDDD}
-C {devices/lab_pin.sym} 2280 0 0 1 {name=l84 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 180 0 0 {name=MR2
+C {devices/lab_pin.sym} 2210 70 0 1 {name=l81 lab=OP}
+C {devices/lab_pin.sym} 2130 0 0 0 {name=l82 lab=CLKR}
+C {devices/lab_pin.sym} 2210 -70 0 1 {name=l83 lab=VDDD}
+C {devices/lab_pin.sym} 2270 0 0 1 {name=l84 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2190 180 0 0 {name=MR2
 W=1.5
 L=0.15
 nf=1
@@ -542,11 +542,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 250 0 1 {name=l85 lab=ON}
-C {devices/lab_pin.sym} 2140 180 0 0 {name=l86 lab=CLKR}
-C {devices/lab_pin.sym} 2220 110 0 1 {name=l87 lab=VDDD}
-C {devices/lab_pin.sym} 2280 180 0 1 {name=l88 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 0 0 0 {name=MP5
+C {devices/lab_pin.sym} 2210 250 0 1 {name=l85 lab=ON}
+C {devices/lab_pin.sym} 2130 180 0 0 {name=l86 lab=CLKR}
+C {devices/lab_pin.sym} 2210 110 0 1 {name=l87 lab=VDDD}
+C {devices/lab_pin.sym} 2270 180 0 1 {name=l88 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 0 0 0 {name=MP5
 W=2
 L=1
 nf=1
@@ -554,11 +554,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2850 70 0 1 {name=l89 lab=OP}
-C {devices/lab_pin.sym} 2770 0 0 0 {name=l90 lab=ON}
-C {devices/lab_pin.sym} 2850 -70 0 1 {name=l91 lab=VDDD}
-C {devices/lab_pin.sym} 2910 0 0 1 {name=l92 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2830 180 0 0 {name=MP6
+C {devices/lab_pin.sym} 2840 70 0 1 {name=l89 lab=OP}
+C {devices/lab_pin.sym} 2760 0 0 0 {name=l90 lab=ON}
+C {devices/lab_pin.sym} 2840 -70 0 1 {name=l91 lab=VDDD}
+C {devices/lab_pin.sym} 2900 0 0 1 {name=l92 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 180 0 0 {name=MP6
 W=2
 L=1
 nf=1
@@ -566,11 +566,11 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2850 250 0 1 {name=l93 lab=ON}
-C {devices/lab_pin.sym} 2770 180 0 0 {name=l94 lab=OP}
-C {devices/lab_pin.sym} 2850 110 0 1 {name=l95 lab=VDDD}
-C {devices/lab_pin.sym} 2910 180 0 1 {name=l96 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2830 360 0 0 {name=MN7
+C {devices/lab_pin.sym} 2840 250 0 1 {name=l93 lab=ON}
+C {devices/lab_pin.sym} 2760 180 0 0 {name=l94 lab=OP}
+C {devices/lab_pin.sym} 2840 110 0 1 {name=l95 lab=VDDD}
+C {devices/lab_pin.sym} 2900 180 0 1 {name=l96 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 360 0 0 {name=MN7
 W=0.84
 L=0.5
 nf=1
@@ -578,11 +578,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2850 290 0 1 {name=l97 lab=OP}
-C {devices/lab_pin.sym} 2770 360 0 0 {name=l98 lab=ON}
-C {devices/lab_pin.sym} 2850 430 0 1 {name=l99 lab=FT}
-C {devices/lab_pin.sym} 2910 360 0 1 {name=l100 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 2830 540 0 0 {name=MN8
+C {devices/lab_pin.sym} 2840 290 0 1 {name=l97 lab=OP}
+C {devices/lab_pin.sym} 2760 360 0 0 {name=l98 lab=ON}
+C {devices/lab_pin.sym} 2840 430 0 1 {name=l99 lab=FT}
+C {devices/lab_pin.sym} 2900 360 0 1 {name=l100 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 540 0 0 {name=MN8
 W=0.84
 L=0.5
 nf=1
@@ -590,11 +590,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2850 470 0 1 {name=l101 lab=ON}
-C {devices/lab_pin.sym} 2770 540 0 0 {name=l102 lab=OP}
-C {devices/lab_pin.sym} 2850 610 0 1 {name=l103 lab=FT}
-C {devices/lab_pin.sym} 2910 540 0 1 {name=l104 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 2830 720 0 0 {name=MNF
+C {devices/lab_pin.sym} 2840 470 0 1 {name=l101 lab=ON}
+C {devices/lab_pin.sym} 2760 540 0 0 {name=l102 lab=OP}
+C {devices/lab_pin.sym} 2840 610 0 1 {name=l103 lab=FT}
+C {devices/lab_pin.sym} 2900 540 0 1 {name=l104 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 720 0 0 {name=MNF
 W=0.84
 L=0.15
 nf=1
@@ -602,11 +602,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2850 650 0 1 {name=l105 lab=FT}
-C {devices/lab_pin.sym} 2770 720 0 0 {name=l106 lab=HOLD}
-C {devices/lab_pin.sym} 2850 790 0 1 {name=l107 lab=VSSD}
-C {devices/lab_pin.sym} 2910 720 0 1 {name=l108 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 0 0 0 {name=MTN1
+C {devices/lab_pin.sym} 2840 650 0 1 {name=l105 lab=FT}
+C {devices/lab_pin.sym} 2760 720 0 0 {name=l106 lab=HOLD}
+C {devices/lab_pin.sym} 2840 790 0 1 {name=l107 lab=VSSD}
+C {devices/lab_pin.sym} 2900 720 0 1 {name=l108 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 3430 0 0 0 {name=MTN1
 W=0.42
 L=0.15
 nf=1
@@ -614,11 +614,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3460 -70 0 1 {name=l109 lab=DP}
-C {devices/lab_pin.sym} 3380 0 0 0 {name=l110 lab=OP}
-C {devices/lab_pin.sym} 3460 70 0 1 {name=l111 lab=VSSD}
-C {devices/lab_pin.sym} 3520 0 0 1 {name=l112 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 180 0 0 {name=MTP1
+C {devices/lab_pin.sym} 3450 -70 0 1 {name=l109 lab=DP}
+C {devices/lab_pin.sym} 3370 0 0 0 {name=l110 lab=OP}
+C {devices/lab_pin.sym} 3450 70 0 1 {name=l111 lab=VSSD}
+C {devices/lab_pin.sym} 3510 0 0 1 {name=l112 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 3430 180 0 0 {name=MTP1
 W=0.42
 L=0.25
 nf=1
@@ -626,11 +626,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3460 250 0 1 {name=l113 lab=DP}
-C {devices/lab_pin.sym} 3380 180 0 0 {name=l114 lab=OP}
-C {devices/lab_pin.sym} 3460 110 0 1 {name=l115 lab=VDDD}
-C {devices/lab_pin.sym} 3520 180 0 1 {name=l116 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 360 0 0 {name=MBN1
+C {devices/lab_pin.sym} 3450 250 0 1 {name=l113 lab=DP}
+C {devices/lab_pin.sym} 3370 180 0 0 {name=l114 lab=OP}
+C {devices/lab_pin.sym} 3450 110 0 1 {name=l115 lab=VDDD}
+C {devices/lab_pin.sym} 3510 180 0 1 {name=l116 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3430 360 0 0 {name=MBN1
 W=0.42
 L=0.15
 nf=1
@@ -638,11 +638,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3460 290 0 1 {name=l117 lab=LP}
-C {devices/lab_pin.sym} 3380 360 0 0 {name=l118 lab=DP}
-C {devices/lab_pin.sym} 3460 430 0 1 {name=l119 lab=VSSD}
-C {devices/lab_pin.sym} 3520 360 0 1 {name=l120 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 540 0 0 {name=MBP1
+C {devices/lab_pin.sym} 3450 290 0 1 {name=l117 lab=LP}
+C {devices/lab_pin.sym} 3370 360 0 0 {name=l118 lab=DP}
+C {devices/lab_pin.sym} 3450 430 0 1 {name=l119 lab=VSSD}
+C {devices/lab_pin.sym} 3510 360 0 1 {name=l120 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 3430 540 0 0 {name=MBP1
 W=0.84
 L=0.25
 nf=1
@@ -650,11 +650,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3460 610 0 1 {name=l121 lab=LP}
-C {devices/lab_pin.sym} 3380 540 0 0 {name=l122 lab=DP}
-C {devices/lab_pin.sym} 3460 470 0 1 {name=l123 lab=VDDD}
-C {devices/lab_pin.sym} 3520 540 0 1 {name=l124 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 720 0 0 {name=MTN2
+C {devices/lab_pin.sym} 3450 610 0 1 {name=l121 lab=LP}
+C {devices/lab_pin.sym} 3370 540 0 0 {name=l122 lab=DP}
+C {devices/lab_pin.sym} 3450 470 0 1 {name=l123 lab=VDDD}
+C {devices/lab_pin.sym} 3510 540 0 1 {name=l124 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3430 720 0 0 {name=MTN2
 W=0.42
 L=0.15
 nf=1
@@ -662,11 +662,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3460 650 0 1 {name=l125 lab=DN}
-C {devices/lab_pin.sym} 3380 720 0 0 {name=l126 lab=ON}
-C {devices/lab_pin.sym} 3460 790 0 1 {name=l127 lab=VSSD}
-C {devices/lab_pin.sym} 3520 720 0 1 {name=l128 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 900 0 0 {name=MTP2
+C {devices/lab_pin.sym} 3450 650 0 1 {name=l125 lab=DN}
+C {devices/lab_pin.sym} 3370 720 0 0 {name=l126 lab=ON}
+C {devices/lab_pin.sym} 3450 790 0 1 {name=l127 lab=VSSD}
+C {devices/lab_pin.sym} 3510 720 0 1 {name=l128 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 3430 900 0 0 {name=MTP2
 W=0.42
 L=0.25
 nf=1
@@ -674,11 +674,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3460 970 0 1 {name=l129 lab=DN}
-C {devices/lab_pin.sym} 3380 900 0 0 {name=l130 lab=ON}
-C {devices/lab_pin.sym} 3460 830 0 1 {name=l131 lab=VDDD}
-C {devices/lab_pin.sym} 3520 900 0 1 {name=l132 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 1080 0 0 {name=MBN2
+C {devices/lab_pin.sym} 3450 970 0 1 {name=l129 lab=DN}
+C {devices/lab_pin.sym} 3370 900 0 0 {name=l130 lab=ON}
+C {devices/lab_pin.sym} 3450 830 0 1 {name=l131 lab=VDDD}
+C {devices/lab_pin.sym} 3510 900 0 1 {name=l132 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3430 1080 0 0 {name=MBN2
 W=0.42
 L=0.15
 nf=1
@@ -686,11 +686,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3460 1010 0 1 {name=l133 lab=LN}
-C {devices/lab_pin.sym} 3380 1080 0 0 {name=l134 lab=DN}
-C {devices/lab_pin.sym} 3460 1150 0 1 {name=l135 lab=VSSD}
-C {devices/lab_pin.sym} 3520 1080 0 1 {name=l136 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 1260 0 0 {name=MBP2
+C {devices/lab_pin.sym} 3450 1010 0 1 {name=l133 lab=LN}
+C {devices/lab_pin.sym} 3370 1080 0 0 {name=l134 lab=DN}
+C {devices/lab_pin.sym} 3450 1150 0 1 {name=l135 lab=VSSD}
+C {devices/lab_pin.sym} 3510 1080 0 1 {name=l136 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 3430 1260 0 0 {name=MBP2
 W=0.84
 L=0.25
 nf=1
@@ -698,11 +698,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3460 1330 0 1 {name=l137 lab=LN}
-C {devices/lab_pin.sym} 3380 1260 0 0 {name=l138 lab=DN}
-C {devices/lab_pin.sym} 3460 1190 0 1 {name=l139 lab=VDDD}
-C {devices/lab_pin.sym} 3520 1260 0 1 {name=l140 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4070 0 0 0 {name=MSN1
+C {devices/lab_pin.sym} 3450 1330 0 1 {name=l137 lab=LN}
+C {devices/lab_pin.sym} 3370 1260 0 0 {name=l138 lab=DN}
+C {devices/lab_pin.sym} 3450 1190 0 1 {name=l139 lab=VDDD}
+C {devices/lab_pin.sym} 3510 1260 0 1 {name=l140 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 0 0 0 {name=MSN1
 W=0.42
 L=0.15
 nf=1
@@ -710,11 +710,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4090 -70 0 1 {name=l141 lab=SPL}
-C {devices/lab_pin.sym} 4010 0 0 0 {name=l142 lab=LP}
-C {devices/lab_pin.sym} 4090 70 0 1 {name=l143 lab=SX}
-C {devices/lab_pin.sym} 4150 0 0 1 {name=l144 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 4070 180 0 0 {name=MSN2
+C {devices/lab_pin.sym} 4080 -70 0 1 {name=l141 lab=SPL}
+C {devices/lab_pin.sym} 4000 0 0 0 {name=l142 lab=LP}
+C {devices/lab_pin.sym} 4080 70 0 1 {name=l143 lab=SX}
+C {devices/lab_pin.sym} 4140 0 0 1 {name=l144 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 180 0 0 {name=MSN2
 W=0.42
 L=0.15
 nf=1
@@ -722,11 +722,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4090 110 0 1 {name=l145 lab=SX}
-C {devices/lab_pin.sym} 4010 180 0 0 {name=l146 lab=LN}
-C {devices/lab_pin.sym} 4090 250 0 1 {name=l147 lab=VSSD}
-C {devices/lab_pin.sym} 4150 180 0 1 {name=l148 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 4070 360 0 0 {name=MSP1
+C {devices/lab_pin.sym} 4080 110 0 1 {name=l145 lab=SX}
+C {devices/lab_pin.sym} 4000 180 0 0 {name=l146 lab=LN}
+C {devices/lab_pin.sym} 4080 250 0 1 {name=l147 lab=VSSD}
+C {devices/lab_pin.sym} 4140 180 0 1 {name=l148 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 4060 360 0 0 {name=MSP1
 W=0.42
 L=0.25
 nf=1
@@ -734,11 +734,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4090 430 0 1 {name=l149 lab=SPL}
-C {devices/lab_pin.sym} 4010 360 0 0 {name=l150 lab=LP}
-C {devices/lab_pin.sym} 4090 290 0 1 {name=l151 lab=VDDD}
-C {devices/lab_pin.sym} 4150 360 0 1 {name=l152 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4070 540 0 0 {name=MSP2
+C {devices/lab_pin.sym} 4080 430 0 1 {name=l149 lab=SPL}
+C {devices/lab_pin.sym} 4000 360 0 0 {name=l150 lab=LP}
+C {devices/lab_pin.sym} 4080 290 0 1 {name=l151 lab=VDDD}
+C {devices/lab_pin.sym} 4140 360 0 1 {name=l152 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4060 540 0 0 {name=MSP2
 W=0.42
 L=0.25
 nf=1
@@ -746,11 +746,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4090 610 0 1 {name=l153 lab=SPL}
-C {devices/lab_pin.sym} 4010 540 0 0 {name=l154 lab=LN}
-C {devices/lab_pin.sym} 4090 470 0 1 {name=l155 lab=VDDD}
-C {devices/lab_pin.sym} 4150 540 0 1 {name=l156 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4070 720 0 0 {name=MHN1
+C {devices/lab_pin.sym} 4080 610 0 1 {name=l153 lab=SPL}
+C {devices/lab_pin.sym} 4000 540 0 0 {name=l154 lab=LN}
+C {devices/lab_pin.sym} 4080 470 0 1 {name=l155 lab=VDDD}
+C {devices/lab_pin.sym} 4140 540 0 1 {name=l156 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 720 0 0 {name=MHN1
 W=0.42
 L=0.15
 nf=1
@@ -758,11 +758,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4090 650 0 1 {name=l157 lab=HB}
-C {devices/lab_pin.sym} 4010 720 0 0 {name=l158 lab=CLKR}
-C {devices/lab_pin.sym} 4090 790 0 1 {name=l159 lab=HX}
-C {devices/lab_pin.sym} 4150 720 0 1 {name=l160 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 4070 900 0 0 {name=MHN2
+C {devices/lab_pin.sym} 4080 650 0 1 {name=l157 lab=HB}
+C {devices/lab_pin.sym} 4000 720 0 0 {name=l158 lab=CLKR}
+C {devices/lab_pin.sym} 4080 790 0 1 {name=l159 lab=HX}
+C {devices/lab_pin.sym} 4140 720 0 1 {name=l160 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 900 0 0 {name=MHN2
 W=0.42
 L=0.15
 nf=1
@@ -770,11 +770,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4090 830 0 1 {name=l161 lab=HX}
-C {devices/lab_pin.sym} 4010 900 0 0 {name=l162 lab=SPL}
-C {devices/lab_pin.sym} 4090 970 0 1 {name=l163 lab=VSSD}
-C {devices/lab_pin.sym} 4150 900 0 1 {name=l164 lab=VSSD}
-C {sky130_fd_pr/nfet_01v8.sym} 4070 1080 0 0 {name=MHN4
+C {devices/lab_pin.sym} 4080 830 0 1 {name=l161 lab=HX}
+C {devices/lab_pin.sym} 4000 900 0 0 {name=l162 lab=SPL}
+C {devices/lab_pin.sym} 4080 970 0 1 {name=l163 lab=VSSD}
+C {devices/lab_pin.sym} 4140 900 0 1 {name=l164 lab=VSSD}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 1080 0 0 {name=MHN4
 W=0.42
 L=0.15
 nf=1
@@ -782,11 +782,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4090 1010 0 1 {name=l165 lab=HX}
-C {devices/lab_pin.sym} 4010 1080 0 0 {name=l166 lab=CLKF}
-C {devices/lab_pin.sym} 4090 1150 0 1 {name=l167 lab=VSSD}
-C {devices/lab_pin.sym} 4150 1080 0 1 {name=l168 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 4070 1260 0 0 {name=MHP1
+C {devices/lab_pin.sym} 4080 1010 0 1 {name=l165 lab=HX}
+C {devices/lab_pin.sym} 4000 1080 0 0 {name=l166 lab=CLKF}
+C {devices/lab_pin.sym} 4080 1150 0 1 {name=l167 lab=VSSD}
+C {devices/lab_pin.sym} 4140 1080 0 1 {name=l168 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 4060 1260 0 0 {name=MHP1
 W=0.42
 L=0.25
 nf=1
@@ -794,11 +794,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4090 1330 0 1 {name=l169 lab=HB}
-C {devices/lab_pin.sym} 4010 1260 0 0 {name=l170 lab=CLKR}
-C {devices/lab_pin.sym} 4090 1190 0 1 {name=l171 lab=VDDD}
-C {devices/lab_pin.sym} 4150 1260 0 1 {name=l172 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 0 0 0 {name=MHP2
+C {devices/lab_pin.sym} 4080 1330 0 1 {name=l169 lab=HB}
+C {devices/lab_pin.sym} 4000 1260 0 0 {name=l170 lab=CLKR}
+C {devices/lab_pin.sym} 4080 1190 0 1 {name=l171 lab=VDDD}
+C {devices/lab_pin.sym} 4140 1260 0 1 {name=l172 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4690 0 0 0 {name=MHP2
 W=0.42
 L=0.25
 nf=1
@@ -806,11 +806,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 70 0 1 {name=l173 lab=HB}
-C {devices/lab_pin.sym} 4640 0 0 0 {name=l174 lab=SPL}
-C {devices/lab_pin.sym} 4720 -70 0 1 {name=l175 lab=HY}
-C {devices/lab_pin.sym} 4780 0 0 1 {name=l176 lab=VDDD}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 180 0 0 {name=MHP4
+C {devices/lab_pin.sym} 4710 70 0 1 {name=l173 lab=HB}
+C {devices/lab_pin.sym} 4630 0 0 0 {name=l174 lab=SPL}
+C {devices/lab_pin.sym} 4710 -70 0 1 {name=l175 lab=HY}
+C {devices/lab_pin.sym} 4770 0 0 1 {name=l176 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4690 180 0 0 {name=MHP4
 W=0.42
 L=0.25
 nf=1
@@ -818,11 +818,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 250 0 1 {name=l177 lab=HY}
-C {devices/lab_pin.sym} 4640 180 0 0 {name=l178 lab=CLKF}
-C {devices/lab_pin.sym} 4720 110 0 1 {name=l179 lab=VDDD}
-C {devices/lab_pin.sym} 4780 180 0 1 {name=l180 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 360 0 0 {name=MHN3
+C {devices/lab_pin.sym} 4710 250 0 1 {name=l177 lab=HY}
+C {devices/lab_pin.sym} 4630 180 0 0 {name=l178 lab=CLKF}
+C {devices/lab_pin.sym} 4710 110 0 1 {name=l179 lab=VDDD}
+C {devices/lab_pin.sym} 4770 180 0 1 {name=l180 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4690 360 0 0 {name=MHN3
 W=0.42
 L=0.15
 nf=1
@@ -830,11 +830,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 290 0 1 {name=l181 lab=HOLD}
-C {devices/lab_pin.sym} 4640 360 0 0 {name=l182 lab=HB}
-C {devices/lab_pin.sym} 4720 430 0 1 {name=l183 lab=VSSD}
-C {devices/lab_pin.sym} 4780 360 0 1 {name=l184 lab=VSSD}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 540 0 0 {name=MHP3
+C {devices/lab_pin.sym} 4710 290 0 1 {name=l181 lab=HOLD}
+C {devices/lab_pin.sym} 4630 360 0 0 {name=l182 lab=HB}
+C {devices/lab_pin.sym} 4710 430 0 1 {name=l183 lab=VSSD}
+C {devices/lab_pin.sym} 4770 360 0 1 {name=l184 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8.sym} 4690 540 0 0 {name=MHP3
 W=0.84
 L=0.25
 nf=1
@@ -842,7 +842,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 610 0 1 {name=l185 lab=HOLD}
-C {devices/lab_pin.sym} 4640 540 0 0 {name=l186 lab=HB}
-C {devices/lab_pin.sym} 4720 470 0 1 {name=l187 lab=VDDD}
-C {devices/lab_pin.sym} 4780 540 0 1 {name=l188 lab=VDDD}
+C {devices/lab_pin.sym} 4710 610 0 1 {name=l185 lab=HOLD}
+C {devices/lab_pin.sym} 4630 540 0 0 {name=l186 lab=HB}
+C {devices/lab_pin.sym} 4710 470 0 1 {name=l187 lab=VDDD}
+C {devices/lab_pin.sym} 4770 540 0 1 {name=l188 lab=VDDD}

@@ -15,26 +15,26 @@ olocomparator is a rail-to-rail clocked comparator macro for the column-parallel
 
 ## Results
 
-Figures on the schematic netlists, from the CI run of 2026-12-25 on a clean clone (`make check`, which runs `signoff run` on signoff/core.toml and signoff/olocomparator.toml), at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Its verdicts are SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, where every unmet row stands in signoff/pending with its figure and reason. In that run 10 of the 150 offset samples fell beyond the trip search's +-60 mV, so the offset row printed no sigma; its figure comes from `signoff sim signoff/olocomparator.toml offset --corner tt` of the same day, on the same netlists but for NB's hold capacitor (15 against 18 pF), where 139 samples gave a trip point.
+Figures on the schematic netlists, from the CI run of 2026-12-25 on a clean clone (`make check`, which runs `signoff run` on signoff/core.toml and signoff/olocomparator.toml), at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Its verdicts are SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, where every unmet row stands in signoff/pending with its figure and reason. The offset is the trip point of the second of two decisions at 10 MHz with the input held, 30 mismatch samples at each of five common modes.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| Average power, 10 MHz, full-scale ramp, bias included | 12 uW | 11.64 uW | tt | met |
-| Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 8.37 ns | ss_cold, cm = 0.6 | met |
-| Preamplifier current 5 ns after the split, share of evaluation | 1 % | 16.3 % | ss_hot | missed |
-| Supply current with the clock low, bias excluded | 200 nA | 21.8 nA | ff_hot | met |
-| Offset sigma from mismatch, 30 samples | 5 mV | 23.6 mV (24 to 30 samples a cm) | tt, cm = 0.5 | missed |
-| Kickback at either input, 20 kOhm and 1 pF | 5 mV | 18.2 mV | ss_hot, 1.6 V | missed |
+| Average power, 10 MHz, full-scale ramp, bias included | 12 uW | 11.02 uW | tt | met |
+| Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 8.61 ns | ss_cold, cm = 0.6 | met |
+| Preamplifier current 5 ns after the split, share of evaluation | 1 % | 6.2 % | ss_hot | missed |
+| Supply current with the clock low, bias excluded | 200 nA | 18.3 nA | ff_hot | met |
+| Offset sigma from mismatch, 30 samples | 5 mV | 19.0 mV (10.7 at cm = 1) | tt, cm = 0.25 | missed |
+| Kickback at either input, 20 kOhm and 1 pF | 5 mV | 3.98 mV | ff_hot, 0.2 V | met |
 | Whole circuit, wrong decisions at typical | 0 | 0 | tt | met |
 | Whole circuit, wrong decisions at every corner | 0 | 0 | all four | met |
-| Trip points after a high and a low history (project row) | 0.1 mV | 0.088 mV | tt, cm = 1 | met |
+| Trip points after a high and a low history (project row) | 0.1 mV | 0.054 mV | tt, cm = 0.1 | met |
 | Test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | ff_hot | met |
-| Power (stretch) | 6 uW | 11.64 uW | tt | missed |
-| Input-referred noise, .noise estimate (stretch) | 300 uV | 840 uV | ss_hot | missed |
+| Power (stretch) | 6 uW | 11.02 uW | tt | missed |
+| Input-referred noise, .noise estimate (stretch) | 300 uV | 946 uV | ss_hot | missed |
 
 The stretch rows gate nothing and are printed by signoff, not listed in signoff/pending. The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted circuit fault (test pins wired crosswise) is caught by the function row. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
-The core (test mux, preamplifier, latch and power control) is drawn by layout/core.tcl and signed off by `signoff run signoff/core.toml` of 2026-12-25, SIGNOFF PASS: no DRC error and an LVS match for the four leaves and the core, 45.8 x 117.9 um (5400 um2) with 880 fF of extracted wiring, and its own row, six decisions at +-5 mV about mid-rail on the extracted core, with no error at the four corners. The planted layout fault (a sink's drain left on the other summing node) is caught by LVS. The function bench on the extracted core at tt judged 210 decisions with no error. The rows above are on the schematic. On the drawn core they stand in signoff/pending as not run: one delay run at tt, cm = 0.5, with the core's schematic devices and the wiring capacitors of its extraction, gave 17.8 ns, because the latch's delay chains carry 15 to 20 fF of wiring a node, and Magic's own netlist would take the offset and delay rows past two hours on 8 cores.
+The core (test mux, preamplifier, latch and power control) is drawn by layout/core.tcl and signed off by `signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS: no DRC error and an LVS match for the four leaves and the core, 5333 um2, and its own row, six decisions at +-5 mV about mid-rail on the extracted core, with no error at the four corners. The planted layout fault (a sink's drain left on the other summing node) is caught by LVS. The rows above are on the schematic. On the drawn core they stand in signoff/pending as not run. With the earlier, larger input pairs, one function run on the extracted core at tt judged 210 decisions with no error, and one delay run at tt, cm = 0.5, with the core's schematic devices and the wiring capacitors of its extraction, gave 17.8 ns, because the latch's delay chains carry 15 to 20 fF of wiring a node. Magic's own netlist runs three to five times slower than the schematic and would take the whole check far past its time.
 
 ![The core as drawn](doc/core_layout.png)
 
@@ -49,7 +49,7 @@ make main
 make check
 ```
 
-Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` took 45 minutes on 8 cores in the CI run above, most of it the 150 offset samples and 44 delay points; signoff/core.toml takes about 2 of them.
+Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` took 24 minutes on 8 cores in the CI run above, most of it the 150 offset samples, the 44 delay points and the five function runs; signoff/core.toml takes about 1 of them.
 
 `signoff` is the project's sign-off tool and this project needs it. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, where each unmet row is listed with its figure and reason.
 

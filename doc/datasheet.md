@@ -2,7 +2,7 @@
 
 olocomparator is a clocked comparator for the column-parallel single-slope ADC of a low-power image sensor, on SKY130's 1.8 V devices. A complementary preamplifier sums the currents of an NMOS and a PMOS input pair in a folded cascode and pulls the two nodes of a cross-coupled latch with PMOS reset. Adaptive power control turns the preamplifier on at the rising clock edge and off as soon as one of the latch's two split detectors fires, so the preamplifier conducts for a few nanoseconds of each 100 ns cycle. An SR latch holds the decision through reset, and a test mux lets a tester take the comparator's inputs from two shared analog pins.
 
-Every figure here comes from the schematic netlists, simulated in ngspice by `signoff sim` on 2026-12-25 (the README names the commands). The results table is the README's.
+Every figure here comes from the schematic netlists, simulated in ngspice by the CI run of 2026-12-25 unless a paragraph names another run. The results table is the README's.
 
 ## Pins
 
@@ -19,11 +19,11 @@ Every figure here comes from the schematic netlists, simulated in ngspice by `si
 
 ## One cycle
 
-CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from the same state and the last decision is not remembered (0.09 mV at worst between the trip points after a high and a low full-scale decision). The latch stays in reset for 1.2 ns (ff_hot) to 2.3 ns (ss_hot) after EN while the summing nodes settle. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the latch's NMOS foot opens on the split or on a delayed phase four inverters after the reset release, whichever comes first. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
+CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from the same state and the last decision is not remembered (0.054 mV at worst between the trip points after a high and a low full-scale decision). The latch stays in reset for 1.2 ns (ff_hot) to 2.3 ns (ss_hot) after EN while the summing nodes settle. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the latch's NMOS foot opens on the split or on a delayed phase four inverters after the reset release, whichever comes first. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
 
 ## Bias
 
-The bench current on IBIAS sets NB through one unit of the sinks; NC is NB through its own filter, since the wide lvt NMOS cascodes leave the sinks in saturation with their gate on NB. PB and PC come from branches of about 7 nA each, ten-device stacks on NB, so the standing VDDA current is 12 to 16 nA, 0.11 to 0.24 % of the VDDA evaluation current with one pair on. Each line carries a hold capacitor (18, 7, 9 and 3.6 pF on NB, NC, PB and PC) against the channel charge of the switched devices. From power-up PB takes 1.5 ms to come within 10 mV, so the clock must stay low that long.
+The bench current on IBIAS sets NB through one unit of the sinks; NC is NB through its own filter, since the wide lvt NMOS cascodes leave the sinks in saturation with their gate on NB. PB and PC come from branches of about 7 nA each, ten-device stacks on NB, so the standing VDDA current is 12 to 16 nA, 0.13 to 0.24 % of the VDDA evaluation current with one pair on. Each line carries a hold capacitor (18, 7, 9 and 3.6 pF on NB, NC, PB and PC) against the channel charge of the switched devices. From power-up PB takes 1.5 ms to come within 10 mV, so the clock must stay low that long.
 
 ## Test mode
 
@@ -31,7 +31,7 @@ With TEST high, INP and INN come from TPA and TPB through the same transmission 
 
 ## Curves
 
-Both plots come from `make plots` (`signoff sim` at tt on the schematic netlists, 2026-12-25). The first shows a ramp crossing of the function bench: Q falls at the first rising edge after RAMP passes COL, and the ticks on COL and RAMP are the kickback at each clock edge. The second shows the preamplifier's differential output current at 1 mV against common mode: 17 nA with the PMOS pair alone below about 0.3 V, 39 nA with both pairs from 0.55 to 1.1 V, and 25 nA with the NMOS pair alone above 1.45 V.
+Both plots come from `make plots` (`signoff sim` at tt on the schematic netlists, 2026-12-25). The first shows a ramp crossing of the function bench: Q falls at the first rising edge after RAMP passes COL, and the ticks on COL and RAMP are the kickback at each clock edge. The second shows the preamplifier's differential output current at 1 mV against common mode: 16 nA with the PMOS pair alone below about 0.3 V, 36 nA with both pairs from 0.6 to 1.05 V, and 23 nA with the NMOS pair alone above 1.55 V.
 
 ![Ramp crossing](function_crossing.png)
 
@@ -39,4 +39,4 @@ Both plots come from `make plots` (`signoff sim` at tt on the schematic netlists
 
 ## Known limits
 
-The preamplifier's off-current, the offset and the kickback miss the specification's limits. Their figures and causes are in signoff/pending and doc/failures.md.
+The preamplifier's off-current and the offset miss the specification's limits. Their figures and causes are in signoff/pending and doc/failures.md.

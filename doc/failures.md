@@ -123,7 +123,7 @@ With the sources and sinks unswitched, each pair's common source floats once its
 - Source-side switches on the tails, sources and sinks let the floating inner nodes swing past the rails at the rising edge (the NMOS pair's common source to 2.6 V at tt) and left 0.5 uA in the supplies with the clock low.
 - Switches in the pairs' drains (an lvt PMOS of W = 2 um, L = 1 um on the NMOS side, since a pfet_01v8 could not pass the fold node at ss_hot) left no supply path to the common sources and cut it to 0.6 to 1.2 % at the four corners, with 1.4 % once the sources were also made shorter. The pairs' floating drains then carried the last decision, and the trip points moved beyond +-10 mV (delay bench, tt, ss_hot and ff_hot).
 
-The unswitched version stands, and preamp_off stays open.
+The unswitched version stands, and preamp_off stays open. With the smaller pair and tail units that meet the kickback row (below), the common sources carry less charge and the off-current fell to 3.0 to 6.2 % (preamp_current bench, four corners, CI run of 2026-12-25).
 
 ### Offset set by the latch
 
@@ -213,4 +213,8 @@ To run the whole circuit on the drawn core within CI's time, the core was also s
 
 ## Bench: the offset measured after a long clock-low half
 
-The offset bench judged one decision 340 ns after a full-scale one, from a search over +-60 mV of 20 runs a sample, and took 45 s of one core a sample. Swept by 2 mV steps on one mismatch sample at tt, cm = 0.5, with the input held and the clock at 10 MHz, the first decision from the operating point tripped near -17 mV and every later one near -5 mV, while the history bench gave -9.7 mV. The first decision starts with the common sources and bias lines at rest, and the decision after 340 ns of clock-low with them further from their levels in running; a column at its trip point sees neither. The bench now judges the second of two decisions at 10 MHz with the input held, in 10 runs a sample (28 s of one core), and the trip points after either history stay with the delay bench, whose second search now runs only 0.31 mV either side of the first.
+The offset bench judged one decision 340 ns after a full-scale one, from a search over +-60 mV of 20 runs a sample, and took 45 s of one core a sample. Swept by 2 mV steps on one mismatch sample at tt, cm = 0.5, with the input held and the clock at 10 MHz, the first decision from the operating point tripped near -17 mV and every later one near -5 mV, while the history bench gave -9.7 mV. The first decision starts with the common sources and bias lines at rest, and the decision after 340 ns of clock-low with them further from their levels in running; a column at its trip point sees neither. The bench now judges the second of two decisions at 10 MHz with the input held, in 9 runs a sample (0.23 mV steps, about 25 s of one core), and the trip points after either history stay with the delay bench, whose second search now runs only 0.31 mV either side of the first.
+
+## Bench: a loop count fixed when the enclosing loop was read
+
+The delay bench's second trip-point search, meant to take 6 halvings over +-0.31 mV, took 9, as many as the first: ngspice substitutes a variable in the head of a `repeat` when the enclosing `foreach` is first read, not when the `repeat` runs, so the count set for the second history never reached it. A run with the window forced below the two trip points' distance showed it (tt, cm = 0.2). The same run found that the edge test `abs(trip) > 0.996 x range` cannot fire after fewer than 8 halvings, and that `pow` is no function of ngspice's control language. The search state is now held in vectors of the const plot, updated only after each run's plot is destroyed, and a trip point is refused when it lies in the outermost step of its range. With the window forced to 0.5 uV the bench now prints the error and no memory figure, and with a 5 mV range the offset bench refuses a mismatch sample whose trip point is at 24 mV (tt, cm = 0.5).
