@@ -43,7 +43,8 @@ clean clone (``make check``), on the schematic netlists at the four corners
      - Partly open. EN falls 0.3 to 0.9 ns after the split; function 0
        errors at every corner. The detectors trip at 0.71 to 0.79 V (DC
        sweep), which at ss_cold with 3.5 uA a side lies only 40 mV under the
-       PMOS pair's metastable level of 0.75 V, not the 150 mV the plan asks.
+       PMOS pair's metastable level of 0.75 V, not the 150 mV the plan asks
+       (run with the earlier, larger pairs, not run again).
    * - R3
      - NMOS pair in triode at the top of the range.
      - delay, offset, kickback at cm = 1
@@ -203,8 +204,8 @@ clean clone (``make check``), on the schematic netlists at the four corners
      - handover bench at ss_cold; delay row at 11 cm; testleak row
      - Closed. Mux 2.5 kOhm at 0.81 V and 34 kOhm at 0.97 V at ss_cold, with
        the delay row met at every cm; test-pin leakage 0.30 nA at ff_hot (row
-       met). Handover: least differential current 0.98 of the one-pair value
-       at ss_cold, 0.98 to 1.00 at all ten corners of doc/crossings.md.
+       met). Handover: least differential current 0.97 of the one-pair value
+       at ss_cold, 0.97 to 1.00 at all ten corners of doc/crossings.md.
    * - N11
      - PB settles tens of microseconds after power-up.
      - minor
