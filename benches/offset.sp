@@ -20,16 +20,49 @@ vtpb tpbs 0 {0.05 + cm * (vdd - 0.1)}
 * BISECTION OVER +-60 MV IN 9 HALVINGS, 0.23 MV RESOLUTION
 set range = 0.06
 set steps = 9
-set inrange = 1
-set tstop = 160n
-set tread = 159n
-let centre = 0
-let span = $range
-let halvings = $steps
-.include bisect.ctl
-let vos_mv = 1000 * trip
-if $inrange > 0
-  print vos_mv
+set resolved = 1
+let lo0 = -$range
+set lo = "$&lo0"
+set hi = $range
+repeat $steps
+  let mid = ($lo + $hi) / 2
+  set try = "$&mid"
+  alterparam vd = $try
+  reset
+  save v(q) v(qb) v(vddd) v(xdut.lp) v(xdut.ln)
+  tran 0.2n 160n 0 2n
+  meas tran supply find v(vddd) at=159n
+  meas tran qend find v(q) at=159n
+  meas tran qbend find v(qb) at=159n
+  meas tran lpend find v(xdut.lp) at=159n
+  meas tran lnend find v(xdut.ln) at=159n
+  if abs(lpend - lnend) < supply / 2
+    set resolved = 0
+  end
+  if qend > qbend
+    set hi = "$try"
+  else
+    set lo = "$try"
+  end
+  destroy all
+end
+
+* A TRIP POINT IN THE OUTERMOST STEP OF THE RANGE, OR A DECISION NOT SPLIT, IS NO FIGURE
+let vos = ($lo + $hi) / 2
+let vos_mv = 1000 * vos
+let bin = $range
+repeat $steps
+  let bin = bin / 2
+end
+let edge = $range - 1.5 * bin
+if abs(vos) > edge
+  echo "Error: the trip point lies outside the search range"
+else
+  if $resolved < 1
+    echo "Error: the judged decision had not split when Q was read"
+  else
+    print vos_mv
+  end
 end
 .endc
 .end

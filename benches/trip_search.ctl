@@ -1,18 +1,54 @@
 * Trip point by bisection after a high history over +-$range V in $steps halvings, then after a low
 * history over +-$window V about the first in $wsteps halvings; sets vos and vosv, prints vos_mv,
 * hyst_mv and the two trip points.
-* A trip point that bisect.ctl refuses is no figure: nothing is printed, so the rows that read it fail.
+* A trip point in the outermost step of its search range is no figure: nothing is printed, so the rows that read it fail.
+* The search state is kept in vectors of the const plot, set only after each run's plot is destroyed:
+* ngspice fixes a variable in a loop's head when the enclosing loop is first read.
 set inrange = 1
-set tstop = 450n
-set tread = 449n
 let centre = 0
 let span = $range
 let halvings = $steps
 
 * BISECTION AFTER EACH HISTORY
 foreach h 1 -1
+  let lo = centre - span
+  let hi = centre + span
   alterparam hist = $h
-.include bisect.ctl
+  let k = 0
+  while k < halvings
+    let mid = (lo + hi) / 2
+    set try = "$&mid"
+    alterparam vd = $try
+    reset
+    save v(q) v(qb)
+    tran 0.2n 450n 0 2n
+    meas tran qend find v(q) at=449n
+    meas tran qbend find v(qb) at=449n
+    set above = 0
+    if qend > qbend
+      set above = 1
+    end
+    destroy all
+    if $above > 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+
+  * OUTERMOST STEP
+  let trip = (lo + hi) / 2
+  let bin = span
+  let j = 0
+  while j < halvings
+    let bin = bin / 2
+    let j = j + 1
+  end
+  if abs(trip - centre) > span - 1.5 * bin
+    echo "Error: the trip point lies outside the search range"
+    set inrange = 0
+  end
   if $h > 0
     set triphigh = "$&trip"
     let centre = trip
