@@ -218,3 +218,7 @@ The offset bench judged one decision 340 ns after a full-scale one, from a searc
 ## Bench: a loop count fixed when the enclosing loop was read
 
 The delay bench's second trip-point search, meant to take 6 halvings over +-0.31 mV, took 9, as many as the first: ngspice substitutes a variable in the head of a `repeat` when the enclosing `foreach` is first read, not when the `repeat` runs, so the count set for the second history never reached it. A run with the window forced below the two trip points' distance showed it (tt, cm = 0.2). The same run found that the edge test `abs(trip) > 0.996 x range` cannot fire after fewer than 8 halvings, and that `pow` is no function of ngspice's control language. The search state is now held in vectors of the const plot, updated only after each run's plot is destroyed, and a trip point is refused when it lies in the outermost step of its range. With the window forced to 0.5 uV the bench now prints the error and no memory figure, and with a 5 mV range the offset bench refuses a mismatch sample whose trip point is at 24 mV (tt, cm = 0.5).
+
+## Bench: trip-search steps read before the latch had split
+
+One include for the offset and delay searches was tried, with the offset bench's test that the judged decision has split (LP against LN) applied to the delay bench's searches too. In the CI run of that change, 4 of the 44 delay points (tt, cm = 0.5; ss_hot, cm = 0 to 0.2) had a search step, a few microvolts from the trip point, whose decision had not split 49 ns after the edge, so delay and memory gave no figure there. The delay bench as it stands reads Q at such a step, which still holds the history decision, and takes that as the step's answer. The change was reverted for want of time; the delay bench's search needs a rule for an unresolved step (for example, reading it as a tie at the trip point) before the shared include can carry the split test.
