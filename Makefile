@@ -61,6 +61,13 @@ build/layout/core.gds: $(wildcard layout/*.tcl)
 doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r scripts/layout_png.py
 
+# THE DRAWN CORE AS ITS SCHEMATIC'S DEVICES, WITH THE LAYOUT'S JUNCTIONS AND WIRING
+# Magic's flat netlist of the core, then its fingers lumped onto the schematic's devices under
+# the schematic's dotted names, for simulation
+build/extracted/core_lumped.spice: build/layout/core.gds build/netlist/core.spice scripts/lumped_core.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/lumped_core.py build/extracted/core.spice build/netlist/core.spice $@
+
 # ONE BENCH AT ONE CORNER
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
