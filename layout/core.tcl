@@ -22,20 +22,12 @@ set sizes {
         XMD2P pfet_01v8     0.42 0.8  1  D2   D1   VDDD VDDD
         XMD3N nfet_01v8     0.42 0.8  1  D3   D2   VSSD VSSD
         XMD3P pfet_01v8     0.42 0.8  1  D3   D2   VDDD VDDD
-        XMD4N nfet_01v8     0.42 0.8  1  D4   D3   VSSD VSSD
-        XMD4P pfet_01v8     0.42 0.8  1  D4   D3   VDDD VDDD
-        XMD5N nfet_01v8     0.42 0.8  1  D5   D4   VSSD VSSD
-        XMD5P pfet_01v8     0.42 0.8  1  D5   D4   VDDD VDDD
-        XMD6N nfet_01v8     0.84 0.15 1  CLKR D5   VSSD VSSD
-        XMD6P pfet_01v8     1.68 0.25 1  CLKR D5   VDDD VDDD
+        XMD4N nfet_01v8     0.84 0.15 1  CLKR D3   VSSD VSSD
+        XMD4P pfet_01v8     1.68 0.25 1  CLKR D3   VDDD VDDD
         XMF1N nfet_01v8     0.42 0.8  1  E1   CLKR VSSD VSSD
         XMF1P pfet_01v8     0.42 0.8  1  E1   CLKR VDDD VDDD
-        XMF2N nfet_01v8     0.42 0.8  1  E2   E1   VSSD VSSD
-        XMF2P pfet_01v8     0.42 0.8  1  E2   E1   VDDD VDDD
-        XMF3N nfet_01v8     0.42 0.8  1  E3   E2   VSSD VSSD
-        XMF3P pfet_01v8     0.42 0.8  1  E3   E2   VDDD VDDD
-        XMF4N nfet_01v8     0.42 0.8  1  CLKF E3   VSSD VSSD
-        XMF4P pfet_01v8     0.42 0.8  1  CLKF E3   VDDD VDDD
+        XMF2N nfet_01v8     0.42 0.8  1  CLKF E1   VSSD VSSD
+        XMF2P pfet_01v8     0.42 0.8  1  CLKF E1   VDDD VDDD
         XMR1  pfet_01v8     1.5  0.15 1  OP   CLKR VDDD VDDD
         XMR2  pfet_01v8     1.5  0.15 1  ON   CLKR VDDD VDDD
         XMP5  pfet_01v8_lvt 2    1    1  OP   ON   VDDD VDDD
@@ -345,10 +337,6 @@ proc block {name stack risers {wellnet VDDD} {subnet VSSD} {ring ""}} {
             if {[lindex $item 3] eq "fixed" || $name in $::fixed} {set chfixed($id) $a}
         }
     }
-    set xs [lsort -real -index 1 $risers]
-    foreach r [lrange $xs 0 end-1] r2 [lrange $xs 1 end] {
-        if {[lindex $r2 1] - [lindex $r 1] < 0.7 - 1e-6} {error "$name: risers $r and $r2 are less than 0.7 um apart"}
-    }
     foreach ::plan {1 0} {
         if {!$::plan} {
             # Matched nets run equally long in every channel that holds both
@@ -509,7 +497,8 @@ proc block {name stack risers {wellnet VDDD} {subnet VSSD} {ring ""}} {
             }
             R isosub [expr {$rx0 - 0.5}] [expr {$ry0 - 0.5}] [expr {$rx1 + 0.5}] [expr {$ry1 + 0.5}]
         }
-        # Risers
+        # Risers; two less than 0.7 um apart in x must stand 0.3 um apart in y
+        set spans {}
         foreach r $risers {
             lassign $r net x full
             set ys {}
@@ -522,6 +511,13 @@ proc block {name stack risers {wellnet VDDD} {subnet VSSD} {ring ""}} {
             set y0 [expr {min([tcl::mathfunc::min {*}$ys] - 0.5, [tcl::mathfunc::max {*}$ys] - 1)}]
             set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.5, $y0 + 1)}]
             if {$full eq "full"} {set y0 [expr {min($y0, 0.3)}]; set y1 [expr {max($y1, $top - 0.3)}]}
+            foreach sp $spans {
+                lassign $sp net2 x2 ya yb
+                if {abs($x2 - $x) < 0.7 - 1e-6 && $y0 < $yb + 0.3 && $ya < $y1 + 0.3} {
+                    error "$name: risers $net and $net2 are less than 0.7 um apart"
+                }
+            }
+            lappend spans [list $net $x $y0 $y1]
             R m3 [expr {$x - $RW / 2}] $y0 [expr {$x + $RW / 2}] $y1
             lappend pin($name,$net) [list $x $y0 $y1]
             set idx [lsearch -exact $ports($name) $net]
@@ -588,50 +584,60 @@ block testmux {
     {VSSD -3.5} {COL -2.8} {INP -2.1} {TPA -1.4} {TESTB -0.7} {TEST 0} {TPB 1.4} {INN 2.1} {RAMP 2.8} {VDDD 3.5}
 }
 
-# LATCH: the cross-coupled pair, its reset and the split detectors mirrored about x = 0,
-# with the reset and foot delay chains and the foot control in rows of their own below and above
+# LATCH: the cross-coupled pair, its reset and the split detectors mirrored about x = 0, the
+# foot control in a row below and a row above them, and at the top the reset and foot delay
+# chains in an NMOS and a PMOS row drawn alike, which share their gate channel, so that each
+# chain node is a short riser beside its stage rather than a wire across the latch; a tap stripe
+# keeps the chain's risers clear of the latch's
 block latch {
-    {ch xg {CLKI D1 D2 D3 D4 D5 CLKR E1 E2 E3 CLKF HOLD LP LN SPL HB}}
-    {row XN n 0 {TAP {XMD1N XMD2N} {XMD3N XMD4N} {XMD5N XMF1N} {XMF2N XMF3N} {XMF4N XMHN4} {XMD6N XMNF}
-        {XMSN1 XMSN2 XMHN2 XMHN1} XMHN3 TAP}}
-    {ch xsd {VSSD D1 D2 D3 D4 D5 CLKR E1 E2 E3 CLKF HX FT SPL HB HOLD}}
+    {ch xg {CLKR CLKF HOLD LP LN SPL HB}}
+    {row XN n 0 {TAP XMNF {XMSN1 XMSN2 XMHN2 XMHN1} XMHN4 XMHN3 TAP}}
+    {ch xsd {VSSD HX FT SPL HB HOLD}}
     {ch lsd {FT LP DP OP ON DN LN VSSD} fixed}
     {row LN n 1 {TAP {XMBN1 XMTN1} {XMN7 XMN8} {XMTN2 XMBN2} TAP}}
     {ch lng {DP OP ON DN} fixed}
     {ch lpg {CLKR DP OP ON DN} fixed}
     {row LP p 0 {TAP XMBP1 XMTP1 XMR1 {XMP5 XMP6} {~ XMR2} {~ XMTP2} {~ XMBP2} TAP}}
     {ch lpsd {LP DP OP VDDD ON DN LN} fixed}
-    {ch xpsd {VDDD D1 D2 D3 D4 D5 CLKR E1 E2 E3 CLKF SPL HB HOLD}}
-    {row XP p 1 {TAP {XMD1P XMD2P} {XMD3P XMD4P} {XMD5P XMF1P} {XMF2P XMF3P}
-        {XMF4P XMHP4 XMHP2 XMHP1 XMSP1 XMSP2} XMD6P XMHP3 TAP}}
-    {ch xpg {CLKI D1 D2 D3 D4 D5 CLKR E1 E2 E3 CLKF SPL HB LP LN}}
+    {ch xpsd {VDDD SPL HB HOLD}}
+    {row XP p 1 {TAP {XMHP4 XMHP2 XMHP1 XMSP1 XMSP2} XMHP3 TAP}}
+    {ch xpg {CLKF SPL HB CLKR LP LN}}
+    {tap cs VDDD}
+    {ch cpsd {VDDD D1 D2 D3 CLKR E1 CLKF}}
+    {row CP p 1 {TAP {XMD1P XMD2P} XMD3P XMD4P {XMF1P XMF2P} TAP TAP TAP}}
+    {ch cg {CLKI D1 D2 D3 CLKR E1}}
+    {row CN n 0 {TAP {XMD1N XMD2N} XMD3N XMD4N {XMF1N XMF2N} TAP TAP TAP}}
+    {ch csd {VSSD D1 D2 D3 CLKR E1 CLKF}}
 } {
-    {D5 -7.7} {CLKI -7.0} {D1 -6.3} {D2 -5.6} {D3 -4.9} {D4 -4.2} {LP -3.5} {DP -2.8} {OP -2.1}
-    {VSSD -1.4 full} {FT -0.7} {CLKR 0} {HB 0.7} {VDDD 1.4 full} {ON 2.1} {DN 2.8} {LN 3.5}
-    {SPL 4.2} {E1 4.9} {E2 5.6} {E3 6.3} {CLKF 7.0} {HOLD 7.7}
+    {CLKI -4.2} {D1 -3.5} {D2 -2.1} {D3 -0.7} {E1 2.1}
+    {LP -3.5} {DP -2.8} {OP -2.1} {VSSD -1.4 full} {FT -0.7} {CLKR 0} {HB 0.7} {VDDD 1.4 full}
+    {ON 2.1} {DN 2.8} {LN 3.5} {SPL 4.2} {CLKF 4.9} {HOLD 5.6}
 }
 
 # PREAMPLIFIER: NMOS rows below, PMOS rows above, in a VSSA tap ring over a substrate of its own.
 # Pairs ABBA with dummies; sinks ABBA in five equal rows that share their channels; cascodes ABBA
 # beside their pair; sources cross-coupled over two rows; the lone dummies of the long sinks and
 # sources 1 um long. Matched nets run equally long, in channels that keep their mirrored order
-proc sinks {} {concat TAP [dummies {XMK1 XMK2 XMK2 XMK1} 1] TAP}
-set cascodes {{DUM XMD1} XMD1 {XMD2 XMD2} {XMD1 XMD1} {XMD2 XMD2} {XMD1 XMD1} {XMD2 XMD2} {~ XMD1} {DUM XMD1}}
-set pcascodes {{DUM XMC1} XMC1 {XMC2 XMC2} {~ XMC1} {DUM XMC1}}
+proc sinks {} {concat TAP [dummies {XMK1 XMK2} 1] [dummies {XMK2 XMK1} 1] TAP}
+set cascodes {{DUM XMD1} XMD1 XMD2 {XMD1 XMD1} {XMD2 XMD2} {XMD2 XMD2} {XMD1 XMD1} {~ XMD2} {~ XMD1} {DUM XMD1}}
+set pcascodes {{DUM XMC1} XMC1 {~ XMC2} XMC2 {~ XMC1} {DUM XMC1}}
 # Pins shared with the blocks above, which stand side by side 1.5 um apart, centred on x = 0,
-# each such pin straight above its pin here
+# each such pin straight above its pin here; shift moves the three and latchgap the latch alone,
+# so that those pins clear the preamplifier's own risers and OP and ON see alike surroundings
+set shift -3.9
+set latchgap 4.0
 proc bbox {cell} {
     load $cell
     select top cell
     lmap v [box values] {expr {$v * 0.005}}
 }
 set above {}
-set x 0.75
+set x [expr {0.75 + $::shift}]
 foreach c {testmux apc latch} {lassign [bbox $c] x0 - x1; set x [expr {$x - ($x1 - $x0 + 1.5) / 2}]}
 foreach {c nets} {testmux {INP INN} apc {EN ENB} latch {OP ON}} {
     lassign [bbox $c] x0 - x1
     foreach net $nets {lappend above [list $net [snap [expr {$x - $x0 + [lindex $pin($c,$net) 0 0]}]]]}
-    set x [expr {$x + $x1 - $x0 + 1.5}]
+    set x [expr {$x + $x1 - $x0 + 1.5 + ($c eq "apc" ? $::latchgap : 0)}]
 }
 set matched(preamp) {{S1 S2} {F1 F2} {G1 G2} {D1 D2} {OP ON} {INP INN}}
 lappend fixed preamp
@@ -649,26 +655,26 @@ block preamp {
     {ch k5 {NB}}
     {tap tk VSSA}
     {ch t0 {NB EN}}
-    {row T n 0 {TAP {[all XMNT]} XMNS XMCS1 {~ XMCS2} XMDS1 {~ XMDS2} TAP}}
-    {ch t1 {TN SN - S1 G1 D1 OP VSSA ON D2 G2 S2}}
+    {row T n 0 {TAP XMDS1 XMCS1 {XMNT XMNT} XMNS {~ XMNT XMNT XMNT} {~ XMCS2} {~ XMDS2} TAP}}
+    {ch t1 {OP D1 G1 S1 - VSSA - S2 G2 D2 ON - SN TN}}
     {tap tn VSSA}
-    {ch i0 {S1 F1 D1 VSSA SN D2 F2 S2}}
+    {ch i0 {SN VSSA S1 D1 F1 - F2 D2 S2}}
     {row IN n 1 {TAP [dummies [abba XMN1 XMN2]] $cascodes TAP}}
-    {ch i1 {INP INN NC}}
-    {ch p0 {INP INN PC}}
+    {ch i1 {INP NC INN}}
+    {ch p0 {INP PC INN}}
     {row PP p 0 {TAP [dummies [abba XMP1 XMP2]] $pcascodes TAP}}
-    {ch p1 {S1 F1 G1 SP VDDA G2 F2 S2}}
+    {ch p1 {S1 G1 F1 - F2 G2 S2 VDDA SP}}
     {tap tp VDDA}
     {ch p2 {VDDA TP SP}}
     {row PT p 1 {TAP {[all XMPT]} XMPS TAP}}
-    {ch p3 {PB ENB}}
+    {ch p3 {ENB PB}}
     {ch s0 {F1 VDDA F2}}
     {row SA p 1 {TAP [dummies {XMS1 XMS2 XMS2 XMS1 XMS1} 1] TAP}}
     {ch s1 {PB}}
     {row SB p 0 {TAP [dummies {XMS2 XMS1 XMS1 XMS2 XMS2} 1] TAP}}
     {ch s2 {F1 VDDA F2}}
 } [concat $above {
-    {VSSA -10.5} {NB -9.8} {NC -9.1} {PB -8.4} {PC -7.7} {VDDA 7.7} {SN -2.8} {SP 2.8}
+    {VSSA -10.5} {NB -9.8} {NC -9.1} {PB -8.4} {PC -7.7} {VDDA 7.7} {SN -2.8} {SN 2.8} {SP -2.1} {SP 2.1}
     {G1 -6.3} {F1 -5.6} {S1 -4.9} {D1 -4.2} {D2 4.2} {S2 4.9} {F2 5.6} {G2 6.3}
 }] VDDA VSSA VSSA
 
