@@ -3,11 +3,12 @@
 .param vdd=1.8 cm=0.5
 
 .control
-* 10 UV RESOLUTION FOR THE MEMORY ROW: +-2.5 MV FOR THE FIRST TRIP POINT, +-0.31 MV ABOUT IT FOR THE SECOND
-set range = 0.0025
-set steps = 9
-set window = 0.0003125
-set wsteps = 6
+* 10 UV RESOLUTION FOR THE MEMORY ROW: +-40 MV FOR THE FIRST TRIP POINT (THE DRAWN CORE HOLDS A SYSTEMATIC
+* OFFSET OF SEVERAL MV), +-1.25 MV ABOUT IT FOR THE SECOND (ITS MEMORY REACHES 0.3 MV)
+set range = 0.04
+set steps = 13
+set window = 0.00125
+set wsteps = 8
 .include trip_search.ctl
 
 * 1 MV ABOVE AFTER A LOW HISTORY, Q RISES
@@ -24,8 +25,8 @@ save @m.xdut.xcore.xpre.xmk1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xpre.x
 save @m.xdut.xcore.xpre.xms1a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xpre.xms1a.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.1n 460n 0 1n
 let half = v(vddd)[0] / 2
-meas tran tcq_rise trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=400n
-meas tran release trig v(xdut.xcore.en) val=$&half rise=2 targ v(xdut.xcore.xlat.clkr) val=$&half rise=2
+meas tran tcq_rise trig v(clk) val=$&half rise=3 targ v(q) val=$&half rise=1 td=400n
+meas tran release trig v(xdut.xcore.en) val=$&half rise=3 targ v(xdut.xcore.xlat.clkr) val=$&half rise=3
 
 * PAIRS, SINK AND SOURCE: VDS - VDSAT 4 NS INTO EVALUATION, SETTLED
 meas tran vdsn find @m.xdut.xcore.xpre.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] at=404n
@@ -74,7 +75,7 @@ reset
 save v(clk) v(q) v(vddd)
 tran 0.1n 460n 0 1n
 let half = v(vddd)[0] / 2
-meas tran tcq_fall trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1 td=400n
+meas tran tcq_fall trig v(clk) val=$&half rise=3 targ v(q) val=$&half fall=1 td=400n
 let fall_ns = 1e9 * tcq_fall
 let rise_ns = $risev
 let tcq_ns = rise_ns

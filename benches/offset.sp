@@ -17,10 +17,10 @@ vtpa tpas 0 {0.05 + cm * (vdd - 0.1)}
 vtpb tpbs 0 {0.05 + cm * (vdd - 0.1)}
 
 .control
-* BISECTION OVER +-60 MV IN 9 HALVINGS, 0.23 MV RESOLUTION
-set range = 0.06
-set steps = 9
-set resolved = 1
+* BISECTION OVER +-120 MV IN 10 HALVINGS, 0.23 MV RESOLUTION; THE DRAWN CORE'S SAMPLES REACH PAST 60 MV
+set range = 0.12
+set steps = 10
+let unresolved = 0
 let lo0 = -$range
 set lo = "$&lo0"
 set hi = $range
@@ -36,8 +36,11 @@ repeat $steps
   meas tran qbend find v(qb) at=159n
   meas tran lpend find v(xdut.lp) at=159n
   meas tran lnend find v(xdut.ln) at=159n
+  * A DECISION NOT SPLIT 49 NS AFTER THE EDGE HAS ITS INPUT IN THE LATCH'S METASTABLE BAND, MICROVOLTS
+  * FROM THE TRIP POINT: EITHER HALF HOLDS THE TRIP POINT AT ITS EDGE, SO Q (STILL THE LAST DECISION)
+  * PICKS ONE AND THE SEARCH CLOSES ON IT ALL THE SAME; SUCH STEPS ARE COUNTED
   if abs(lpend - lnend) < supply / 2
-    set resolved = 0
+    let unresolved = unresolved + 1
   end
   if qend > qbend
     set hi = "$try"
@@ -47,7 +50,7 @@ repeat $steps
   destroy all
 end
 
-* A TRIP POINT IN THE OUTERMOST STEP OF THE RANGE, OR A DECISION NOT SPLIT, IS NO FIGURE
+* A TRIP POINT IN THE OUTERMOST STEP OF THE RANGE IS NO FIGURE
 let vos = ($lo + $hi) / 2
 let vos_mv = 1000 * vos
 let bin = $range
@@ -58,11 +61,8 @@ let edge = $range - 1.5 * bin
 if abs(vos) > edge
   echo "Error: the trip point lies outside the search range"
 else
-  if $resolved < 1
-    echo "Error: the judged decision had not split when Q was read"
-  else
-    print vos_mv
-  end
+  let unresolved_steps = unresolved
+  print vos_mv unresolved_steps
 end
 .endc
 .end

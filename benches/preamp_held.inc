@@ -1,4 +1,7 @@
 * The preamplifier in evaluation with its latch nodes held: the deck drives the common mode cm and the difference d.
+* The preamplifier alone is a study of its schematic: the configuration lists the drawn core whole, so
+* its subcircuit comes from the core's netlist for LVS, which holds the leaves.
+.include ../build/netlist/core.spice
 .param vhold={vdd - 0.3}
 
 * SUPPLIES AND BIAS, EACH ON ITS OWN SOURCE
