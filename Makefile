@@ -81,7 +81,7 @@ test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF OF EVERY CONFIGURATION
-signoff: netlists layout
+signoff: netlists layout build/extracted/core_lumped.spice
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config; done
 
