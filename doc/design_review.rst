@@ -8,10 +8,14 @@ the review of the new plan). Each fault is listed with its failing case, its
 severity, the fix, the bench, row or test that keeps it covered, and its
 status on the present schematic.
 
-Unless a row says otherwise, figures come from the CI run of 2026-12-25 on a
-clean clone (``make check``), on the schematic netlists at the four corners
-(tt, ss_cold, ss_hot, ff_hot). Handover figures come from
-``signoff sim crossings/olocomparator.toml handover`` of the same day.
+Figures marked "on the drawn core" come from the CI run of 2026-12-26 on a
+clean clone (``make check``), with the drawn core as extracted (the project's
+lumped netlist of Magic's extraction) and the bias cell and SR latch from
+their schematics, at the four corners (tt, ss_cold, ss_hot, ff_hot). The
+others come from the CI run of 2026-12-25 on the schematic netlists with
+estimated wire loads and the five- and four-stage delay chains, and were not
+rerun on the drawn core unless the row says so. Handover figures come from
+``signoff sim crossings/olocomparator.toml handover`` of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +69,11 @@ clean clone (``make check``), on the schematic netlists at the four corners
      - NB, PB, NC and PC from always-on branches with hold capacitors; no
        switch on any of them.
      - function: 50 us clock-low hold and restart at cm = 0
-     - Closed. Function 0 errors at every corner.
+     - Open again on the drawn core. The lines are held, but the first
+       decision after the 50 us hold is wrong at 15 mV at tt (and two
+       decisions at ss_hot): the pairs' common sources float while EN is low
+       and reach the two sides unequally (doc/failures.md). Schematic: 0
+       errors at every corner.
    * - R6
      - Gate lines switched to the rails recharge too slowly.
      - delay, off-current
@@ -81,7 +89,9 @@ clean clone (``make check``), on the schematic netlists at the four corners
      - Folded currents integrate first; the NMOS foot opens on the split or a
        delayed phase; no path to VSSD in reset.
      - offset row; idle row; power row
-     - Open. Idle (18.3 nA at ff_hot) and power (11.02 uW) met; the offset is
+     - Open. Idle met on the drawn core (20.2 nA at ff_hot); power missed on it
+       (18.5 uW at tt, schematic 11.02 uW), from the wiring of the nets that
+       switch each cycle; the offset is
        set by the latch's own mismatch, because the integration before the
        foot opens gives a gain of about 0.7 (decision study, tt). Latches
        that integrate longer missed the delay row at ss_cold, cm = 0
@@ -107,7 +117,7 @@ clean clone (``make check``), on the schematic netlists at the four corners
        summing and fold nodes rest at the rails while EN is low.
      - row memory (trip points after either full-scale history); delay
        precedes each 1 mV decision with an opposite full-scale one
-     - Closed. Memory within -0.054 to +0.015 mV at 11 cm and four corners.
+     - Open on the drawn core: memory -1.16 to +0.47 mV over 44 points (worst ff_hot, cm = 0.5). Schematic: -0.054 to +0.015 mV.
    * - S2
      - Off-current near the rails with one pair conducting.
      - preamp_off over 1 %
@@ -121,7 +131,8 @@ clean clone (``make check``), on the schematic netlists at the four corners
      - Folded-cascode current sum; no signal passes a diode; sources and sinks
        strong-inversion units sized for offset.
      - offset row at 5 cm; preamp_off row at cm 0, 0.5, 1; memory row
-     - Memory closed. preamp_off open at 3.0 to 6.2 %: once EN falls each
+     - Memory open on the drawn core (S1). preamp_off open at 19.6 to 32.7 %
+       on the drawn core (schematic 3.0 to 6.2 %): once EN falls each
        pair's common source charges through the pair from a held fold or
        summing node, and the long sources and sinks recharge their channels
        (doc/failures.md, four variants recorded). Preamp alone, latch nodes
@@ -141,7 +152,9 @@ clean clone (``make check``), on the schematic netlists at the four corners
      - Reset delay from five L = 0.8 um inverters and a driver, every edge
        under 1 ns.
      - power prints avg_vdda_uw, avg_vddd_uw, avg_bias_uw
-     - Crowbar removed, but VDDD still draws 7.76 of the 11.02 uW at tt. Its
+     - Crowbar removed. On the drawn core VDDD draws 13.8 of 18.5 uW at tt,
+       6 uW of it in about 185 fF of switched wiring. On the schematic VDDD
+       drew 7.76 of the 11.02 uW at tt. Its
        shares were not measured apart; an estimate from device sizes puts
        about 5 uW in lifting the unswitched sinks' drains and channels at
        every rising edge, through the cascodes from the latch nodes.
@@ -153,7 +166,7 @@ clean clone (``make check``), on the schematic netlists at the four corners
        tail's drain node dumps less charge into the common source and the
        pins take less gate charge with its step.
      - kickback prints step_sp_mv, step_sn_mv, peak_edge_mv and peak_split_mv
-     - Closed: 0.94 to 3.98 mV over 32 points, worst at ff_hot, 0.2 V. The
+     - Closed: 0.79 to 2.96 mV over 32 points on the drawn core, worst at ff_hot, 1.6 V (schematic 0.94 to 3.98 mV). The
        common sources still step up to 0.28 V, and the preamplifier's own
        offset rose to 4.1 to 4.3 mV.
    * - N5
@@ -177,25 +190,26 @@ clean clone (``make check``), on the schematic netlists at the four corners
        has L >= 0.25 um (latch, apc, srlatch, testmux checked by reading each
        device line).
      - idle row at ff_hot
-     - Closed. 18.3 nA at ff_hot.
+     - Closed. 20.2 nA at ff_hot on the drawn core.
    * - N8
      - Summing nodes remember the last decision.
      - serious
      - Sinks unswitched, so both summing nodes sit at VSSA while EN is low;
        switch between each NMOS cascode and its latch node; reset released
-       after the summing nodes settle (1.2 ns after EN at ff_hot, 2.2 to
-       2.3 ns at ss_cold and ss_hot).
+       after the summing nodes settle, from three L = 0.8 um stages timed on
+       the drawn chain's wiring: 1.1 ns after EN at ff_hot, 1.5 ns at tt,
+       2.2 ns at ss_cold and 2.3 ns at ss_hot on the drawn core.
      - memory row; delay prints the trip points after a high and a low
        full-scale decision
-     - Closed (see S1).
+     - Open on the drawn core (see S1).
    * - N9
      - A latch whose only pull-down is the folded current leaves the decided
        node undriven.
      - minor
      - Cross-coupled NMOS through a foot that opens on the split or on a
-       delayed phase four L = 0.8 um stages after the reset release.
+       delayed phase two L = 0.8 um stages after the reset release.
      - function row; preamp_current's en_after_split_ns
-     - Closed. Delay 4.4 to 8.6 ns at 1 mV.
+     - Closed. Delay 6.5 to 14.0 ns at 1 mV on the drawn core (worst ss_cold, cm = 0.5).
    * - N10
      - Mid-rail at ss_cold: mux resistance and the pairs' handover.
      - minor

@@ -15,26 +15,28 @@ olocomparator is a rail-to-rail clocked comparator macro for the column-parallel
 
 ## Results
 
-Figures on the schematic netlists, from the CI run of 2026-12-25 on a clean clone (`make check`, which runs `signoff run` on signoff/core.toml and signoff/olocomparator.toml), at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Its verdicts are SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, where every unmet row stands in signoff/pending with its figure and reason. The offset is the trip point of the second of two decisions at 10 MHz with the input held, 30 mismatch samples at each of five common modes.
+Figures from the CI run of 2026-12-26 on a clean clone (`make check`, which runs `signoff run` on signoff/core.toml and signoff/olocomparator.toml), at the corners each row names: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The whole circuit runs with the drawn core as extracted: the project's netlist of the core's schematic devices with the drawn junctions and every wiring capacitor of Magic's extraction (scripts/lumped_core.py), which agreed with Magic's own netlist within 0.03 % on the delay. The bias cell and the SR latch are not drawn and run from their schematics; signoff therefore labels every row "on the schematic". The schematic column gives the CI run of 2026-12-25 on the schematic netlists with estimated wire loads and the slower reset chain. The verdicts are SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, where every unmet row stands in signoff/pending with its figure and reason. The offset is the trip point of the second of two decisions at 10 MHz with the input held, 30 mismatch samples at each of five common modes.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| Average power, 10 MHz, full-scale ramp, bias included | 12 uW | 11.02 uW | tt | met |
-| Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 8.61 ns | ss_cold, cm = 0.6 | met |
-| Preamplifier current 5 ns after the split, share of evaluation | 1 % | 6.2 % | ss_hot | missed |
-| Supply current with the clock low, bias excluded | 200 nA | 18.3 nA | ff_hot | met |
-| Offset sigma from mismatch, 30 samples | 5 mV | 19.0 mV (10.7 at cm = 1) | tt, cm = 0.25 | missed |
-| Kickback at either input, 20 kOhm and 1 pF | 5 mV | 3.98 mV | ff_hot, 0.2 V | met |
-| Whole circuit, wrong decisions at typical | 0 | 0 | tt | met |
-| Whole circuit, wrong decisions at every corner | 0 | 0 | all four | met |
-| Trip points after a high and a low history (project row) | 0.1 mV | 0.054 mV | tt, cm = 0.1 | met |
-| Test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | ff_hot | met |
-| Power (stretch) | 6 uW | 11.02 uW | tt | missed |
-| Input-referred noise, .noise estimate (stretch) | 300 uV | 946 uV | ss_hot | missed |
+| row | limit | drawn core, worst | where | status | schematic, 2026-12-25 |
+|---|---|---|---|---|---|
+| Average power, 10 MHz, full-scale ramp, bias included | 12 uW | 18.5 uW | tt | missed | 11.02 uW |
+| Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 13.97 ns | ss_cold, cm = 0.5 | met | 8.61 ns |
+| Preamplifier current 5 ns after the split, share of evaluation | 1 % | 32.7 % | ss_cold | missed | 6.2 % |
+| Supply current with the clock low, bias excluded | 200 nA | 20.2 nA | ff_hot | met | 18.3 nA |
+| Offset sigma from mismatch, 30 samples | 5 mV | 37.8 mV (14.3 at cm = 1) | tt, cm = 0.25 | missed | 19.0 mV |
+| Kickback at either input, 20 kOhm and 1 pF | 5 mV | 2.96 mV | ff_hot, 1.6 V | met | 3.98 mV |
+| Whole circuit, wrong decisions at typical | 0 | 1 | tt | missed | 0 |
+| Whole circuit, wrong decisions at every corner | 0 | 2 | ss_hot, ff_hot | missed | 0 |
+| Trip points after a high and a low history (project row) | 0.1 mV | -1.16 mV | ff_hot, cm = 0.5 | missed | 0.054 mV |
+| Test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | ff_hot | met | 0.30 nA |
+| Power (stretch) | 6 uW | 18.5 uW | tt | missed | 11.02 uW |
+| Input-referred noise, .noise estimate (stretch) | 300 uV | 946 uV | ss_hot | missed | 946 uV |
 
-The stretch rows gate nothing and are printed by signoff, not listed in signoff/pending. The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted circuit fault (test pins wired crosswise) is caught by the function row. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The noise estimate runs on the preamplifier's schematic alone (its bench holds the latch nodes), so it is a schematic figure in both columns. The stretch rows gate nothing and are printed by signoff, not listed in signoff/pending. The model, tally, fit and flow rows are not built yet and stand in signoff/pending. The planted circuit fault (test pins wired crosswise) cannot be judged while the function row fails without it, and stands in signoff/pending. The crossings of the specification's ranges were run on the schematic netlists and are recorded in doc/crossings.md.
 
-The core (test mux, preamplifier, latch and power control) is drawn by layout/core.tcl and signed off by `signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS: no DRC error and an LVS match for the four leaves and the core, 5333 um2, and its own row, six decisions at +-5 mV about mid-rail on the extracted core, with no error at the four corners. The planted layout fault (a sink's drain left on the other summing node) is caught by LVS. The rows above are on the schematic. On the drawn core they stand in signoff/pending as not run. With the earlier, larger input pairs, one function run on the extracted core at tt judged 210 decisions with no error, and one delay run at tt, cm = 0.5, with the core's schematic devices and the wiring capacitors of its extraction, gave 17.8 ns, because the latch's delay chains carry 15 to 20 fF of wiring a node. Magic's own netlist runs three to five times slower than the schematic and would take the whole check far past its time.
+What the drawn core adds, and why the rows above miss: its wiring puts about 185 fF on the nets that switch each cycle, 6 uW at 10 MHz; the wiring of its summing and fold nodes keeps the preamplifier drawing current after the split; its couplings from the pairs' floating common sources to the two sides differ by tenths of a femtofarad, which gives a systematic offset of 1.7 to 11 mV and makes the first decision after a clock stop, or from power-up, go wrong (at 15 mV after a 50 us stop at tt); and the three-stage reset chain that keeps the delay within 15 ns releases the latch before the preamplifier has settled, which raises the offset sigma and the memory. doc/failures.md records each run.
+
+The core (test mux, preamplifier, latch and power control) is drawn by layout/core.tcl and signed off by `signoff run signoff/core.toml` in the same CI run, SIGNOFF PASS: no DRC error and an LVS match for the four leaves and the core, 5465 um2, and its own row, six decisions at +-5 mV about mid-rail on the extracted core, with no error at the four corners. The planted layout fault (a sink's drain left on the other summing node) is caught by LVS.
 
 ![The core as drawn](doc/core_layout.png)
 
@@ -49,7 +51,7 @@ make main
 make check
 ```
 
-Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` took 24 to 26 minutes on 8 cores in two CI runs of these netlists, most of it the 150 offset samples, the 44 delay points and the five function runs; signoff/core.toml takes about 1 of them.
+Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` took 23.4 minutes on 8 cores in the CI run of 2026-12-26 with the drawn core, most of it the 150 offset samples, the 44 delay points and the four function runs; signoff/core.toml takes about 1 of them.
 
 `signoff` is the project's sign-off tool and this project needs it. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, where each unmet row is listed with its figure and reason.
 
@@ -62,7 +64,8 @@ Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic, Netgen, KLay
 | spice/ | the levels above the leaves, core and olocomparator, hand-written |
 | benches/ | ngspice decks, one per measurement; those of the whole circuit share benches/conditions.inc, core_decide.sp drives the extracted core |
 | olocomparator/ | measurements the benches call: the function judge and the preamplifier's off-current figure |
-| signoff/ | the configurations (olocomparator.toml: the whole circuit on the schematic leaves; core.toml: the drawn core's DRC, LVS and its own decisions on the extracted netlist), the locked limits and the pending list |
+| scripts/ | the schematic type-out, the lumped netlist of the drawn core from Magic's extraction (lumped_core.py, generated into build/extracted/), the layout picture and the datasheet plots |
+| signoff/ | the configurations (olocomparator.toml: the whole circuit with the drawn core as extracted; core.toml: the drawn core's DRC, LVS and its own decisions on the extracted netlist), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run once by `make crossings` |
 | layout/ | the core drawn by one Magic Tcl script |
 | doc/ | datasheet, design review table, design failures, crossings, plots |

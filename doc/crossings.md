@@ -1,6 +1,6 @@
 # Crossings
 
-The specification's ranges (1.62 to 1.98 V, -40 to 85 C, slow to fast devices) allow corners that the four signed-off ones do not reach. We ran each block's shortest bench once at those crossings, outside CI, with `make crossings` (`signoff sim crossings/olocomparator.toml handover idle preamp_current testleak`), on the schematic netlists, on 2026-12-25. The configuration adds six corners to the signed-off four.
+The specification's ranges (1.62 to 1.98 V, -40 to 85 C, slow to fast devices) allow corners that the four signed-off ones do not reach. Each block's shortest bench was run once at those crossings, outside CI, with `make crossings` (`signoff sim crossings/olocomparator.toml handover idle preamp_current testleak`), on the schematic netlists with estimated wire loads and the five-stage reset chain, on 2026-12-25. They were not rerun with the drawn core or the three-stage chain. The configuration adds six corners to the signed-off four.
 
 | corner | process | supply | temperature | res, cap |
 |---|---|---|---|---|
@@ -32,6 +32,6 @@ The passives crossings give the same figures as their signed-off neighbours (ff_
 
 ## Handover against one pair
 
-The handover bench was changed afterwards to hold its least differential current against the one-pair value, the smaller of the two at the ends of the input range, where one pair alone conducts. We ran it again at all ten corners on the schematic netlists with the smaller input pairs and tails that meet the kickback row (`signoff sim crossings/olocomparator.toml handover`, 2026-12-25). The least current was 0.97 to 1.00 of the one-pair value at every corner, lowest at ss_cold and ss_rc_low (18.8 against 19.3 nA at 1 mV, near cm = 0.33 V). It lies next to the PMOS pair's end of the range at every corner, with no dip where the pairs hand over.
+The handover bench was changed afterwards to hold its least differential current against the one-pair value, the smaller of the two at the ends of the input range, where one pair alone conducts. It was run again at all ten corners on the schematic netlists with the smaller input pairs and tails that meet the kickback row (`signoff sim crossings/olocomparator.toml handover`, 2026-12-25). The least current was 0.97 to 1.00 of the one-pair value at every corner, lowest at ss_cold and ss_rc_low (18.8 against 19.3 nA at 1 mV, near cm = 0.33 V). It lies next to the PMOS pair's end of the range at every corner, with no dip where the pairs hand over.
 
 The table above was run with the earlier, larger input pairs and tails. Idle, testleak and preamp_off were not run again at the crossings after the pairs and tails were reduced; at the four signed-off corners the CI run gives idle 18.3 nA and preamp_off 3.0 to 6.2 % with the smaller ones.

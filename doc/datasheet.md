@@ -2,7 +2,7 @@
 
 olocomparator is a clocked comparator for the column-parallel single-slope ADC of a low-power image sensor, on SKY130's 1.8 V devices. A complementary preamplifier sums the currents of an NMOS and a PMOS input pair in a folded cascode and pulls the two nodes of a cross-coupled latch with PMOS reset. Adaptive power control turns the preamplifier on at the rising clock edge and off as soon as one of the latch's two split detectors fires, so the preamplifier conducts for a few nanoseconds of each 100 ns cycle. An SR latch holds the decision through reset, and a test mux lets a tester take the comparator's inputs from two shared analog pins.
 
-Every figure here comes from the schematic netlists, simulated in ngspice by the CI run of 2026-12-25 unless a paragraph names another run. The results table is the README's.
+Unless a paragraph names another run, every figure here comes from the CI run of 2026-12-26, with the drawn core (test mux, preamplifier, latch and power control) as extracted and the bias cell and SR latch from their schematics, simulated in ngspice. The results table is the README's.
 
 ## Pins
 
@@ -19,7 +19,7 @@ Every figure here comes from the schematic netlists, simulated in ngspice by the
 
 ## One cycle
 
-CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from the same state and the last decision is not remembered (0.054 mV at worst between the trip points after a high and a low full-scale decision). The latch stays in reset for 1.2 ns (ff_hot) to 2.3 ns (ss_hot) after EN while the summing nodes settle. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the latch's NMOS foot opens on the split or on a delayed phase four inverters after the reset release, whichever comes first. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
+CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from the same state; on the schematic the last decision was not remembered (0.054 mV at worst between the trip points after a high and a low full-scale decision), while the drawn core remembers up to 1.16 mV. The latch stays in reset for 1.1 ns (ff_hot) to 2.3 ns (ss_hot) after EN while the summing nodes settle. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the latch's NMOS foot opens on the split or on a delayed phase four inverters after the reset release, whichever comes first; that phase comes two inverters after the reset release. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
 
 ## Bias
 
@@ -39,4 +39,4 @@ Both plots come from `make plots` (`signoff sim` at tt on the schematic netlists
 
 ## Known limits
 
-The preamplifier's off-current and the offset miss the specification's limits. Their figures and causes are in signoff/pending and doc/failures.md.
+On the drawn core the average power (18.5 uW at tt), the preamplifier's off-current, the offset sigma, the memory between decisions and the whole-circuit function miss the specification's limits. The function misses on one decision: the first after a 50 us clock stop, which at tt goes wrong at 15 mV, since the pairs' common sources drift while the clock is low and step unequally into the two sides when it rises. A user who stops the clock should discard the first decision after a restart. The drawn core also holds a systematic offset of 1.7 to 11 mV over the corners and common modes (nominal devices, trip point after 340 ns of clock-low), the same in every column. Their figures and causes are in signoff/pending and doc/failures.md.

@@ -137,7 +137,7 @@ A latch that integrates for longer before its foot opens needs either more pream
 
 ### Foot opened by a common-mode trigger
 
-We replaced the fixed foot phase by a trigger on the latch nodes, so that the preamplifier's current integrates until the nodes have fallen by a set amount. At the old foot phase, 1.34 ns after a release 1.53 ns after EN, OP and ON stood at 1.53 V and carried 0.67 mV for 1 mV at the input, a gain of about 0.7 (decision study, tt, cm = 0.5). A static skewed NAND of OP and ON (lvt PMOS against NMOS stacks) fired only at 0.84 to 0.98 V, because its NMOS, driven near VDDD, outran the PMOS, and it drew 5 to 14 uA from VDDD while the nodes crossed. A dynamic node, pulled low through the reset and pulled up by lvt PMOS gated by OP and ON, fired at a 0.5 to 0.7 V fall at tt. It gave 3.7 mV at cm = 0.5 and 5.0 to 6.0 mV at cm = 1 (offset study, tt, 9 to 15 samples, one decision from the operating point), but the lvt threshold moves from 0.42 V at tt to 0.67 V at ss_cold, so the 1 mV delay reached 16.1 to 16.8 ns at ss_cold, cm = 0 (decision study). With the preamplifier's mismatch removed the latch contributed 2.0 mV at cm = 1, and with the latch's removed the preamplifier contributed 4.4 mV. None of these was kept.
+The fixed foot phase was replaced by a trigger on the latch nodes, so that the preamplifier's current integrates until the nodes have fallen by a set amount. At the old foot phase, 1.34 ns after a release 1.53 ns after EN, OP and ON stood at 1.53 V and carried 0.67 mV for 1 mV at the input, a gain of about 0.7 (decision study, tt, cm = 0.5). A static skewed NAND of OP and ON (lvt PMOS against NMOS stacks) fired only at 0.84 to 0.98 V, because its NMOS, driven near VDDD, outran the PMOS, and it drew 5 to 14 uA from VDDD while the nodes crossed. A dynamic node, pulled low through the reset and pulled up by lvt PMOS gated by OP and ON, fired at a 0.5 to 0.7 V fall at tt. It gave 3.7 mV at cm = 0.5 and 5.0 to 6.0 mV at cm = 1 (offset study, tt, 9 to 15 samples, one decision from the operating point), but the lvt threshold moves from 0.42 V at tt to 0.67 V at ss_cold, so the 1 mV delay reached 16.1 to 16.8 ns at ss_cold, cm = 0 (decision study). With the preamplifier's mismatch removed the latch contributed 2.0 mV at cm = 1, and with the latch's removed the preamplifier contributed 4.4 mV. None of these was kept.
 
 ### Preamplifier transient in the integrated offset
 
@@ -222,3 +222,39 @@ The delay bench's second trip-point search, meant to take 6 halvings over +-0.31
 ## Bench: trip-search steps read before the latch had split
 
 One include for the offset and delay searches was tried, with the offset bench's test that the judged decision has split (LP against LN) applied to the delay bench's searches too. In the CI run of that change, 4 of the 44 delay points (tt, cm = 0.5; ss_hot, cm = 0 to 0.2) had a search step, a few microvolts from the trip point, whose decision had not split 49 ns after the edge, so delay and memory gave no figure there. The delay bench as it stands reads Q at such a step, which still holds the history decision, and takes that as the step's answer. The change was reverted for want of time; the delay bench's search needs a rule for an unresolved step (for example, reading it as a tie at the trip point) before the shared include can carry the split test.
+
+## The whole circuit on the drawn core
+
+signoff/olocomparator.toml now simulates the drawn core in place of its four leaves, as the project's own extracted netlist (scripts/lumped_core.py: the schematic's devices under their dotted names, with the drawn junction areas and perimeters and every wiring capacitor of Magic's extraction). On the delay bench at tt, cm = 0.5 it agreed with Magic's own netlist within 0.03 % on the delay and 5 uV on the trip point, and ran in 48 s against 79 s (one thread each). The notes below are the runs that brought the drawn core there; unless a note says otherwise, the figures are from `signoff sim` at tt, cm = 0.5 on that netlist.
+
+### Summing nodes with unequal diffusions
+
+Magic's netlist gave S1 14.7 um2 of drain diffusion against 11.8 um2 on S2, D1 4.9 against 3.8 and G1 1.5 against 0.9, and the drawn core a systematic offset of 7.0 mV. Each sink row was one island K1 K2 K2 K1, whose ends (S1) are two strips and whose middle (S2) is one shared strip; the cascodes and PMOS cascodes had single fingers of one side only. Equalizing those capacitances in the netlist moved the offset to 4.5 mV. The sink rows are now two islands, K1 K2 and K2 K1, and the cascodes and PMOS cascodes are placed so that each side has as many strips of each net: S, D, F and G now have equal junctions on both sides.
+
+### Switching nets beside one side's tracks
+
+The remaining offset came from couplings of about 0.2 to 1 fF between one side's preamplifier nodes and nets that step when EN rises: the tail node TN two tracks from S1 gave 0.79 fF against 0.08 fF to S2, SN and SP took 0.2 to 0.4 fF more to one side through the stubs that cross them, and D1 took 0.9 fF more of S1 than D2 of S2. Symmetrizing all of the preamplifier's signal couplings in the netlist took the offset to -0.7 mV, symmetrizing the quiet ones (to supplies and bias lines) changed nothing, and symmetrizing the S-to-D couplings alone, or those to SN and SP alone, moved it by about 1 mV each: the drawn core has about 1 mV of offset for each femtofarad of unequal coupling to a switching net. The channels now hold the matched nets in mirrored order, SN, SP and TN at the far edge of their channels behind a rail track, so that no matched stub crosses them, the row of tail and switches mirrored about the axis, SN and SP on two risers each, one either side, and ENB one track away from F1. Offset 7.0, then 3.6 mV (second decision at 10 MHz); the stubs of the far side still cross more tracks than the near side's, which a mirrored order cannot avoid.
+
+### Delay chains on long routes
+
+With the reset-delay and foot-phase chains in the latch's outer rows, each chain node ran a riser through the whole latch and tracks across it (11 to 17 fF of wiring a node against about 6 fF of gates): the reset release came 6.3 ns after EN and the 1 mV delay was 17.3 ns at tt. The chains now stand in an NMOS and a PMOS row of their own, drawn alike so that they share one gate channel, at the top of the latch, each node a short riser beside its stage (3.6 to 4.5 fF); risers less than 0.7 um apart are allowed where they stand 0.3 um apart in y, so that the chain's risers can share x with the latch's. Delay 10.9 ns at tt with the five- and four-stage chains.
+
+### Chain length retimed on the drawn wiring
+
+Three reset stages and two foot stages release the latch 1.46 ns after EN at tt and 2.16 ns at ss_cold (the plan asks 2 to 3 ns there) and give a worst 1 mV delay of 13.9 ns at ss_cold, cm = 0.5 (full run of olocomparator.toml on the drawn core). On the schematic the same chain releases at 0.79 ns, and there the offset sigma at tt, cm = 0.5 grew to 42.5 mV (28 of 30 samples inside +-120 mV; `signoff sim --schematic`), against 10.7 to 19.0 mV with the five-stage chain: an early release leaves the decision to the latch. Four reset stages and two foot stages on the drawn core were tried and dropped: the nominal trip point left +-40 mV and 13 of 30 offset samples left +-120 mV. The offset row stays missed (sigma 14.3 to 37.8 mV over the five cm on the drawn core, CI run of 2026-12-26).
+
+### OP and ON over the preamplifier
+
+Shifting the blocks above the preamplifier, after the latch narrowed, put OP's drop over the preamplifier's interior and ON's at its edge: OP carried 22.4 fF of wiring against 20.3 fF, and inputs of +50 mV and -50 mV both decided ON low. The latch now stands where its OP and ON drops have alike surroundings (19.8 against 20.4 fF).
+
+### First decision after a clock stop
+
+In the CI run of 2026-12-26 the function bench on the drawn core gave one wrong decision at tt, the first after its 50 us clock-low hold, at +15 mV (Q low), and two each at ss_hot and ff_hot: that one again, and the very first decision from the operating point, wrong at 249 and 308 mV; ss_cold had none. After 340 ns of clock-low the trip point lies about 6 mV from where it lies at 10 MHz (9.9 mV on the delay bench against 3.6 mV on the offset bench, nominal core); after 50 us further still. While EN is low the pairs' common sources SN and SP float and drift through the pairs towards a level set by the stop's length, and their step at EN reaches the two sides unequally. On the schematic, mismatch alone already moved the first decision from the operating point by up to 12 mV on one sample. The trip-point benches now start with a decision at 10 ns, so that the history decision is not the first from the operating point. Not fixed: the common sources need a defined level while EN is low, or couplings to them equal to within 0.1 fF.
+
+### Power of the drawn wiring
+
+The power bench on the drawn core gave 18.5 uW at tt (VDDA 3.8, VDDD 13.8, bias 0.9 uW), against 11.02 uW on the schematic with estimated loads. The nets that switch each cycle carry about 185 fF of wiring in all: CLKI and its inverse 19 fF, EN and ENB 26 fF (drops across the preamplifier to its tail and switch rows), the chains and foot control 60 fF, OP or ON 20 fF, LP or LN 23 fF. 185 fF at 1.8 V and 10 MHz is 6 uW. Not fixed: a floorplan that brings the latch and power control beside the preamplifier's switch rows is the remedy.
+
+### Multi-finger devices binned by their total width
+
+ngspice chose the model bin of the test mux's W = 24 um, nf = 24 PMOS from its whole width (vth0 -0.897 V against -0.759 V for one 1 um finger), which put the schematic's clock-low current through the mux 0.2 nA off Magic's finger-by-finger netlist. Both configurations now set wnflag=1, which bins each device by its finger width.
