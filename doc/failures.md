@@ -249,7 +249,7 @@ Shifting the blocks above the preamplifier, after the latch narrowed, put OP's d
 
 ### First decision after a clock stop
 
-In the CI run of 2026-12-26 the function bench on the drawn core gave one wrong decision at tt, the first after its 50 us clock-low hold, at +15 mV (Q low), and two each at ss_hot and ff_hot: that one again, and the very first decision from the operating point, wrong at 249 and 308 mV; ss_cold had none. After 340 ns of clock-low the trip point lies about 6 mV from where it lies at 10 MHz (9.9 mV on the delay bench against 3.6 mV on the offset bench, nominal core); after 50 us further still. While EN is low the pairs' common sources SN and SP float and drift through the pairs towards a level set by the stop's length, and their step at EN reaches the two sides unequally. On the schematic, mismatch alone already moved the first decision from the operating point by up to 12 mV on one sample. The trip-point benches now start with a decision at 10 ns, so that the history decision is not the first from the operating point. Not fixed: the common sources need a defined level while EN is low, or couplings to them equal to within 0.1 fF.
+In the CI run of 2026-12-26 the function bench on the drawn core gave one wrong decision at tt, the first after its 50 us clock-low hold, at +15 mV (Q low), and two each at ss_hot and ff_hot: that one again, and the very first decision from the operating point, wrong at 249 and 308 mV; ss_cold had none. After 340 ns of clock-low the trip point lies about 6 mV from where it lies at 10 MHz (9.9 mV on the delay bench against 3.6 mV on the offset bench, nominal core); after 50 us further still. While EN is low the pairs' common sources SN and SP float and drift through the pairs towards a level set by the stop's length, and their step at EN reaches the two sides unequally. On the schematic, mismatch alone already moved the first decision from the operating point by up to 12 mV on one sample. The trip-point benches now start with a decision at 10 ns, so that the history decision is not the first from the operating point. A run of the function bench's first 360 ns at ff_hot on the drawn core shows the mechanism of the first decision (`signoff sim` of a copy of the bench that saves the inner nodes): from the operating point SP stands at 0.18 V and SN at 0.36 V, since while EN is low the PMOS pair leaks into the summing nodes that the sinks hold at VSSA, and SP sinks with the length of the stop. At EN the PMOS tail must lift SP by 0.45 V before its pair conducts, which takes longer than the reset release 1.1 ns after EN, so with +249 mV at the input S1 and S2 stood within 2 mV of each other (0.233 and 0.235 V) 4 ns after the edge, and the latch decided on the drawn core's asymmetries. At the next edge, 50 ns of stop later, SP started from 0.42 V and S1 and S2 stood 56 mV apart 5 ns after the edge. Not fixed: SP and SN need a level near their running one while EN is low (a weak path that keeps them from sinking, or a precharge that the kickback row allows), which the schematic needs as well, where mismatch alone moved the first decision by up to 12 mV.
 
 ### Power of the drawn wiring
 
