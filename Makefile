@@ -69,11 +69,11 @@ build/extracted/core_lumped.spice: build/layout/core.gds build/netlist/core.spic
 	$(PYTHON) scripts/lumped_core.py build/extracted/core.spice build/netlist/core.spice $@
 
 # ONE BENCH AT ONE CORNER
-sim: netlists
+sim: netlists build/extracted/core_lumped.spice
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # MAIN JOB: THE WHOLE CIRCUIT AT TYPICAL
-main: deps netlists
+main: deps netlists build/extracted/core_lumped.spice
 	signoff sim $(CONFIG) function --corner tt
 
 # TESTS
