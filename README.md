@@ -44,7 +44,7 @@ The core (test mux, preamplifier, latch and power control) is drawn by layout/co
 
 ## Use
 
-Two commands set up a fresh machine and run the project. The first runs the main job, the whole circuit's function bench at the typical corner (single-slope conversions, a 50 us clock-low hold and test-mode decisions), and prints its count of judged decisions and errors. The second runs the tests: the measurement and type-out tests, then `signoff run` on each configuration in signoff/.
+Two commands set up a fresh machine and run the project. The first runs the main job, the whole circuit's function bench at the typical corner (single-slope conversions, a 50 us clock-low hold and test-mode decisions), and prints its count of judged decisions and errors; it builds the drawn core's extracted netlist first, and exits non-zero while the function row misses on the drawn core (one wrong decision at tt, the first after the clock-low hold). The second runs the tests: the measurement and type-out tests, then `signoff run` on each configuration in signoff/.
 
 ```
 make main
