@@ -40,6 +40,15 @@ def run(magic, schematic, output):
                           capture_output=True, text=True, timeout=60)
 
 
+def refused(tmp_path, magic, schematic):
+    """Standard error of a run that must fail and write nothing."""
+    output = tmp_path / "out.spice"
+    result = run(magic, schematic, output)
+    assert result.returncode != 0
+    assert not output.exists()
+    return result.stderr
+
+
 def elements(path):
     """Port line and element lines of the written subcircuit, by name."""
     ports, found = None, {}
@@ -146,25 +155,19 @@ def test_width_within_one_percent_passes(tmp_path):
 
 def test_width_mismatch_fails(tmp_path):
     magic = changed(tmp_path, MAGIC, "ps=4 w=2 l=0.15", "ps=4 w=2.1 l=0.15")
-    output = tmp_path / "out.spice"
-    result = run(magic, SCHEMATIC, output)
-    assert result.returncode != 0
-    assert "W of" in result.stderr and "layout 4.1, schematic 4" in result.stderr
-    assert not output.exists()
+    stderr = refused(tmp_path, magic, SCHEMATIC)
+    assert "W of" in stderr and "layout 4.1, schematic 4" in stderr
 
 
 def test_schematic_device_without_layout_fails(tmp_path):
     magic = changed(tmp_path, MAGIC, "X7 Y mid", "X7 Y A")
-    result = run(magic, SCHEMATIC, tmp_path / "out.spice")
-    assert result.returncode != 0
-    assert "no layout device for XMB" in result.stderr
+    assert "no layout device for XMB" in refused(tmp_path, magic, SCHEMATIC)
 
 
 def test_layout_device_that_is_no_dummy_fails(tmp_path):
     magic = changed(tmp_path, MAGIC, "X9 xs_x VDDD xs_x", "X9 xs_x VDDD mid")
-    result = run(magic, SCHEMATIC, tmp_path / "out.spice")
-    assert result.returncode != 0
-    assert "X9" in result.stderr and "no shorted dummy" in result.stderr
+    stderr = refused(tmp_path, magic, SCHEMATIC)
+    assert "X9" in stderr and "no shorted dummy" in stderr
 
 
 @pytest.mark.parametrize("old, new", [
@@ -178,13 +181,9 @@ def test_layout_device_that_is_no_dummy_fails(tmp_path):
     ("ps=1.2 w=0.42", "ps=1.2 w='0.42"),
 ])
 def test_garbled_magic_line_fails(tmp_path, old, new):
-    magic = changed(tmp_path, MAGIC, old, new)
-    output = tmp_path / "out.spice"
-    result = run(magic, SCHEMATIC, output)
-    assert result.returncode != 0
-    assert "magic.spice:" in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert not output.exists()
+    stderr = refused(tmp_path, changed(tmp_path, MAGIC, old, new), SCHEMATIC)
+    assert "magic.spice:" in stderr
+    assert len(stderr.strip().splitlines()) == 1
 
 
 @pytest.mark.parametrize("old, new", [
@@ -194,17 +193,12 @@ def test_garbled_magic_line_fails(tmp_path, old, new):
     ("XMP3 OUT X VDDD VDDD", "+ XMP3 OUT X VDDD VDDD"),
 ])
 def test_garbled_schematic_line_fails(tmp_path, old, new):
-    schematic = changed(tmp_path, SCHEMATIC, old, new)
-    result = run(MAGIC, schematic, tmp_path / "out.spice")
-    assert result.returncode != 0
-    assert "schematic.spice" in result.stderr
+    assert "schematic.spice" in refused(tmp_path, MAGIC, changed(tmp_path, SCHEMATIC, old, new))
 
 
 def test_nets_that_meet_in_magic_names_fail(tmp_path):
-    schematic = changed(tmp_path, SCHEMATIC, "XMB Y MID VSSD", "XMB Y xs_x VSSD")
-    result = run(MAGIC, schematic, tmp_path / "out.spice")
-    assert result.returncode != 0
-    assert "xs.x and xs_x" in result.stderr or "xs_x and xs.x" in result.stderr
+    stderr = refused(tmp_path, MAGIC, changed(tmp_path, SCHEMATIC, "XMB Y MID VSSD", "XMB Y xs_x VSSD"))
+    assert "xs.x and xs_x" in stderr or "xs_x and xs.x" in stderr
 
 
 @pytest.mark.parametrize("which", ["magic", "schematic"])
@@ -214,8 +208,4 @@ def test_missing_or_empty_input_fails(tmp_path, which):
     empty.write_text("\n")
     for path in (missing, empty):
         inputs = (path, SCHEMATIC) if which == "magic" else (MAGIC, path)
-        output = tmp_path / "out.spice"
-        result = run(*inputs, output)
-        assert result.returncode != 0
-        assert str(path) in result.stderr
-        assert not output.exists()
+        assert str(path) in refused(tmp_path, *inputs)
