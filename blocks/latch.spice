@@ -3,7 +3,7 @@
 * are equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.
 .subckt latch VDDD VSSD CLKI OP ON LP LN
 * RESET RELEASE DELAY
-XMD1N D1 CLKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ three L = 0.8 stages with the drawn chain's 4 fF a node hold the reset about 2.5 ns after EN at ss_cold, each edge under 1 ns
+XMD1N D1 CLKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ three L = 0.8 stages with the drawn chain's 4 fF a node hold the reset 1.5 ns after EN at tt and 2.2 ns at ss_cold on the drawn core (delay bench), each edge under 1 ns
 XMD1P D1 CLKI VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
 XMD2N D2 D1 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
 XMD2P D2 D1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
@@ -12,7 +12,7 @@ XMD3P D3 D2 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMD1N
 XMD4N CLKR D3 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 $ drives two reset gates and a NAND input
 XMD4P CLKR D3 VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.25 nf=1 $ drives two reset gates and a NAND input
 * FOOT PHASE
-XMF1N E1 CLKR VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ two more L = 0.8 stages open the foot about 1.3 ns after the reset release at tt, cm = 0.5, on the drawn chain
+XMF1N E1 CLKR VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ two more L = 0.8 stages open the foot about 1.5 ns after the reset release at tt, cm = 0.5, on the drawn core (timing study)
 XMF1P E1 CLKR VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
 XMF2N CLKF E1 VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
 XMF2P CLKF E1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.8 nf=1 $ as XMF1N
