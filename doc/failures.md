@@ -221,7 +221,7 @@ The delay bench's second trip-point search, meant to take 6 halvings over +-0.31
 
 ## Bench: trip-search steps read before the latch had split
 
-One include for the offset and delay searches was tried, with the offset bench's test that the judged decision has split (LP against LN) applied to the delay bench's searches too. In the CI run of that change, 4 of the 44 delay points (tt, cm = 0.5; ss_hot, cm = 0 to 0.2) had a search step, a few microvolts from the trip point, whose decision had not split 49 ns after the edge, so delay and memory gave no figure there. The delay bench as it stands reads Q at such a step, which still holds the history decision, and takes that as the step's answer. The change was reverted for want of time; the delay bench's search needs a rule for an unresolved step (for example, reading it as a tie at the trip point) before the shared include can carry the split test.
+One include for the offset and delay searches was tried, with the offset bench's test that the judged decision has split (LP against LN) applied to the delay bench's searches too. In the CI run of that change, 4 of the 44 delay points (tt, cm = 0.5; ss_hot, cm = 0 to 0.2) had a search step, a few microvolts from the trip point, whose decision had not split 49 ns after the edge, so delay and memory gave no figure there. The delay bench as it stands reads Q at such a step, which still holds the history decision, and takes that as the step's answer. The change was reverted for want of time. Fix, with the drawn core: benches/bisect.ctl now serves both searches and takes a step whose decision had not split as a tie at the trip point, since either half then holds the trip point at its edge; both benches print the count of such steps (unresolved_steps), and refuse only a trip point in the outermost step. On the drawn core at tt, cm = 0.5, the delay bench gave the same trip points, memory and delay as before the change with one such step, and the offset bench the same trip point (`signoff sim`, one run each).
 
 ## The whole circuit on the drawn core
 
