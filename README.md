@@ -51,7 +51,7 @@ make main
 make check
 ```
 
-Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` took 23.4 and 25.4 minutes on 8 cores in two CI runs of 2026-12-26 with the drawn core (the same figures in both), most of it the 150 offset samples, the 44 delay points and the four function runs; signoff/core.toml takes about 1 of them.
+Both need the kit under PDK_ROOT (sky130A), ngspice, xschem, Magic, Netgen, KLayout and `signoff` on the PATH, and install numpy and pytest with pip. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner while designing, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make plots` redraws the datasheet's curves (it needs matplotlib). `make check` took 23.4 to 25.4 minutes on 8 cores in three CI runs of 2026-12-26 with the drawn core (the same figures in all three), most of it the 150 offset samples, the 44 delay points and the four function runs; signoff/core.toml takes about 1 of them.
 
 `signoff` is the project's sign-off tool and this project needs it. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending, where each unmet row is listed with its figure and reason.
 
