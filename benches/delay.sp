@@ -11,21 +11,20 @@ set window = 0.00125
 set wsteps = 8
 .include trip_search.ctl
 
-* 1 MV ABOVE AFTER A LOW HISTORY, Q RISES
+* HEADROOM, BIAS-LINE STEPS AND RESET RELEASE, 1 MV ABOVE AFTER A LOW HISTORY
 alterparam hist = -1
 let try = vos + 1m
 set tryv = "$&try"
 alterparam vd = $tryv
 reset
-save v(clk) v(q) v(qb) v(vddd) v(xdut.xcore.en) v(xdut.xcore.xlat.clkr)
+save v(vddd) v(xdut.xcore.en) v(xdut.xcore.xlat.clkr)
 save v(xdut.nb) v(xdut.pb) v(xdut.nc) v(xdut.pc)
 save @m.xdut.xcore.xpre.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xpre.xmn1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xpre.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xpre.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xpre.xmk1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xpre.xmk1a.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xpre.xms1a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xpre.xms1a.msky130_fd_pr__pfet_01v8[vdsat]
-tran 0.1n 460n 0 1n
+tran 0.1n 410n 0 1n
 let half = v(vddd)[0] / 2
-meas tran tcq_rise trig v(clk) val=$&half rise=3 targ v(q) val=$&half rise=1 td=400n
 meas tran release trig v(xdut.xcore.en) val=$&half rise=3 targ v(xdut.xcore.xlat.clkr) val=$&half rise=3
 
 * PAIRS, SINK AND SOURCE: VDS - VDSAT 4 NS INTO EVALUATION, SETTLED
@@ -60,28 +59,15 @@ let step_pb_mv = 1000 * pbstep
 let step_nc_mv = 1000 * ncstep
 let step_pc_mv = 1000 * pcstep
 let release_ns = 1e9 * release
-let rise_ns = 1e9 * tcq_rise
 print margin_n_mv margin_p_mv margin_sink_mv margin_source_mv
 print step_nb_mv step_pb_mv step_nc_mv step_pc_mv release_ns
-set risev = "$&rise_ns"
 destroy all
 
-* 1 MV BELOW AFTER A HIGH HISTORY, Q FALLS
-alterparam hist = 1
-let try = $vosv - 1m
-set tryv = "$&try"
-alterparam vd = $tryv
-reset
-save v(clk) v(q) v(vddd)
-tran 0.1n 460n 0 1n
-let half = v(vddd)[0] / 2
-meas tran tcq_fall trig v(clk) val=$&half rise=3 targ v(q) val=$&half fall=1 td=400n
-let fall_ns = 1e9 * tcq_fall
-let rise_ns = $risev
-let tcq_ns = rise_ns
-if fall_ns > rise_ns
-  let tcq_ns = fall_ns
-end
+* 1 MV FROM THE MEAN TRIP POINT AFTER EACH HISTORY
+set od = 1m
+set risefrom = $vosv
+set fallfrom = $vosv
+.include tcq.ctl
 print rise_ns fall_ns tcq_ns
 .endc
 .end
