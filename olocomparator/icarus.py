@@ -1,7 +1,9 @@
 """Icarus runs of the model's benches: compile with the top's parameters, run, and read what the bench printed."""
 
+import argparse
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -39,3 +41,30 @@ def figures(text):
                 raise IcarusError(f"the bench printed {match[1]} = {match[2]}, not a number")
             found.append((match[1], float(match[2])))
     return found
+
+
+def main(argv=None):
+    """Command benches: run one bench and print its figures; exit 1 if it failed or left one out."""
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", required=True, help="the bench's top module")
+    parser.add_argument("--dir", required=True, help="folder for the image and the log")
+    parser.add_argument("--expect", required=True, metavar="NAME,...", help="figures the bench must print")
+    parser.add_argument("sources", nargs="+")
+    args = parser.parse_args(argv)
+    Path(args.dir).mkdir(parents=True, exist_ok=True)
+    try:
+        found = run(args.sources, args.top, {}, args.dir, args.top)
+    except IcarusError as error:
+        print(f"{args.top}: {error}", file=sys.stderr)
+        return 1
+    names = [name for name, _ in found]
+    if missing := [name for name in args.expect.split(",") if name not in names]:
+        print(f"{args.top}: printed no {', '.join(missing)}", file=sys.stderr)
+        return 1
+    for name, value in found:
+        print(f"{name} = {value:.12g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
