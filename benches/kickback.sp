@@ -14,7 +14,9 @@ vtpa tpas 0 {vcm}
 vtpb tpbs 0 {vcm}
 
 .control
-save v(col) v(cols) v(ramp) v(ramps) v(xdut.xcore.xpre.sp) v(xdut.xcore.xpre.sn)
+save v(clk) v(col) v(cols) v(ramp) v(ramps) v(xdut.xcore.xpre.sp) v(xdut.xcore.xpre.sn)
+set wr_singlescale
+set wr_vecnames
 * ONE RUN A SIGN, EACH WITH CONSTANT INPUTS, SO NO INPUT STEP SETTLES IN THE WINDOWS
 set pall = 0
 set pedge = 0
@@ -30,6 +32,12 @@ foreach s 1 -1
   let win = t ge 200n
   let edge = win * (ph lt 3n)
   let split = win * (ph ge 3n) * (ph lt 50n)
+* EACH PIN'S EXCURSION FROM ITS SOURCE, RECORDED FOR THE DATASHEET
+  set record = kickback{$s}.dat
+  let clk = v(clk)
+  let col_mv = 1000 * (v(col) - v(cols))
+  let ramp_mv = 1000 * (v(ramp) - v(ramps))
+  wrdata $record clk col_mv ramp_mv
   let k = 1000 * abs(v(col) - v(cols))
   let kr = 1000 * abs(v(ramp) - v(ramps))
   * LARGER OF THE TWO PINS

@@ -89,6 +89,7 @@ def main():
     transistors = runs["delay"]["tcq_5mv_ns"]
     figures = {"t0_ns": model["T0_NS"], "tau_ns": model["TAU_NS"], "vos_mv": model["VOS_MV"],
                "sigma_vos_mv": model["SIGMA_VOS_MV"], "vn_uv": model["VN_UV"], "e_pj": model["E_PJ"],
+               "tcq_1mv_ns": runs["delay"]["tcq_1mv_ns"], "tcq_50mv_ns": runs["delay"]["tcq_50mv_ns"],
                "tcq_5mv_ns": transistors, "model_tcq_5mv_ns": printed["model_tcq_5mv_ns"],
                "delay_error_pct": error_pct(printed["model_tcq_5mv_ns"], transistors)}
     for name, value in figures.items():

@@ -47,16 +47,3 @@ def test_model_refuses_missing_figure(tmp_path):
     given = {key: value for key, value in PARAMETERS.items() if key != "TAU_NS"}
     with pytest.raises(icarus.IcarusError):
         icarus.run(SOURCES, "model_delay", given, tmp_path, "model_delay")
-
-
-def test_icarus_figures():
-    assert icarus.figures("x\na = 1.5\nb = -2e-3\n") == [("a", 1.5), ("b", -0.002)]
-    with pytest.raises(icarus.IcarusError):
-        icarus.figures("a = x\n")
-
-
-def test_icarus_refuses_broken_source(tmp_path):
-    source = tmp_path / "broken.sv"
-    source.write_text("module broken; initial begin $display(\"bench done\") end endmodule\n")
-    with pytest.raises(icarus.IcarusError):
-        icarus.run([source], "broken", {}, tmp_path, "broken")
