@@ -4,7 +4,8 @@ Design review
 The plan was read twice before any circuit existed (R1 to R9, then S1 and
 S2), and once more when the preamplifier was replaced by the folded-cascode
 current sum (N1 to N4 are the causes read from the first cut's run, N5 to N11
-the review of the new plan). Each fault is listed with its failing case, its
+the review of the new plan). N12 to N16 are one review of revision 3, whose
+core is not built yet. Each fault is listed with its failing case, its
 severity, the fix, the bench, row or test that keeps it covered, and its
 status on the present schematic.
 
@@ -228,3 +229,44 @@ rerun on the drawn core unless the row says so. Handover figures come from
      - Open. PB takes 1.5 ms to come within 10 mV at tt, ss_cold and ff_hot.
        The function bench starts from the DC operating point, with the bias
        lines settled, and does not hold CLK low through a power-up.
+   * - N12
+     - A self-timed foot trigger counts common-mode charge that carries no
+       signal: the floating common sources and the nodes discharged while EN
+       is low spend most of the trigger's charge before the pairs deliver
+       signal.
+     - serious
+     - Revision 3: no node discharged while EN is low meets OP or ON, and the
+       trigger starts counting once the common sources are back at their
+       working level.
+     - delay bench (common-mode fall at the trigger and G at each cm); offset
+       and function rows
+     - Open. Revision 3 is not built; the present latch opens its foot on a
+       fixed delay.
+   * - N13
+     - Fold and summing nodes pulled to their rails through current sources
+       decay with C x Vov / (2 I), not as a switch.
+     - serious
+     - Revision 3: each node's off-transition class and figure from a
+       transient in the preamp file, tau at most 0.8 ns.
+     - preamp_current row with its VDDA and VSSA shares
+     - Open. Revision 3 is not built; preamp_off misses on the drawn core.
+   * - N14
+     - The integration gain falls at the single-pair ends of the input range.
+     - serious
+     - Revision 3: G written per cm, latch and trigger sized for the worst G.
+     - delay bench (G at 11 cm); offset row at cm 0 and 1
+     - Open. Revision 3 is not built.
+   * - N15
+     - The common sources' capacitance rule against the power budget.
+     - serious
+     - Revision 3: VDDA share of 3 uW, each common source as small as its
+       pair allows.
+     - power row with its shares; preamp_current row
+     - Open. Revision 3 is not built; power misses on the drawn core.
+   * - N16
+     - An lvt trigger device leaks across the full supply while the clock is
+       low.
+     - serious
+     - N7 extended to lvt devices: L >= 2 um or an off device in series.
+     - idle row at ff_hot
+     - Open. Revision 3 is not built; the present core has no trigger device.
