@@ -87,12 +87,10 @@ signoff: netlists layout build/extracted/core_lumped.spice
 
 check: test signoff
 
-# DATASHEET PLOTS FROM TYPICAL RUNS (needs matplotlib)
-plots: netlists
-	signoff sim $(CONFIG) function handover --corner tt
-	$(PYTHON) scripts/plot_datasheet.py --source "signoff sim at tt" \
-		build/signoff/olocomparator.sim.function+handover/spec/function/tt/function.dat \
-		build/signoff/olocomparator.sim.function+handover/spec/handover/tt/handover.dat
+# DATASHEET PLOTS FROM THE RUN FOLDERS OF THE LAST `make check` (needs matplotlib)
+RUN ?= signoff run of $(shell date +%F)
+plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/olocomparator --source "$(RUN)"
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES: EACH BLOCK'S SHORTEST BENCH, RUN ONCE OUTSIDE CI
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_high,sf,fs,ff_rc_high,ss_rc_low
