@@ -15,11 +15,13 @@ class IcarusError(RuntimeError):
     """A bench that did not build or did not run to its end."""
 
 
-def run(sources, top, parameters, folder, name):
-    """Build and run one bench in folder; returns its printed figures, each name = number line, in order."""
+def run(sources, top, parameters, folder, name, defines=()):
+    """Build and run one bench in folder; returns its printed figures, each name = number line, in order.
+    defines are NAME or NAME=VALUE macros for every source, as for a cell library's models."""
     folder = Path(folder)
     image = folder / f"{name}.vvp"
     build = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    build += [f"-D{define}" for define in defines]
     build += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
     done = subprocess.run(build + [str(Path(source).resolve()) for source in sources], capture_output=True, text=True)
     if done.returncode:
@@ -49,11 +51,15 @@ def main(argv=None):
     parser.add_argument("--top", required=True, help="the bench's top module")
     parser.add_argument("--dir", required=True, help="folder for the image and the log")
     parser.add_argument("--expect", required=True, metavar="NAME,...", help="figures the bench must print")
+    parser.add_argument("--define", action="append", default=[], metavar="NAME[=VALUE]",
+                        help="a macro for every source; may be repeated")
     parser.add_argument("sources", nargs="+")
     args = parser.parse_args(argv)
     Path(args.dir).mkdir(parents=True, exist_ok=True)
     try:
-        found = run(args.sources, args.top, {}, args.dir, args.top)
+        if bad := [d for d in args.define if not re.fullmatch(r"[A-Za-z_]\w*(=\S+)?", d)]:
+            raise IcarusError(f"{bad[0]!r} is not NAME or NAME=VALUE")
+        found = run(args.sources, args.top, {}, args.dir, args.top, args.define)
     except IcarusError as error:
         print(f"{args.top}: {error}", file=sys.stderr)
         return 1

@@ -29,3 +29,15 @@ def test_command_line_prints_and_refuses(tmp_path, capsys):
     silent = tmp_path / "silent.sv"
     silent.write_text('module silent; initial $display("answer = 42"); endmodule\n')
     assert icarus.main(["--top", "silent", "--dir", str(tmp_path), "--expect", "answer", str(silent)]) == 1
+
+
+def test_command_line_defines(tmp_path, capsys):
+    source = tmp_path / "defined.sv"
+    source.write_text('module defined; initial begin\n'
+                      '`ifdef PLAIN $display("answer = %0d", `DELAY); `endif\n'
+                      '$display("bench done"); end endmodule\n')
+    argv = ["--top", "defined", "--dir", str(tmp_path), "--expect", "answer"]
+    assert icarus.main(argv + ["--define", "PLAIN", "--define", "DELAY=42", str(source)]) == 0
+    assert "answer = 42" in capsys.readouterr().out
+    assert icarus.main(argv + [str(source)]) == 1
+    assert icarus.main(argv + ["--define", "PLAIN", "--define", "=42", str(source)]) == 1
