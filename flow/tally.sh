@@ -1,13 +1,15 @@
 #!/usr/bin/env bash
 # Test-mode tally through the kit's stock OpenROAD flow (ORFS, sky130hd), RTL to routed GDS, then
 # the routed design timed with its own parasitics at the slow and fast Liberty corners, one corner
-# a session. Prints drc_violations, antenna_violations and the four slacks as "name = number".
+# a session, and the routed netlist run under the tally's self-checking bench with the kit's cell
+# models. Prints drc_violations, antenna_violations, the four slacks and netlist_failures as
+# "name = number".
 # Run-time files go to $SIGNOFF_DIR/orfs, or to a temporary folder.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 : "${FLOW_HOME:?not set}" "${PDK_ROOT:?not set}"
-for tool in make openroad yosys klayout python3; do
+for tool in make openroad yosys klayout python3 iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "tally flow: $tool is not on the PATH" >&2; exit 1; }
 done
 
@@ -15,6 +17,7 @@ work=${SIGNOFF_DIR:-$(mktemp -d)}/orfs
 rm -rf "$work"
 mkdir -p "$work"
 libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 results=$work/results/sky130hd/tally/base
 
@@ -84,9 +87,20 @@ time_corner() {  # corner, Liberty, RC rules
 time_corner slow "$libs/sky130_fd_sc_hd__ss_100C_1v60.lib" "$rules.max.calibre"
 time_corner fast "$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib" "$rules.min.calibre"
 
+# ROUTED NETLIST UNDER THE TALLY'S BENCH
+# The netlist written from the final database, without power pins, fill or tap cells; the kit's
+# functional cell models, each cell one unit delay, well inside the bench's quarter-period margins
+cd "$root"
+test -s "$results/6_final.v" || { echo "tally flow: no 6_final.v" >&2; exit 1; }
+python3 -m olocomparator.icarus --dir "$work/netlist" --top tally_bench --expect failures,checks \
+  --define FUNCTIONAL --define UNIT_DELAY=#1 \
+  benches/tally_bench.sv model/olocomparator.sv "$results/6_final.v" \
+  "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" >"$work/netlist.txt" \
+  || { echo "tally flow: the routed netlist's bench failed to run" >&2; exit 1; }
+
 # FIGURES
 logs=$work/logs/sky130hd/tally/base
 reports=$work/reports/sky130hd/tally/base
-cd "$root"
 python3 -m olocomparator.flow --route-metrics "$logs/5_2_route.json" \
-  --route-drc "$reports/5_route_drc.rpt" slow="$work/sta_slow.rpt" fast="$work/sta_fast.rpt"
+  --route-drc "$reports/5_route_drc.rpt" --netlist "$work/netlist.txt" \
+  slow="$work/sta_slow.rpt" fast="$work/sta_fast.rpt"

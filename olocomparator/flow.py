@@ -1,5 +1,6 @@
-"""Figures of the tally's OpenROAD flow: routing and antenna violations after detailed route, and
-the routed design's worst setup and hold slack at each Liberty corner, from one timing report each."""
+"""Figures of the tally's OpenROAD flow: routing and antenna violations after detailed route, the
+routed design's worst setup and hold slack at each Liberty corner, from one timing report each, and
+the failed checks of the tally's bench run on the routed netlist."""
 
 import argparse
 import json
@@ -14,6 +15,7 @@ ANTENNA_PINS = "detailedroute__antenna__violating__pins"
 SECTIONS = ("units", "check_setup", "annotation", "unconnected outputs", "worst slack")
 FOUND = re.compile(r"Found (\d+) (unannotated|partially unannotated) drivers\.")
 SLACK = re.compile(r"worst slack (max|min) (\S+)")
+BENCH = re.compile(r"(failures|checks) = (\d+)")
 
 
 class FlowError(Exception):
@@ -127,10 +129,26 @@ def timing(path):
     return slack["max"], slack["min"]
 
 
+def netlist(path):
+    """Failed checks of the bench on the routed netlist, from the figures its runner printed."""
+    found = {}
+    for line in text(path).splitlines():
+        match = BENCH.fullmatch(line)
+        if not match or match[1] in found:
+            raise FlowError(f"{path}: unread bench line {line!r}")
+        found[match[1]] = int(match[2])
+    if set(found) != {"failures", "checks"}:
+        raise FlowError(f"{path}: failures or checks missing")
+    if found["checks"] == 0 or found["failures"] > found["checks"]:
+        raise FlowError(f"{path}: {found['failures']} failures in {found['checks']} checks")
+    return found["failures"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m olocomparator.flow", description=__doc__)
     parser.add_argument("--route-metrics", required=True, help="the detailed route's metrics (JSON)")
     parser.add_argument("--route-drc", required=True, help="the detailed route's DRC report")
+    parser.add_argument("--netlist", required=True, help="figures of the bench on the routed netlist")
     parser.add_argument("corners", nargs="+", metavar="CORNER=REPORT")
     options = parser.parse_args(argv)
     figures = []
@@ -144,6 +162,7 @@ def main(argv=None):
                 raise FlowError(f"corner {corner} given twice")
             setup, hold = timing(path)
             figures += [(f"setup_slack_{corner}_ns", setup), (f"hold_slack_{corner}_ns", hold)]
+        figures.append(("netlist_failures", netlist(options.netlist)))
     except FlowError as error:
         print(f"# {error}")
         return 1
