@@ -258,3 +258,25 @@ The power bench on the drawn core gave 18.5 uW at tt (VDDA 3.8, VDDD 13.8, bias 
 ### Multi-finger devices binned by their total width
 
 ngspice chose the model bin of the test mux's W = 24 um, nf = 24 PMOS from its whole width (vth0 -0.897 V against -0.759 V for one 1 um finger), which put the schematic's clock-low current through the mux 0.2 nA off Magic's finger-by-finger netlist. Both configurations now set wnflag=1, which bins each device by its finger width.
+
+## The model, the tally and its flow
+
+### Fit: a sweep that covered only the middle of the transition
+
+The first cut of the probit fit accepted a sweep that never reached the tails of the transition and returned an offset of 51 mV with a standard error of 289 mV from it. The fit now refuses a sweep whose noise standard error exceeds half the noise, as well as sweeps with no tally below or above half, a single input, or highs that fall as the input rises.
+
+### Fit tests: a swapped offset sign passed centred sweeps
+
+With every test sweep centred on its offset, a fit that returned the offset with its sign swapped still passed, because the known answers were symmetric about zero only by accident of the centring. The test sweeps now sit off-centre, and a deliberately swapped sign in a scratch copy of the fit fails them.
+
+### Flow: the placer's threads on a loaded machine
+
+With eight threads, one placement step of the tally took 16 s instead of 0.2 s while other runs held the cores, since the placer's idle threads spin. The flow runs on one thread (NUM_CORES = 1), which suits a block of about 85 cells.
+
+### Gate-level run: flops at zero delay without UNIT_DELAY
+
+The kit's cell models, read without UNIT_DELAY, only draw a warning from Icarus and run the flops at zero delay, which races the bench's own edges. flow/tally.sh always defines it.
+
+### Planted fault: the swapped test pins do not reach the drawn core
+
+The patch of swapped_test_pins changes blocks/testmux.spice, and its build remakes the schematic netlists only. The whole circuit now simulates the drawn core's lumped netlist, which that build does not remake, so the fault would not reach the simulation even once function_tt is met. It stays pending with that reason.
