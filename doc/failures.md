@@ -267,7 +267,7 @@ The first cut of the probit fit accepted a sweep that never reached the tails of
 
 ### Fit tests: a swapped offset sign passed centred sweeps
 
-With every test sweep centred on its offset, a fit that returned the offset with its sign swapped still passed, because the known answers were symmetric about zero only by accident of the centring. The test sweeps now sit off-centre, and a deliberately swapped sign in a scratch copy of the fit fails them.
+With every test sweep centred on its offset, a scratch copy of the fit with the offset's sign swapped still passed the tests. The test sweeps now sit off-centre, and that copy fails them.
 
 ### Flow: the placer's threads on a loaded machine
 
