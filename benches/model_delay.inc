@@ -3,10 +3,11 @@
 .include trip.inc
 
 .control
+* 78 UV RESOLUTION, 0.03 NS AT 1 MV FOR A 0.36 NS TAU: FEWER HALVINGS THAN THE MEMORY ROW'S SEARCH
 set range = 0.04
-set steps = 13
+set steps = 10
 set window = 0.00125
-set wsteps = 8
+set wsteps = 5
 .include trip_search.ctl
 set risefrom = $triplow
 set fallfrom = $triphigh

@@ -48,7 +48,7 @@ def delay(spec, source, out):
     left.set_xlabel("overdrive (mV)")
     left.set_ylabel("clock to Q (ns)")
     left.set_title("cm 0.5: extracted (dots), model (lines)", fontsize=8)
-    left.legend(fontsize=7)
+    left.legend(fontsize=7, loc="upper right")
     for corner in CORNERS:
         points = sorted((float(where.split("cm=")[1]), value) for where, value in rows(spec, "delay") if where.split()[0] == corner)
         right.plot(*zip(*points), "o-", ms=3, label=corner)
@@ -89,7 +89,7 @@ def cycle(spec, source, out):
     top.set_ylabel("V")
     top.legend(fontsize=7, loc="upper right")
     bottom.plot(time[window], 1e6 * record["i_vdda"][window])
-    bottom.set_yscale("symlog", linthresh=0.01)
+    bottom.set_ylim(-5, 60)
     bottom.set_ylabel("I(VDDA) (uA)")
     bottom.set_xlabel("time (ns)")
     for axes in (top, bottom):
@@ -113,7 +113,7 @@ def kickback(spec, source, out):
     axes.set_ylabel("pin less its source (mV)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Kickback at the worst point, {corner}, vcm {vcm} V, peak {peak:.2f} mV, extracted core, {source}", fontsize=8)
+    axes.set_title(f"Kickback, worst point {corner} at {vcm} V: {peak:.2f} mV, extracted core, {source}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
