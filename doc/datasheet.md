@@ -1,8 +1,8 @@
 # olocomparator datasheet
 
-olocomparator is a clocked comparator for the column-parallel single-slope ADC of a low-power image sensor, on SKY130's 1.8 V devices. A complementary preamplifier sums the currents of an NMOS and a PMOS input pair in a folded cascode and pulls the two nodes of a cross-coupled latch with PMOS reset. Adaptive power control turns the preamplifier on at the rising clock edge and off as soon as one of the latch's two split detectors fires, so the preamplifier conducts for a few nanoseconds of each 100 ns cycle. An SR latch holds the decision through reset, and a test mux lets a tester take the comparator's inputs from two shared analog pins.
+olocomparator is a clocked comparator for the column-parallel single-slope ADC of a low-power image sensor, on SKY130's 1.8 V devices. A complementary preamplifier sums the currents of an NMOS and a PMOS input pair in a folded cascode and pulls the two nodes of a cross-coupled latch with PMOS reset. Adaptive power control turns the preamplifier on at the rising clock edge and off as soon as one of the latch's two split detectors fires, so the preamplifier conducts for a few nanoseconds of each 100 ns cycle. An SR latch holds the decision through reset, and a test mux lets a tester take the comparator's inputs from two shared analog pins. A real-number model of one column and a synthesised tally of its test-mode decisions come with the macro.
 
-Unless a paragraph names another run, every figure here comes from the CI run of 2026-12-26, with the drawn core (test mux, preamplifier, latch and power control) as extracted and the bias cell and SR latch from their schematics, simulated in ngspice. The results table is the README's.
+Unless a paragraph names another run, every figure here comes from the CI run of 2026-12-26 on a clean clone (`make check`). Transistor figures are of the whole circuit with the drawn core (test mux, preamplifier, latch and power control) as extracted and the bias cell and SR latch from their schematics, simulated in ngspice. Model figures come from the model in Icarus with its parameters from block runs of that circuit in the same CI run. Logic figures come from rtl/tally.sv in Icarus and from the kit's stock OpenROAD flow.
 
 ## Pins
 
@@ -17,26 +17,127 @@ Unless a paragraph names another run, every figure here comes from the CI run of
 | TPA, TPB | input | test pins shared by every column; each leaks at most 0.30 nA at ff_hot in either TEST state |
 | Q, QB | output | decision, Q = 1 when the selected first input is above the second; held while CLK is low |
 
+## Operating conditions
+
+| quantity | range | benches |
+|---|---|---|
+| supply, VDDA = VDDD | 1.62 to 1.98 V | 1.8 V at tt, 1.62 V at ss_cold and ss_hot, 1.98 V at ff_hot |
+| temperature | -40 to 85 C | 27, -40, 85 and 85 C |
+| bias current | 0.5 uA | the same at every corner |
+| clock | 10 MHz, 50 % duty, 0.5 ns edges | through 1 kOhm |
+| decision range | 50 mV to VDD - 50 mV | 11 common modes for delay, 5 for offset |
+| quiet range (kickback) | 0.2 to 1.6 V | 8 common modes |
+| input sources | 20 kOhm with 1 pF at the pin | COL, RAMP, TPA and TPB |
+| output load | one sky130_fd_sc_hd__inv_1 and 10 fF | on Q and on QB |
+| power-up | CLK low for 1.5 ms while PB settles | not simulated in CI |
+
+## Performance
+
+| row | limit | figure | margin | where | from |
+|---|---|---|---|---|---|
+| average power, 10 MHz, full-scale ramp, bias included | 12 uW | 18.5 uW | -6.5 uW | tt | extracted core |
+| clock to Q at 1 mV from the trip point | 15 ns | 13.97 ns | 1.03 ns | ss_cold, cm 0.5 | extracted core |
+| preamplifier current from split + 5 ns to the falling edge | 1 % | 32.7 % | -31.7 % | ss_cold | extracted core |
+| supply current with the clock low, bias excluded | 200 nA | 20.2 nA | 180 nA | ff_hot | extracted core |
+| offset sigma from mismatch | 5 mV | 34.7, 37.8, 37.3, 19.8 and 14.3 mV at cm 0, 0.25, 0.5, 0.75 and 1 | -32.8 mV | tt | extracted core, 146 of 150 samples |
+| kickback at either input | 5 mV | 2.96 mV | 2.04 mV | ff_hot, 1.6 V | extracted core |
+| wrong decisions, whole circuit, typical | 0 | 1 of 210 | -1 | tt | extracted core |
+| wrong decisions, whole circuit, every corner | 0 | 2 | -2 | ss_hot, ff_hot | extracted core |
+| model against the transistors, delay at 5 mV | 20 % | 1.23 % | 18.8 % | ss_cold, cm 1 | model and extracted core |
+| offset fitted from tallies on the model, -10 to 10 mV | 1 mV | 0.050 mV | 0.95 mV | ss_hot | model, tally RTL |
+| tally's self-checking bench, failed checks | 0 | 0 of 114 | | | tally RTL |
+| tally's reset test, unknown outputs | 0 | 0 | | | tally RTL |
+| tally through the stock flow, routing violations | 0 | 0 | | | routed tally |
+| tally through the stock flow, antenna violations | 0 | 0 | | | routed tally |
+| tally setup slack, 5 % derate | 0 ns | 27.84 ns slow, 29.09 ns fast | 27.84 ns | | routed tally |
+| tally hold slack, 5 % derate | 0 ns | 0.79 ns slow, 0.17 ns fast | 0.17 ns | | routed tally |
+| routed tally at gate level under its bench (project row) | 0 | 0 of 114 | | | routed tally |
+| trip points after a high and a low history (project row) | +-0.1 mV | -1.16 mV | -1.06 mV | ff_hot, cm 0.5 | extracted core |
+| test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | 0.20 nA | ff_hot | extracted core |
+| power (stretch) | 6 uW | 18.5 uW | -12.5 uW | tt | extracted core |
+| input-referred noise, .noise estimate (stretch) | 300 uV | 946 uV | -646 uV | ss_hot, cm 0.5 | preamplifier schematic |
+
+The delay across common mode lies between 6.46 ns (ff_hot) and 13.97 ns (ss_cold). Of the power at tt, VDDD draws 13.8 uW. The drawn core also holds a systematic offset of 1.7 to 11 mV over the corners and common modes, the same in every column.
+
 ## One cycle
 
-CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from the same state; on the schematic the last decision was not remembered (0.054 mV at worst between the trip points after a high and a low full-scale decision), while the drawn core remembers up to 1.16 mV. The latch stays in reset for 1.1 ns (ff_hot) to 2.3 ns (ss_hot) after EN while the summing nodes settle. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the latch's NMOS foot opens on the split or on a delayed phase four inverters after the reset release, whichever comes first; that phase comes two inverters after the reset release. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
+CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from a similar state. The latch stays in reset for 1.1 ns (ff_hot) to 2.3 ns (ss_hot) after EN while the summing nodes settle. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the latch's NMOS foot opens on the split or on a delayed phase after the reset release, whichever comes first. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
 
 ## Bias
 
-The bench current on IBIAS sets NB through one unit of the sinks; NC is NB through its own filter, since the wide lvt NMOS cascodes leave the sinks in saturation with their gate on NB. PB and PC come from branches of about 7 nA each, ten-device stacks on NB, so the standing VDDA current is 12 to 16 nA, 0.13 to 0.24 % of the VDDA evaluation current with one pair on. Each line carries a hold capacitor (18, 7, 9 and 3.6 pF on NB, NC, PB and PC) against the channel charge of the switched devices. From power-up PB takes 1.5 ms to come within 10 mV, so the clock must stay low that long.
+The bench current on IBIAS sets NB through one unit of the sinks. NC is NB through its own filter, since the wide lvt NMOS cascodes leave the sinks in saturation with their gate on NB. PB and PC come from branches of about 7 nA each, ten-device stacks on NB, so the standing VDDA current is 12 to 16 nA, 0.13 to 0.24 % of the VDDA evaluation current with one pair on. Each line carries a hold capacitor (18, 7, 9 and 3.6 pF on NB, NC, PB and PC) against the channel charge of the switched devices. From power-up PB takes 1.5 ms to come within 10 mV, so the clock must stay low that long.
+
+## Real-number model
+
+model/olocomparator.sv models one column with the macro's pins less supplies and bias, plus EN, the energy drawn so far and the column's offset as outputs. At each rising CLK edge it takes the selected input difference vin, less the column's offset and a seeded Gaussian noise sample, as the overdrive vod, and decides after
+
+t = t0 + tau x ln(v1 / |vod|), with v1 = 1 mV.
+
+EN rises with CLK and falls with the decision; a decision that CLK's falling edge overtakes never splits, so Q keeps its last value and EN falls with the clock, as on the transistors. Each cycle adds the energy E to the energy output. The column's offset is VOS_MV plus SIGMA_VOS_MV times one Gaussian draw at start-up. The model stops at time zero if any figure was not given.
+
+The model bench (`olocomparator/modelbench.py`, bench `model`) takes every figure from block runs of the whole circuit at each corner and at cm 0, 0.5 and 1:
+
+| parameter | block run |
+|---|---|
+| t0, tau | clock to Q at 1 mV and at 50 mV from the trip point after the opposite full-scale history (benches/tcq.ctl, as the delay bench), the worse of rise and fall |
+| VOS_MV | mean of the trip points after a high and a low history (benches/trip_search.ctl) |
+| SIGMA_VOS_MV | standard deviation of three fixed-seed mismatch samples of the offset bench's trip search (benches/offset.inc) |
+| VN_UV | the noise estimate of benches/noise.inc |
+| E_PJ | supply and bias energy of one 100 ns cycle with a 50 mV decision |
+
+It then runs the model in Icarus at 5 mV, which is not a fit point, and prints the error against the transistors' delay at 5 mV. The error lies between 0.15 % and 1.23 % at the twelve points. The figures at cm 0.5 were:
+
+| corner | t0 (ns) | tau (ns) | VOS_MV | SIGMA_VOS_MV | VN_UV | E_PJ | delay at 5 mV, transistors and model (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 8.79 | 0.361 | 9.90 | 7.07 | 694 | 1.90 | 8.17 and 8.21 |
+| ss_cold | 13.78 | 0.703 | 6.19 | 1.82 | 680 | 1.58 | 12.59 and 12.65 |
+| ss_hot | 12.81 | 0.528 | 7.29 | 1.41 | 946 | 1.63 | 11.88 and 11.96 |
+| ff_hot | 6.99 | 0.286 | 11.00 | 17.45 | 715 | 2.39 | 6.51 and 6.53 |
+
+Three samples give only a rough sigma: at tt and cm 0.5 they give 7.07 mV, against 37.3 mV from the offset row's 30 samples. For a sensor-level run, take SIGMA_VOS_MV from the offset row. The noise at the single-pair ends is larger than at mid-rail (1.03 to 2.06 mV at cm 0 and 1 against 0.68 to 0.95 mV at cm 0.5), since one pair's gm carries the signal there. E_PJ times the clock frequency gives the average power of a cycle that decides once, 19.0 uW at tt, beside the power row's 18.5 uW over a ramp.
 
 ## Test mode
 
-With TEST high, INP and INN come from TPA and TPB through the same transmission gates as the normal path, so a tester sweeping TPA - TPB across the trip point measures every column's offset and noise from the count of high decisions.
+With TEST high, INP and INN come from TPA and TPB through the same transmission gates as the normal path, so the test sees the column's own offset. A tester measures every column at once:
+
+1. Hold CLK low, set TEST high, and drive TPA and TPB about mid-rail. Every column's test pins leak at most 0.30 nA, so 2,000 columns load the drivers with 0.6 uA.
+2. For each step of TPA - TPB, raise the tally's start for one falling CLK edge, run 256 clocks, and read each column's count once done is high.
+3. Write each column's steps to a text file, one line a step: the applied TPA - TPB in mV, the count of highs and the clocks tallied (256), with '#' for comments.
+4. Run `python3 -m olocomparator.fit FILE`. It fits P(high) = Phi((v - offset) / noise) to the counts by maximum likelihood and prints offset_mv and noise_uv.
+
+A sweep must reach counts below and above half, and its steps must resolve the transition: steps of half the noise over +-4 noise sigmas about the expected offset serve well. The fit refuses a sweep that does not bracket the transition, counts that fall as the input rises (TPA and TPB swapped), and a sweep whose noise it cannot resolve to half its value. Counts of 0 and 256 are valid points. The drawn core's offset spreads over tens of millivolts (see above), so a coarse sweep first finds each column's transition. On the model at each corner, with the noise of that corner's estimate (680 to 946 uV at cm 0.5), seeded sweeps of 17 steps fitted offsets of -10 to 10 mV within 0.050 mV, and the noise within 6.6 %.
+
+## Tally
+
+rtl/tally.sv samples Q on the falling edge of each of 256 clocks after a start and counts the highs.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the comparator's CLK; every register takes its falling edge |
+| rst | input | synchronous reset, active high |
+| start | input | synchronous; clears the count and starts 256 samples, also while a tally runs |
+| q | input | the comparator's Q, settled at most 15 ns after the rising edge |
+| count[8:0] | output | highs counted, 0 to 256 |
+| done | output | high after the 256th sample, held with the count until the next start or reset |
+
+Through the kit's stock OpenROAD flow on sky130hd (flow/tally.sh, about 85 cells on a 52 um square), at a 100 ns period with rst and start arriving 20 ns and Q 15 ns after the rising edge, the tally routes with no routing or antenna violation and keeps 27.84 ns of setup and 0.79 ns of hold slack at the slow Liberty corner, and 29.09 ns and 0.17 ns at the fast one, each with a 5 % derate. The routed netlist passes the tally's self-checking bench at gate level with the kit's cell models. The stock flow's LVS does not run as installed.
 
 ## Curves
 
-Both plots come from `make plots` (`signoff sim` at tt on the schematic netlists, 2026-12-25). The first shows a ramp crossing of the function bench: Q falls at the first rising edge after RAMP passes COL, and the ticks on COL and RAMP are the kickback at each clock edge. The second shows the preamplifier's differential output current at 1 mV against common mode: 16 nA with the PMOS pair alone below about 0.3 V, 36 nA with both pairs from 0.6 to 1.05 V, and 23 nA with the NMOS pair alone above 1.55 V.
+The plots come from `make plots` on the run folders of the CI run of 2026-12-26. The delay plot shows the clock-to-output delay at cm 0.5 against overdrive at each corner, the transistors' points at 1, 5 and 50 mV with the model's fitted law, and the delay row against common mode. The histogram shows the offset row's samples at tt. The cycle plot shows the preamplifier's VDDA current through a 1 mV decision at tt: the current falls steeply when EN falls, and the few microamperes that remain over the following tens of nanoseconds are the off-current that the preamp_off row measures. The kickback plot shows both pins at the row's worst point over two cycles. The tally plot shows the fit bench's sweeps on the model at tt with their fitted curves. The last plot shows a ramp crossing of the function bench at tt.
+
+![Delay](delay.png)
+
+![Offset](offset_histogram.png)
+
+![Cycle](apc_cycle.png)
+
+![Kickback](kickback.png)
+
+![Tallies](tally_fit.png)
 
 ![Ramp crossing](function_crossing.png)
 
-![Handover](handover.png)
-
 ## Known limits
 
-On the drawn core the average power (18.5 uW at tt), the preamplifier's off-current, the offset sigma, the memory between decisions and the whole-circuit function miss the specification's limits. The function misses on one decision: the first after a 50 us clock stop, which at tt goes wrong at 15 mV, since the pairs' common sources drift while the clock is low and step unequally into the two sides when it rises. A user who stops the clock should discard the first decision after a restart. The drawn core also holds a systematic offset of 1.7 to 11 mV over the corners and common modes (nominal devices, trip point after 340 ns of clock-low), the same in every column. Their figures and causes are in signoff/pending and doc/failures.md.
+On the drawn core the average power, the preamplifier's off-current, the offset sigma, the memory between decisions and the whole-circuit function miss the specification's limits. The function misses on the first decision after a 50 us clock stop, which at tt goes wrong at 15 mV, since the pairs' common sources drift while the clock is low and step unequally into the two sides when it rises. A user who stops the clock should discard the first decision after a restart. Their figures and causes are in signoff/pending and doc/failures.md.
