@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Test-mode tally through the kit's stock OpenROAD flow (ORFS, sky130hd), RTL to routed GDS, then
-# the routed design timed with its own parasitics at the slow and fast Liberty corners, one corner
-# a session, and the routed netlist run under the tally's self-checking bench with the kit's cell
+# the routed design timed with its own parasitics at the slow and fast Liberty corners, each in
+# its own openroad run, and the routed netlist run under the tally's self-checking bench with the kit's cell
 # models. Prints drc_violations, antenna_violations, the four slacks and netlist_failures as
 # "name = number".
 # Run-time files go to $SIGNOFF_DIR/orfs, or to a temporary folder.
@@ -49,7 +49,7 @@ make -C "$FLOW_HOME" DESIGN_CONFIG="$work/config.mk" WORK_HOME="$work" \
   || { tail -n 30 "$work/flow.log" >&2; echo "tally flow: make failed, see $work/flow.log" >&2; exit 1; }
 test -s "$results/6_final.gds" || { echo "tally flow: no 6_final.gds" >&2; exit 1; }
 
-# SIGN-OFF TIMING: ONE CORNER A SESSION, PARASITICS EXTRACTED AT ITS RC CORNER
+# SIGN-OFF TIMING: EACH CORNER IN ITS OWN OPENROAD RUN, PARASITICS EXTRACTED AT ITS RC CORNER
 cat >"$work/sta.tcl" <<'EOF'
 read_db $::env(RESULTS)/6_final.odb
 read_liberty $::env(LIB)
