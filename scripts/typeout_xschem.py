@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Type out an xschem schematic and symbol from a leaf SPICE subcircuit."""
+"""Type out an xschem schematic and symbol from a leaf SPICE subcircuit.
+
+A leaf holds MOSFETs of the kit (Xname d g s b model W= L= nf= [mult=]) and capacitors
+(Cname p m value), the latter for the estimated wire loads of its internal nets."""
 
 import argparse
 import re
@@ -31,6 +34,11 @@ PARAMETERS = {"w": "W", "l": "L", "nf": "nf", "mult": "mult"}
 
 NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.]*$")
 DEVICE_NAME = re.compile(r"[Xx][A-Za-z0-9_]+$")
+CAPACITOR_NAME = re.compile(r"[Cc][A-Za-z0-9_]+$")
+CAPACITANCE = re.compile(r"(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(a|f|p)?$")
+CAPACITOR = "capacitor"
+CAPACITOR_SYMBOL = "devices/capa.sym"
+CAPACITOR_PINS = {"p": (0, -30), "m": (0, 30)}
 LENGTH = re.compile(r"(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 COUNT = re.compile(r"[1-9]\d*$")
 INLINE_COMMENT = re.compile(r"\s\$")
@@ -155,6 +163,23 @@ def parse_device(number, body, reason, where):
     return Device(name, dict(zip(TERMINALS, nets)), model.lower(), parameters, reason, number)
 
 
+def parse_capacitor(number, body, reason, where):
+    words = tokens(body)
+    if len(words) != 4 or any("=" in word for word in words):
+        raise TypeoutError(f"{where}:{number}: expected 'Cname p m value', got: {body}")
+    name, plus, minus, value = words
+    if not CAPACITOR_NAME.match(name):
+        raise TypeoutError(f"{where}:{number}: bad capacitor name {name}")
+    for net in (plus, minus):
+        if not NAME.match(net):
+            raise TypeoutError(f"{where}:{number}: bad net name {net}")
+    if plus.lower() == minus.lower():
+        raise TypeoutError(f"{where}:{number}: capacitor {name} has both plates on {plus}")
+    if not CAPACITANCE.match(value.lower()) or float(re.sub(r"[afp]$", "", value.lower())) <= 0:
+        raise TypeoutError(f"{where}:{number}: bad value {value} on {name}")
+    return Device(name, {"p": plus, "m": minus}, CAPACITOR, {"value": value}, reason, number)
+
+
 def parse(path):
     where = str(path)
     try:
@@ -175,7 +200,7 @@ def parse(path):
                     groups.append(Group())
                 groups[-1].heading.append(body)
             continue
-        if reason and not body.upper().startswith("X"):
+        if reason and not body.upper().startswith(("X", "C")):
             raise TypeoutError(f"{where}:{number}: reason text on a non-device line")
         words = tokens(body)
         keyword = words[0].lower()
@@ -200,12 +225,13 @@ def parse(path):
                 if len(words) > 2 or (len(words) == 2 and words[1] != name):
                     raise TypeoutError(f"{where}:{number}: .ends does not match {name}")
                 state = "after"
-            elif keyword.startswith("x"):
+            elif keyword.startswith("x") or keyword.startswith("c"):
                 if not groups:
                     groups.append(Group())
-                groups[-1].devices.append(parse_device(number, body, reason, where))
+                parser = parse_device if keyword.startswith("x") else parse_capacitor
+                groups[-1].devices.append(parser(number, body, reason, where))
             else:
-                raise TypeoutError(f"{where}:{number}: not a MOSFET subcircuit line: {body}")
+                raise TypeoutError(f"{where}:{number}: not a MOSFET or capacitor line: {body}")
         else:
             raise TypeoutError(f"{where}:{number}: statement after .ends: {body}")
     if state != "after":
@@ -287,7 +313,8 @@ class Names:
 
 
 def schematic(block):
-    names = Names(device.name[1:] for device in block.devices)
+    names = Names(device.name if device.model == CAPACITOR else device.name[1:]
+                  for device in block.devices)
     texts, wires, instances = [], [], []
 
     # title and note above the tallest heading
@@ -317,7 +344,7 @@ def schematic(block):
         for start in range(0, len(group.devices), COLUMN_HEIGHT):
             column = group.devices[start:start + COLUMN_HEIGHT]
             reasons = [textwrap.wrap(device.reason, REASON_WIDTH) for device in column]
-            gate_width = max(text_width(device.nets["g"], LABEL_SIZE) for device in column)
+            gate_width = max(text_width(device.nets.get("g", ""), LABEL_SIZE) for device in column)
             x = snap(x + gate_width + LEAD)
             if start == 0 and group.heading:
                 for row, line in enumerate(group.heading):
@@ -330,7 +357,7 @@ def schematic(block):
                     texts.append(f"T {{{escape(line)}}} {x + REASON_OFFSET} {y - 30 + row * LINE_PITCH} "
                                  f"0 0 {TEXT_SIZE} {TEXT_SIZE} {{}}")
                 y += max(DEVICE_PITCH, snap(len(lines) * LINE_PITCH + 60))
-            bulk_width = max(text_width(device.nets["b"], LABEL_SIZE) for device in column)
+            bulk_width = max(text_width(device.nets.get("b", ""), LABEL_SIZE) for device in column)
             reason_width = max([text_width(line, TEXT_SIZE)
                                 for lines in reasons for line in lines] + [0])
             heading_width = max([text_width(line, 0.4) - 60 for line in group.heading] + [0])
@@ -338,7 +365,22 @@ def schematic(block):
     return HEADER + "G {}\nK {}\nV {}\nS {}\nE {}\n" + "\n".join(texts + wires + instances) + "\n"
 
 
+def place_capacitor(device, x, y, names, wires, instances):
+    instances.append(f"C {{{CAPACITOR_SYMBOL}}} {x} {y} 0 0 "
+                     f"{{name={device.name} value={device.parameters['value']} m=1}}")
+    for terminal, (dx, dy) in CAPACITOR_PINS.items():
+        pin_x, pin_y = x + dx, y + dy
+        end_y = pin_y + (LEAD if dy > 0 else -LEAD)
+        net = device.nets[terminal]
+        wires.append(f"N {pin_x} {pin_y} {pin_x} {end_y} {{lab={net}}}")
+        instances.append(f"C {{devices/lab_pin.sym}} {pin_x} {end_y} 0 1 "
+                         f"{{name={names('l')} lab={net}}}")
+
+
 def place_device(device, x, y, names, wires, instances):
+    if device.model == CAPACITOR:
+        place_capacitor(device, x, y, names, wires, instances)
+        return
     symbol, polarity = MODELS[device.model]
     parameters = device.parameters
     instances.append(

@@ -73,6 +73,20 @@ def cell(text, name):
     return ports, devices
 
 
+def capacitors(text, name):
+    """Capacitors of subckt `name` as (name, plus, minus, value)."""
+    found, inside = [], False
+    for line in logical(text):
+        words = line.split()
+        if re.fullmatch(r"\**\.subckt", words[0]) and words[1] == name:
+            inside = True
+        elif inside and re.fullmatch(r"\**\.ends", words[0]):
+            inside = False
+        elif inside and words[0][0] in "Cc":
+            found.append(tuple(words[:4]))
+    return found
+
+
 def essentials(devices):
     return [(name, nets, model, float(parameters["W"]), float(parameters["L"]),
              int(parameters["nf"]), int(parameters.get("mult", 1)))
@@ -93,6 +107,8 @@ def test_round_trip(typed, tmp_path):
     ports, devices = cell(text, "inverter_nand")
     assert ports == source_ports
     assert essentials(devices) == essentials(source_devices)
+    assert capacitors(text, "inverter_nand") == capacitors(CASE.read_text(), "inverter_nand")
+    assert len(capacitors(text, "inverter_nand")) == 2
     for name, (_, _, parameters) in devices.items():
         for key in ("ad", "as", "pd", "ps"):
             assert key in parameters, f"{key} missing on {name}"
@@ -164,6 +180,9 @@ BROKEN = {
     "missing node": ("XMN1 Y A VSS VSS", "XMN1 Y A VSS", "expected"),
     "garbled value": ("W=0.42 L=0.15 nf=1 $ min", "W=0.42u L=0.15 nf=1 $ min", "bad value"),
     "garbled parameter": ("nf=2 $ twice", "nf=2 fast $ twice", "expected"),
+    "capacitor without value": ("Cwy Y VSS 2.5f", "Cwy Y VSS", "expected 'Cname p m value'"),
+    "garbled capacitance": ("Cwy Y VSS 2.5f", "Cwy Y VSS 2.5ff", "bad value"),
+    "capacitor on one net": ("Cwy Y VSS 2.5f", "Cwy Y Y 2.5f", "both plates"),
     "dangling continuation": ("* INVERTER\n", "* INVERTER\n+ W=1\n", "continuation"),
 }
 
