@@ -38,13 +38,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for $*"; rm -f $@; exit 1; }
 
-# The drawn core's schematic for LVS: its subcircuit without the estimated wire loads, above the
+# The drawn core's schematic for LVS: its subcircuit and leaves without the estimated wire loads, above the
 # leaves' netlists, whose top subcircuit lines xschem writes as comments; and the bias cell and SR latch as subcircuits for
 # the core's own bench, which simulates them beside the extracted core
 SUBCKTS := sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d'
 
 build/netlist/core.spice: spice/core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
-	{ sed -e '/^C/d' spice/core.spice; $(SUBCKTS) $(CORE_LEAVES:%=build/netlist/%.spice); } >$@
+	{ sed -e '/^C/d' spice/core.spice; $(SUBCKTS) $(CORE_LEAVES:%=build/netlist/%.spice) | sed -e '/^C/d'; } >$@
 
 build/netlist/bias_srlatch.spice: build/netlist/bias.spice build/netlist/srlatch.spice
 	$(SUBCKTS) $^ >$@
@@ -69,11 +69,11 @@ build/extracted/core_lumped.spice: build/layout/core.gds build/netlist/core.spic
 	$(PYTHON) scripts/lumped_core.py build/extracted/core.spice build/netlist/core.spice $@
 
 # ONE BENCH AT ONE CORNER
-sim: netlists build/extracted/core_lumped.spice
+sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # MAIN JOB: THE WHOLE CIRCUIT AT TYPICAL
-main: deps netlists build/extracted/core_lumped.spice
+main: deps netlists
 	signoff sim $(CONFIG) function --corner tt
 
 # TESTS
@@ -81,7 +81,7 @@ test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF OF EVERY CONFIGURATION
-signoff: netlists layout build/extracted/core_lumped.spice
+signoff: netlists layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config; done
 
