@@ -1,4 +1,5 @@
-* power: average power over a full-scale ramp in 128 clocks, bias included
+* power: average power over a full-scale ramp in 128 clocks, bias included; each supply's share, and VDDD's
+* energy per cycle with its equivalent switched capacitance
 .include conditions.inc
 .param vdd=1.8
 .param step={(vdd - 0.1) / 128}
@@ -27,6 +28,14 @@ meas tran avg_vdda_uw avg pa from=200n to=13u
 meas tran avg_vddd_uw avg pd from=200n to=13u
 meas tran avg_bias_uw avg pb from=200n to=13u
 let avg_uw = avg_vdda_uw + avg_vddd_uw + avg_bias_uw
+* SHARES OF THE TOTAL, AND VDDD'S ENERGY PER 100 NS CYCLE WITH THE CAPACITANCE THAT WOULD DRAW IT AT
+* ONE FULL SWING A CYCLE (E = C VDD^2)
+let share_vdda_pct = 100 * avg_vdda_uw / avg_uw
+let share_vddd_pct = 100 * avg_vddd_uw / avg_uw
+let share_bias_pct = 100 * avg_bias_uw / avg_uw
+let vddd_fj_cycle = avg_vddd_uw * 100
+let vddd_cap_ff = vddd_fj_cycle / (vsup * vsup)
 print avg_uw avg_vdda_uw avg_vddd_uw avg_bias_uw
+print share_vdda_pct share_vddd_pct share_bias_pct vddd_fj_cycle vddd_cap_ff
 .endc
 .end
