@@ -1,14 +1,45 @@
-* Headroom, Vds - Vdsat 4 ns into a 1 mV decision (delay bench, schematic):
-* PMOS pair at cm = 0, vcm + Vsg(P) - V(S1) >= Vsdsat(P) + 50 mV: 637 mV over Vsdsat at ss_cold, 267 mV at ff_hot.
-* NMOS pair at cm = 1, V(F1) - (vcm - Vgs(N)) >= Vdsat(N) + 50 mV: 426 mV over Vdsat at ss_cold, 108 mV at ff_hot.
-* Sinks 32 mV and sources 56 mV over Vdsat at worst, over four corners and 11 cm.
-* The pins take each pair's gate charge when its common source steps at the rising edge, and the step overshoots by the
-* charge that the tail's drain node, parked at its rail while off, dumps into the common source. Small pair and tail
-* units keep the kick at most 4.0 mV (kickback bench, four corners, schematic); smaller tails leave the common sources
-* too slow at mid-rail, and the trip point then follows the last decision (delay bench, tt).
+* Revision 3 preamplifier, a first cut on the schematic. Figures name their run; all are from the schematic with the
+* estimated wire loads below, and with the revision-2 latch and power control.
+*
+* CURRENTS (operating point, tt): tails 6.5 uA (NMOS) and 7.9 uA (PMOS), sources 9 uA a side, sinks about 16.5 uA a side.
+* The NMOS units (sinks, NMOS tail) are single W 0.42 L 3.1 units of the bias cell's two-unit NB diode, so each
+* carries about twice IBIAS. A node pulled to its rail through a device in triode decays with
+* tau = C x Vov / (2 I), and when the device's own channel charge dominates C this is about L^2 / (2 mu Vov): L = 3.1
+* for the NMOS and 2.4 for the PMOS keep it near 0.8 ns, and the currents are set high enough that these L still
+* hold each offset share near 1 mV a side (sinks: sigma Vth 0.75 mV x gm 0.12 mS over the PMOS pair's 0.09 mS at cm = 0;
+* sources: 1.55 mV x 0.06 mS over the NMOS pair's 0.1 mS at cm = 1; estimates from the kit's mismatch coefficients).
+*
+* SETTLING (settling bench, tt, 2026-12-26): differential current t50 1.05 / 0.85 / 0.61 ns and t90 1.22 / 1.08 /
+* 0.73 ns after the EN edge at cm 0 / 0.5 / 1; common-mode charge taken from OP and ON before t50 2.39 / 2.04 /
+* 1.19 fC, against about 1.25 fC (10 % of 0.5 V on 25 fF). With NC 70 mV lower: 1.00 / 0.75 / 0.21 fC, but the
+* sinks then sat only 17 mV over Vdsat. Other corners not run yet.
+*
+* OFF-TRANSITION OF EACH NODE (transient study of one +1 mV decision on the preamp_current bench's conditions, tt,
+* cm = 0.5, 2026-12-26, with NC 70 mV below the bias cell's present level; split at 3.39 ns, EN falls 0.37 ns later; tau fitted from split + 2 to split + 4.5 ns):
+*   SP   class 3, decays through the PMOS pair into cut-off, fed into VSSA: about 20 fF (from its decay rate and the
+*        pair's current at split + 4.5 ns) over 36.8 uA of VSSA evaluation current, 0.54 fF/uA (target 0.6)
+*   SN   class 3, decays through the NMOS pair into cut-off, fed from VDDA: about 24 fF over 26.8 uA of VDDA
+*        evaluation current, 0.89 fF/uA (target 0.6: missed)
+*   TP   class 2, PMOS tail in triode to VDDA, tau 0.83 ns (target 0.8)
+*   TN   class 2, NMOS tail in triode to VSSA, tau 0.61 ns
+*   S1, S2  class 2, sinks in triode to VSSA; within 30 mV of VSSA 2 ns after the split, tau 1.1 ns below that
+*   F1, F2  class 2, sources in triode to VDDA, tau 1.9 ns (target 0.8: missed; their channel charge and the PMOS
+*        cascodes' set C, and these nodes carry most of the VDDA tail)
+*   G1, G2  class 2 with F1, F2 through the PMOS cascodes in triode, tau 1.7 to 1.8 ns (missed with F1, F2)
+*   D1, D2  isolated from VDDA and VSSA once EN is low; the decided latch node pulls its own D to VSSD through the
+*        cascode, the other D rises into the cascode's cut-off from OP or ON, that is from VDDD
+* VDDA current 5 ns after the split 0.94 uA, VSSA (IBIAS excluded) 0.86 uA in this study. preamp_off (preamp_current,
+* 2026-12-26): 3.44 % at tt, 3.33 % at ff_hot, 5.50 % at ss_hot; 4.06 % at ss_cold with NC 70 mV lower.
+*
+* COMMON SOURCES (N15), capacitance with the pair in subthreshold over the evaluation current of the supply that
+* feeds it: SP 0.54 fF/uA, SN 0.89 fF/uA (target 0.6), from the study above.
+*
+* LATCH-SIDE SWITCH: on the cascode's source side, so that no node discharged while EN is low meets OP or ON; the
+* fold switch is wider than the latch-side one, so that G1 and F1, parked at VDDA, lift S1 before the cascode pulls
+* OP. The memory of the last decision is not met this way with the revision-2 latch (doc/failures.md).
 .subckt preamp VDDA VSSA INP INN NB PB NC PC EN ENB OP ON
 * PMOS PAIR
-XMP1A S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ lvt keeps the pair on down to cm = 0 at ss_cold; its gate charge kicks the pins, so four 3.9 um2 units
+XMP1A S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ as revision 2: lvt keeps the pair on down to cm = 0 at ss_cold; four 3.9 um2 units, set by the kick at the pins
 XMP1B S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP1
 XMP1C S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP1
 XMP1D S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP1
@@ -17,13 +48,13 @@ XMP2B S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP2
 XMP2C S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP2
 XMP2D S2 INN SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ unit of XMP2
 * PMOS TAIL
-XMPTA TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 $ four short units on PB: longer ones dump more channel charge into SP at switch-on, shorter ones settle SP slowly and leave more of the latch's offset at cm = 0
-XMPTB TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 $ unit of the tail
-XMPTC TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 $ unit of the tail
-XMPTD TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.8 L=4 nf=1 $ unit of the tail
-XMPS SP ENB TP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 $ APC switch on the tail's drain side
+XMPTA TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ four units of the source unit on PB, 7.9 uA at tt; L = 2.4 keeps TP's pull to VDDA near 0.8 ns once off; TP, parked at VDDA, lifts SP at the edge
+XMPTB TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of the tail
+XMPTC TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of the tail
+XMPTD TP PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of the tail
+XMPS SP ENB TP VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 $ APC switch on the tail's drain side; W = 1 keeps SP's capacitance down (P3), L = 0.25 for leakage at ff_hot
 * NMOS PAIR
-XMN1A F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ lvt keeps the pair on up to cm = 1 at ss_cold; its gate charge kicks the pins, so four 1 um2 units
+XMN1A F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ as revision 2: lvt keeps the pair on at low cm; four 1 um2 units, set by the kick at the pins
 XMN1B F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMN1
 XMN1C F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMN1
 XMN1D F1 INP SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMN1
@@ -32,64 +63,79 @@ XMN2B F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMN2
 XMN2C F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMN2
 XMN2D F2 INN SN VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMN2
 * NMOS TAIL
-XMNS SN EN TN VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 $ APC switch on the tail's drain side
-XMNTA TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ five short units on NB, for the same reasons as the PMOS tail
-XMNTB TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail
-XMNTC TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail
-XMNTD TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail
-XMNTE TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.75 L=3 nf=1 $ unit of the tail
+XMNS SN EN TN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ APC switch on the tail's drain side; W = 1 keeps SN's capacitance down (P3)
+XMNTA TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ seven sink units on NB, 6.5 uA at tt; TN, parked at VSSA, pulls SN down at the edge
+XMNTB TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of the tail
+XMNTC TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of the tail
+XMNTD TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of the tail
+XMNTE TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of the tail
+XMNTF TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of the tail
+XMNTG TN NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of the tail
 * FOLDING SOURCES
-XMS1A F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ five units on PB, 2.5 uA, above the NMOS tail so the PMOS cascode stays on; no switch of its own
-XMS1B F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS1
-XMS1C F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS1
-XMS1D F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS1
-XMS1E F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS1
-XMS2A F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ matched to XMS1
-XMS2B F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS2
-XMS2C F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS2
-XMS2D F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS2
-XMS2E F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 nf=1 $ unit of XMS2
-* PMOS CASCODES
-XMC1A G1 PC F1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ lvt so that PC sits above ground at ss_cold
-XMC1B G1 PC F1 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ unit of XMC1
-XMCS1 G1 EN S1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ APC switch below the cascode; while off, the source holds F1 at VDDA
-XMC2A G2 PC F2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ matched to XMC1
-XMC2B G2 PC F2 VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.6 nf=1 $ unit of XMC2
-XMCS2 G2 EN S2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ matched to XMCS1
+XMS1A F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ four units, 9 uA at tt, above the NMOS tail; 11.5 um2 puts their offset share near 1 mV a side at cm = 1, no larger; L = 2.4 for F1's off-transition
+XMS1B F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of XMS1
+XMS1C F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of XMS1
+XMS1D F1 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of XMS1
+XMS2A F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ matched to XMS1
+XMS2B F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of XMS2
+XMS2C F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of XMS2
+XMS2D F2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.2 L=2.4 nf=1 $ unit of XMS2
+* PMOS CASCODES AND FOLD SWITCHES
+XMC1A G1 PC F1 VDDA sky130_fd_pr__pfet_01v8_lvt W=4.0 L=0.5 nf=1 $ lvt so that PC sits above ground at ss_cold; one unit sized to its 9 uA; G1 and F1, parked at VDDA, lift S1 at the edge, so that the NMOS cascode takes little from OP
+XMCS1 G1 EN S1 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 $ APC switch below the cascode; wider than the latch-side switch, so that the fold side lifts S1 first at the edge
+XMC2A G2 PC F2 VDDA sky130_fd_pr__pfet_01v8_lvt W=4.0 L=0.5 nf=1 $ matched to XMC1
+XMCS2 G2 EN S2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 $ matched to XMCS1
 * SINKS
-XMK1A S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ ten units on NB, about 5 uA, just above source plus PMOS tail; no switch, so it holds S1 at VSSA while off
-XMK1B S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK1C S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK1D S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK1E S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK1F S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK1G S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK1H S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK1I S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK1J S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK1
-XMK2A S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ matched to XMK1
-XMK2B S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-XMK2C S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-XMK2D S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-XMK2E S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-XMK2F S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-XMK2G S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-XMK2H S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-XMK2I S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-XMK2J S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 $ unit of XMK2
-* NMOS CASCODES
-XMD1A D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ lvt and wide, so that NC = NB leaves the sinks in saturation, 32 mV over Vdsat at worst (delay bench, ss_hot)
-XMD1B D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
-XMD1C D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
-XMD1D D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
-XMD1E D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
-XMD1F D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD1
-XMDS1 OP EN D1 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ APC switch, keeps a decided OP off the summing node
-XMD2A D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ matched to XMD1
-XMD2B D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
-XMD2C D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
-XMD2D D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
-XMD2E D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
-XMD2F D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=0.6 nf=1 $ unit of XMD2
-XMDS2 ON EN D2 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ matched to XMDS1
+XMK1A S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ fifteen units, about 16.5 uA at tt, above source plus PMOS tail; 19.5 um2 puts their offset share near 1 mV a side at cm = 0, no larger, since their channel charge loads S1; L = 3.1 for S1's off-transition
+XMK1B S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1C S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1D S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1E S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1F S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1G S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1H S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1I S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1J S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1K S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1L S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1M S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1N S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK1O S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
+XMK2A S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ matched to XMK1
+XMK2B S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2C S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2D S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2E S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2F S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2G S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2H S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2I S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2J S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2K S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2L S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2M S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2N S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+XMK2O S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
+* NMOS CASCODES AND LATCH-SIDE SWITCHES
+XMD1A OP NC D1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ lvt, three units sized to its 7 to 10 uA, W/L 12 near weak inversion for gm with 3 um2 on D1
+XMD1B OP NC D1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD1
+XMD1C OP NC D1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD1
+XMDS1 D1 EN S1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 $ APC switch on the cascode's source side: D1 rests near its working level while EN is low, never discharged, and a decided OP stays off S1; narrow, so that S1 is lifted by the fold side before the cascode pulls OP
+XMD2A ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ matched to XMD1
+XMD2B ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD2
+XMD2C ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD2
+XMDS2 D2 EN S2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 $ matched to XMDS1
+* ESTIMATED WIRE LOADS (doc/floorplan.md)
+CSP SP VDDA 1f $ common source inside the PMOS pair, switch abutted
+CSN SN VSSA 1f $ common source inside the NMOS pair, switch abutted
+CS1 S1 VSSA 2f $ summing node inside its rows
+CS2 S2 VSSA 2f $ matched to CS1
+CF1 F1 VSSA 2f $ fold node inside its rows
+CF2 F2 VSSA 2f $ matched to CF1
+CG1 G1 VSSA 0.5f $ cascode node, abutted
+CG2 G2 VSSA 0.5f $ matched to CG1
+CD1 D1 VSSA 0.5f $ cascode node, abutted
+CD2 D2 VSSA 0.5f $ matched to CD1
+CTP TP VDDA 0.5f $ tail to switch, abutted (own estimate)
+CTN TN VSSA 0.5f $ tail to switch, abutted (own estimate)
 .ends

@@ -280,3 +280,46 @@ The kit's cell models, read without UNIT_DELAY, only draw a warning from Icarus 
 ### Planted fault: the swapped test pins do not reach the drawn core
 
 The patch of swapped_test_pins changes blocks/testmux.spice, and its build remakes the schematic netlists only. The whole circuit now simulates the drawn core's lumped netlist, which that build does not remake, so the fault would not reach the simulation even once function_tt is met. It stays pending with that reason.
+
+## Preamplifier revision 3
+
+The notes below were met while the first cut of revision 3's preamplifier and bias cell was built, on the schematic with
+the revision-2 latch and power control, unless a note says otherwise.
+
+### Fold and source nodes slower than their rule: the devices' own channel charge
+
+Sinks of W 0.42 L 5.2 and sources of W 1 L 4, sized for a 1 mV offset share at the revision-2 currents (sinks 5.8 uA,
+sources 2.7 uA a side), left F1 and F2 rising towards VDDA for about 10 ns after EN fell, and preamp_off read 8.3 % at
+tt (preamp_current, 2026-12-26): in triode a source's own channel charge sits on its drain, so tau = C x Vov / (2 I)
+becomes about L^2 / (2 mu Vov), 2 ns for a PMOS of L = 4 whatever its width. One PMOS cascode unit in place of two
+made it 9.3 %. Since the offset share at a given current sets L, not the area, every current was raised about 2.4
+times (tails 6 to 7 uA, sources 6.4 uA, sinks 15 uA a side) and L cut to 3.1 (NMOS) and 2.4 um (PMOS), with each
+NMOS unit on a two-unit NB diode: preamp_off 3.3 % at tt, 4.1 % at ss_cold, 5.5 % at ss_hot. F1 and F2 still decay
+with tau 1.9 ns (transient study, tt, cm = 0.5), and SN carries 0.89 fF/uA against 0.6. Not fixed.
+
+### Summing nodes overshooting, or the cascodes pulling OP, at the EN edge
+
+The sinks hold S1 at VSSA while EN is low, so at the edge S1 must rise by its working level, about 0.3 V on some 30 fF.
+Whatever G1, F1 and D1 do not bring, the NMOS cascode takes from OP: with a latch-side switch as wide as the fold
+switch the common-mode charge taken from OP and ON before t50 was 4.3 to 5.3 fC (settling study, tt). A fold switch
+twice as wide and a narrow latch-side switch (W 0.42 L 0.3) cut it to 1.2 to 1.9 fC, but G1 and F1 then overshoot S1
+to 0.55 V and delay t50 to 3.8 ns at cm = 0; one PMOS cascode unit instead gave t50 2.3 ns and 5.4 to 7.7 fC. The
+fold side's charge and S1's have to be sized together; in the first cut they give 0.21 to 1.00 fC and t50 0.67 to
+1.16 ns (settling bench, tt).
+
+### Latch-side switch on the cascode's source side: memory of the last decision
+
+With the switch between the NMOS cascode's source D1 and S1, no node discharged while EN is low meets OP at the edge
+(0.21 to 1.00 fC before t50, settling bench, tt), but the decided latch node pulls its own D to VSSD through the
+cascode until the clock falls, and D then rises into the cascode's cut-off for only the clock-low half, while the
+other side's D has risen since the split. The two sides start the next decision apart, and the memory row read
+-0.77 mV at tt, cm = 0.5 (delay bench, limit 0.1 mV, with NC 70 mV below its present level). With the switch back on the drain side, as in revision 2, memory
+read -0.005 mV but the common-mode charge was 30 to 33 fC (settling bench, tt). The source-side switch stays, and the
+memory row is open: D needs a level while EN is low that does not depend on the decision, without a path from OP.
+
+### Early EN fall at ss_hot
+
+With 9 to 10 uA of fixed pull on each latch node at balance (sinks less sources), the revision-2 latch's split
+detectors fired on the common-mode fall before OP and ON had split at ss_hot: EN fell up to 0.58 ns before the split
+in three of twelve cycles (preamp_current, ss_hot). Not fixed: the fixed pull has to shrink (N14), and the self-timed
+latch of revision 3 reads the common-mode fall on purpose.
