@@ -14,10 +14,10 @@ T {minimum width keeps the pin} 560 150 0 0 0.3 0.3 {}
 T {under 5 fF; L=0.25 because a} 560 170 0 0 0.3 0.3 {}
 T {0.15 um PMOS leaks 50 nA/um at} 560 190 0 0 0.3 0.3 {}
 T {ff_hot} 560 210 0 0 0.3 0.3 {}
-T {drives the NAND3 and the latch's} 560 330 0 0 0.3 0.3 {}
-T {delay line} 560 350 0 0 0.3 0.3 {}
-T {drives the NAND3 and the latch's} 560 510 0 0 0.3 0.3 {}
-T {delay line} 560 530 0 0 0.3 0.3 {}
+T {drives the NAND3, the latch's} 560 330 0 0 0.3 0.3 {}
+T {reset and its trigger phase} 560 350 0 0 0.3 0.3 {}
+T {drives the NAND3, the latch's} 560 510 0 0 0.3 0.3 {}
+T {reset and its trigger phase} 560 530 0 0 0.3 0.3 {}
 T {NAND3} 950 -125 0 0 0.4 0.4 {layer=4}
 T {three in series, three times} 1190 -30 0 0 0.3 0.3 {}
 T {minimum} 1190 -10 0 0 0.3 0.3 {}
@@ -34,6 +34,11 @@ T {drives about 10 fF of switch} 1800 -30 0 0 0.3 0.3 {}
 T {gates} 1800 -10 0 0 0.3 0.3 {}
 T {drives about 10 fF of switch} 1800 150 0 0 0.3 0.3 {}
 T {gates} 1800 170 0 0 0.3 0.3 {}
+T {ESTIMATED WIRE LOADS} 2120 -125 0 0 0.4 0.4 {layer=4}
+T {first to second clock inverter,} 2360 -30 0 0 0.3 0.3 {}
+T {8 um} 2360 -10 0 0 0.3 0.3 {}
+T {NAND3 stack, abutted} 2360 150 0 0 0.3 0.3 {}
+T {NAND3 stack, abutted} 2360 330 0 0 0.3 0.3 {}
 N 400 -30 400 -70 {lab=CLKB}
 N 360 0 320 0 {lab=CLK}
 N 400 30 400 70 {lab=VSSD}
@@ -82,6 +87,12 @@ N 1640 210 1640 250 {lab=EN}
 N 1600 180 1560 180 {lab=ENB}
 N 1640 150 1640 110 {lab=VDDD}
 N 1640 180 1700 180 {lab=VDDD}
+N 2180 -30 2180 -70 {lab=CLKB}
+N 2180 30 2180 70 {lab=VSSD}
+N 2180 150 2180 110 {lab=AX1}
+N 2180 210 2180 250 {lab=VSSD}
+N 2180 330 2180 290 {lab=AX2}
+N 2180 390 2180 430 {lab=VSSD}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDDD}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSSD}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=CLK}
@@ -234,3 +245,12 @@ C {devices/lab_pin.sym} 1640 250 0 1 {name=l45 lab=EN}
 C {devices/lab_pin.sym} 1560 180 0 0 {name=l46 lab=ENB}
 C {devices/lab_pin.sym} 1640 110 0 1 {name=l47 lab=VDDD}
 C {devices/lab_pin.sym} 1700 180 0 1 {name=l48 lab=VDDD}
+C {devices/capa.sym} 2180 0 0 0 {name=CCLKB value=1f m=1}
+C {devices/lab_pin.sym} 2180 -70 0 1 {name=l49 lab=CLKB}
+C {devices/lab_pin.sym} 2180 70 0 1 {name=l50 lab=VSSD}
+C {devices/capa.sym} 2180 180 0 0 {name=CAX1 value=0.5f m=1}
+C {devices/lab_pin.sym} 2180 110 0 1 {name=l51 lab=AX1}
+C {devices/lab_pin.sym} 2180 250 0 1 {name=l52 lab=VSSD}
+C {devices/capa.sym} 2180 360 0 0 {name=CAX2 value=0.5f m=1}
+C {devices/lab_pin.sym} 2180 290 0 1 {name=l53 lab=AX2}
+C {devices/lab_pin.sym} 2180 430 0 1 {name=l54 lab=VSSD}
