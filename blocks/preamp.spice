@@ -125,6 +125,10 @@ XMD2A ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ matched to XMD1
 XMD2B ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD2
 XMD2C ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD2
 XMDS2 D2 EN S2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 $ matched to XMDS1
+* D-NODE EQUALISER
+XMQ1 D1 OP QX1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ with XMQS and XMQ2 ties D1 to D2 only while EN is low and both latch nodes are high (reset): the decided side's D, pulled down through its cascode, and the other start the next decision level; no path from OP to ON while the latch holds a decision
+XMQS QX1 ENB QX2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ open in evaluation, so D1 and D2 carry the signal apart
+XMQ2 D2 ON QX2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ matched to XMQ1
 * ESTIMATED WIRE LOADS (doc/floorplan.md)
 CSP SP VDDA 1f $ common source inside the PMOS pair, switch abutted
 CSN SN VSSA 1f $ common source inside the NMOS pair, switch abutted
@@ -138,4 +142,6 @@ CD1 D1 VSSA 0.5f $ cascode node, abutted
 CD2 D2 VSSA 0.5f $ matched to CD1
 CTP TP VDDA 0.5f $ tail to switch, abutted (own estimate)
 CTN TN VSSA 0.5f $ tail to switch, abutted (own estimate)
+CQX1 QX1 VSSA 0.5f $ equaliser stack, abutted (own estimate)
+CQX2 QX2 VSSA 0.5f $ matched to CQX1
 .ends
