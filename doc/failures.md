@@ -313,9 +313,16 @@ With the switch between the NMOS cascode's source D1 and S1, no node discharged 
 (0.21 to 1.00 fC before t50, settling bench, tt), but the decided latch node pulls its own D to VSSD through the
 cascode until the clock falls, and D then rises into the cascode's cut-off for only the clock-low half, while the
 other side's D has risen since the split. The two sides start the next decision apart, and the memory row read
--0.77 mV at tt, cm = 0.5 (delay bench, limit 0.1 mV, with NC 70 mV below its present level). With the switch back on the drain side, as in revision 2, memory
-read -0.005 mV but the common-mode charge was 30 to 33 fC (settling bench, tt). The source-side switch stays, and the
-memory row is open: D needs a level while EN is low that does not depend on the decision, without a path from OP.
+-0.77 mV at tt, cm = 0.5 (delay bench, limit 0.1 mV, with NC 70 mV below its present level). With the switch back on
+the drain side, as in revision 2, memory read -0.005 mV but the common-mode charge was 30 to 33 fC (settling bench,
+tt). With the revision-3 latch merged, memory still read -0.112 to -0.044 mV (delay bench, tt, 2026-12-26; three cm
+outside), and a transient study of the delay bench's conditions at vd = 0 showed D1 - D2 = -4.31 mV at the edge after
+a high decision and +4.31 mV after a low one, 0.75 mV apart on OP and ON at the trigger (tt, cm = 0).
+Fix: three minimum switches in series from D1 to D2, gated by OP, ENB and ON. They conduct only while EN is low and
+both latch nodes are high, that is in reset, so the two D nodes rise together into the cascodes' cut-off from the
+clock's fall; while the latch holds a decision one of them is off, so there is no path from ON to OP, and in
+evaluation the ENB switch keeps D1 and D2 apart. D1 - D2 at the edge became 0.000 mV, and memory -0.015 to -0.005 mV at
+tt, ss_cold, ss_hot and ff_hot (delay bench, 2026-12-26); the rest is the inputs' own settling, 6 uV at cm = 0.
 
 ### Early EN fall at ss_hot
 
