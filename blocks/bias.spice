@@ -15,13 +15,13 @@ XMNB0 IBIAS IBIAS NBS1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ two in s
 XMNB1 NBS1 IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ stack of XMNB0
 XMNR NB VDDA IBIAS VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 $ always on, keeps the sinks' kick off the pin
 * HOLD CAPACITORS, 10 UM X 10 UM UNITS OF ABOUT 0.83 PF
-XMCNB0 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ 4 units, about 3.3 pF on NB
+XMCNB0 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ 5 units, about 4.1 pF on NB: the sinks' and tail's switch-on step is the largest, 10.5 mV at ff_hot with 4
 XMCNB1 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNB0
 XMCNB2 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNB0
 XMCNB3 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNB0
-XMCNC0 VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ 3 units, about 2.5 pF on NC
+XMCNB4 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNB0
+XMCNC0 VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ 2 units, about 1.7 pF on NC, whose step is the smallest
 XMCNC1 VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNC0
-XMCNC2 VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNC0
 XMCPB0 VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 $ 3 units, about 2.5 pF on PB; lvt stays inverted at ss_cold
 XMCPB1 VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 $ unit of XMCPB0
 XMCPB2 VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 $ unit of XMCPB0

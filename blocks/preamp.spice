@@ -86,7 +86,7 @@ XMCS1 G1 EN S1 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 $ APC switch below t
 XMC2A G2 PC F2 VDDA sky130_fd_pr__pfet_01v8_lvt W=4.0 L=0.5 nf=1 $ matched to XMC1
 XMCS2 G2 EN S2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 $ matched to XMCS1
 * SINKS
-XMK1A S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ fifteen units, about 16.5 uA at tt, above source plus PMOS tail; 19.5 um2 puts their offset share near 1 mV a side at cm = 0, no larger, since their channel charge loads S1; L = 3.1 for S1's off-transition
+XMK1A S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ thirteen units, about 14.3 uA at tt; 16.9 um2 puts their offset share near 1 mV a side at cm = 0, no larger, since their channel charge loads S1; L = 3.1 for S1's off-transition
 XMK1B S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
 XMK1C S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
 XMK1D S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
@@ -99,8 +99,6 @@ XMK1J S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
 XMK1K S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
 XMK1L S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
 XMK1M S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
-XMK1N S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
-XMK1O S1 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK1
 XMK2A S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ matched to XMK1
 XMK2B S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
 XMK2C S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
@@ -114,8 +112,6 @@ XMK2J S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
 XMK2K S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
 XMK2L S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
 XMK2M S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
-XMK2N S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
-XMK2O S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
 * NMOS CASCODES AND LATCH-SIDE SWITCHES
 XMD1A OP NC D1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ lvt, three units sized to its 7 to 10 uA, W/L 12 near weak inversion for gm with 3 um2 on D1
 XMD1B OP NC D1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD1
