@@ -3,12 +3,14 @@
 * revision 2, their stacks retuned for the W 1.2 L 2.4 source unit (1.6 uA at tt). NC from its own branch: a copy of
 * the PB branch's current (about 11 nA at tt) into a long NMOS diode stack at a higher current density than the NB
 * diode, so NC sits above NB by more than the sinks' Vov and moves with it.
-* Operating point (held-preamp deck, tt): NB 0.82 V, NC 1.00 V, PB 0.52 V, PC 0.89 V; the sinks sit 72 mV over Vdsat
-* there, short of the 100 mV asked; other corners not run.
-* Hold capacitors 10 pF in all (NB 3.3, NC 2.5, PB 2.5, PC 1.7 pF), each in 10 um x 10 um units; bias-line steps at
-* switch-on 9.3 mV (NB), 6.6 (PB), 3.3 (NC), 5.9 (PC) (delay bench, tt, cm = 0.5, 2026-12-26, with NC 70 mV lower).
-* Standing VDDA current 31 nA (preamp_current bench, ss_cold, 2026-12-26). Every unit size ran through an operating
-* point in both of the kit's ngspice libraries at the four corners.
+* Operating point (held-preamp deck, tt, first cut): NB 0.82 V, NC 1.00 V, PB 0.52 V, PC 0.89 V. Sink margin over
+* Vdsat with thirteen sink units 137 / 73 / 44 mV at cm 0 / 0.5 / 1 (delay bench, tt, 2026-12-26), short of the 100 mV
+* asked above cm = 0.5; 11 to 88 mV at ff_hot and 30 to 104 mV at ss_cold with fifteen units.
+* Hold capacitors 10 pF in all (NB 4.1, NC 1.7, PB 2.5, PC 1.7 pF), each in 10 um x 10 um units; bias-line steps at
+* switch-on 7.0 to 7.2 mV (NB), 6.5 to 6.7 (PB), 1.9 to 3.4 (NC), 5.5 to 5.9 (PC) (delay bench, tt, cm 0, 0.5, 1,
+* 2026-12-26). With 3.3 pF on NB and 2.5 on NC, NB stepped 10.2 to 10.5 mV at ff_hot (delay bench, 2026-12-26); ff_hot
+* not run again with the final split. Standing VDDA current 31 nA (preamp_current bench, ss_cold, 2026-12-26, first
+* cut). Every unit size ran through an operating point in both of the kit's ngspice libraries at the four corners.
 .subckt bias VDDA VSSA IBIAS NB PB NC PC
 * IBIAS DIODE
 XMNB0 IBIAS IBIAS NBS1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ two in series as the NB diode: each single unit on NB then carries about twice IBIAS

@@ -1,21 +1,43 @@
-* Revision 3 preamplifier, a first cut on the schematic. Figures name their run; all are from the schematic with the
-* estimated wire loads below, and with the revision-2 latch and power control.
+* Revision 3 preamplifier on the schematic. Figures name their run (bench, corner, date); all are from the schematic
+* with the estimated wire loads below and the revision-3 latch and power control, unless a line says otherwise.
 *
-* CURRENTS (operating point, tt): tails 6.5 uA (NMOS) and 7.9 uA (PMOS), sources 9 uA a side, sinks about 16.5 uA a side.
-* The NMOS units (sinks, NMOS tail) are single W 0.42 L 3.1 units of the bias cell's two-unit NB diode, so each
-* carries about twice IBIAS. A node pulled to its rail through a device in triode decays with
+* CURRENTS (operating point, tt): tails 6.5 uA (NMOS) and 7.9 uA (PMOS), sources 9 uA a side, sinks about 14.3 uA a
+* side (thirteen units). The NMOS units (sinks, NMOS tail) are single W 0.42 L 3.1 units of the bias cell's two-unit NB
+* diode, so each carries about twice IBIAS. A node pulled to its rail through a device in triode decays with
 * tau = C x Vov / (2 I), and when the device's own channel charge dominates C this is about L^2 / (2 mu Vov): L = 3.1
 * for the NMOS and 2.4 for the PMOS keep it near 0.8 ns, and the currents are set high enough that these L still
-* hold each offset share near 1 mV a side (sinks: sigma Vth 0.75 mV x gm 0.12 mS over the PMOS pair's 0.09 mS at cm = 0;
-* sources: 1.55 mV x 0.06 mS over the NMOS pair's 0.1 mS at cm = 1; estimates from the kit's mismatch coefficients).
+* hold each offset share near 1 mV a side (sinks: about 0.93 mV at cm = 0 with thirteen units, sources: 1.55 mV x
+* 0.06 mS over the NMOS pair's 0.1 mS at cm = 1; estimates from the kit's mismatch coefficients, not simulated).
+* Fixed pull on each latch node at balance (sinks less what the fold and the pairs bring): about 1.4 uA at cm = 0,
+* 4.6 uA at cm = 0.5, 8.5 uA at cm = 1, from the operating currents above.
 *
-* SETTLING (settling bench, tt, 2026-12-26): differential current t50 1.05 / 0.85 / 0.61 ns and t90 1.22 / 1.08 /
-* 0.73 ns after the EN edge at cm 0 / 0.5 / 1; common-mode charge taken from OP and ON before t50 2.39 / 2.04 /
-* 1.19 fC, against about 1.25 fC (10 % of 0.5 V on 25 fF). With NC 70 mV lower: 1.00 / 0.75 / 0.21 fC, but the
-* sinks then sat only 17 mV over Vdsat. Other corners not run yet.
+* WHOLE CIRCUIT (2026-12-26):
+*   memory -0.015 to -0.005 mV and trip point within +-0.003 mV at all 11 cm at tt, ss_cold, ss_hot and ff_hot (delay
+*   bench, with fifteen sink units); with thirteen: the same at tt and ff_hot, cm 0, 0.5, 1 (delay bench, these three
+*   cm only)
+*   delay 8.36 ns worst at tt and 7.03 ns at ff_hot, cm 0 (thirteen units, cm 0, 0.5, 1); with fifteen units 6.59
+*   (tt), 8.69 (ss_cold), 8.23 (ss_hot), 5.54 ns (ff_hot), all 11 cm; G 27.3 / 17.8 / 12.4 at cm 0 / 0.5 / 1 (tt) and
+*   12.1 / 12.7 / 9.8 (ff_hot), thirteen units
+*   sink margin over Vdsat 137 / 73 / 44 mV at cm 0 / 0.5 / 1 (delay bench, tt, thirteen units): short of 100 mV above
+*   cm = 0.5; with fifteen units 30 to 104 mV at ss_cold and 11 to 88 mV at ff_hot, and the sources 49 mV into triode
+*   at ss_cold, cm 0 to 0.3
+*   preamp_off 4.46 % at tt, 5.34 % at ss_cold, 6.46 % at ss_hot, 4.77 % at ff_hot (preamp_current; limit 1 %,
+*   missed); EN falls after the split in every cycle at tt (0.38 ns or more), ss_cold (0.62) and ff_hot (0.27), and
+*   at ss_hot in 10 of 12 (0.20 and 0.27 ns before it at cm = 1, +1 mV and -1 mV)
+*   power 7.51 uW at tt, VDDA 2.53 uW, VDDD 4.08 uW, bias 0.90 uW (power bench)
+*   kickback 3.50 mV at tt, 4.14 mV at ff_hot, worst of 8 vcm (kickback bench)
+*   bias-line steps at switch-on 7.9 mV at most at ff_hot and 7.2 mV at tt (delay bench, cm 0, 0.5, 1)
+*
+* SETTLING (settling bench, tt, 2026-12-26): differential current t50 1.66 / 1.09 / 0.82 ns and t90 1.86 / 1.25 /
+* 0.92 ns after the EN edge at cm 0 / 0.5 / 1; common-mode charge taken from OP and ON before t50 0.77 / 0.49 / 0.15 fC,
+* against about 1.25 fC (10 % of 0.5 V on 25 fF). With fifteen sink units t50 was 1.05 / 0.85 / 0.61 ns and the charge
+* 2.39 / 2.04 / 1.19 fC: the smaller fixed pull takes less before t50 and reaches t50 later at cm = 0. Other
+* corners not run.
 *
 * OFF-TRANSITION OF EACH NODE (transient study of one +1 mV decision on the preamp_current bench's conditions, tt,
-* cm = 0.5, 2026-12-26, with NC 70 mV below the bias cell's present level; split at 3.39 ns, EN falls 0.37 ns later; tau fitted from split + 2 to split + 4.5 ns):
+* cm = 0.5, 2026-12-26, on the first cut: fifteen sink units, revision-2 latch, NC 70 mV below the bias cell's present
+* level; not run again on the final devices; split at 3.39 ns, EN falls 0.37 ns later; tau fitted from split + 2 to
+* split + 4.5 ns):
 *   SP   class 3, decays through the PMOS pair into cut-off, fed into VSSA: about 20 fF (from its decay rate and the
 *        pair's current at split + 4.5 ns) over 36.8 uA of VSSA evaluation current, 0.54 fF/uA (target 0.6)
 *   SN   class 3, decays through the NMOS pair into cut-off, fed from VDDA: about 24 fF over 26.8 uA of VDDA
@@ -26,17 +48,17 @@
 *   F1, F2  class 2, sources in triode to VDDA, tau 1.9 ns (target 0.8: missed; their channel charge and the PMOS
 *        cascodes' set C, and these nodes carry most of the VDDA tail)
 *   G1, G2  class 2 with F1, F2 through the PMOS cascodes in triode, tau 1.7 to 1.8 ns (missed with F1, F2)
-*   D1, D2  isolated from VDDA and VSSA once EN is low; the decided latch node pulls its own D to VSSD through the
-*        cascode, the other D rises into the cascode's cut-off from OP or ON, that is from VDDD
-* VDDA current 5 ns after the split 0.94 uA, VSSA (IBIAS excluded) 0.86 uA in this study. preamp_off (preamp_current,
-* 2026-12-26): 3.44 % at tt, 3.33 % at ff_hot, 5.50 % at ss_hot; 4.06 % at ss_cold with NC 70 mV lower.
+*   D1, D2  isolated from VDDA and VSSA once EN is low; the decided latch node pulls its own D towards VSSD through the
+*        cascode, and once both latch nodes are reset the equaliser ties D1 to D2, which rise together into the
+*        cascodes' cut-off from OP and ON, that is from VDDD
+*   QX1, QX2  the equaliser's inner nodes, with D1 and D2 in reset, isolated in evaluation
 *
 * COMMON SOURCES (N15), capacitance with the pair in subthreshold over the evaluation current of the supply that
-* feeds it: SP 0.54 fF/uA, SN 0.89 fF/uA (target 0.6), from the study above.
+* feeds it: SP 0.54 fF/uA, SN 0.89 fF/uA (target 0.6), from the first-cut study above.
 *
 * LATCH-SIDE SWITCH: on the cascode's source side, so that no node discharged while EN is low meets OP or ON; the
 * fold switch is wider than the latch-side one, so that G1 and F1, parked at VDDA, lift S1 before the cascode pulls
-* OP. The memory of the last decision is not met this way with the revision-2 latch (doc/failures.md).
+* OP. The D-node equaliser makes the two D nodes start each decision level (memory above).
 .subckt preamp VDDA VSSA INP INN NB PB NC PC EN ENB OP ON
 * PMOS PAIR
 XMP1A S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ as revision 2: lvt keeps the pair on down to cm = 0 at ss_cold; four 3.9 um2 units, set by the kick at the pins

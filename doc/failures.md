@@ -328,5 +328,22 @@ tt, ss_cold, ss_hot and ff_hot (delay bench, 2026-12-26); the rest is the inputs
 
 With 9 to 10 uA of fixed pull on each latch node at balance (sinks less sources), the revision-2 latch's split
 detectors fired on the common-mode fall before OP and ON had split at ss_hot: EN fell up to 0.58 ns before the split
-in three of twelve cycles (preamp_current, ss_hot). Not fixed: the fixed pull has to shrink (N14), and the self-timed
-latch of revision 3 reads the common-mode fall on purpose.
+in three of twelve cycles (preamp_current, ss_hot). With the revision-3 latch and the D-node equaliser it fell up to
+0.72 ns early in four of twelve, at cm = 0.5 and 1 on the +-1 mV decisions (preamp_current, ss_hot, 2026-12-26): the
+common mode keeps falling through the detectors' trip while a small difference regenerates, at the rate the fixed
+pull and the pairs set. Attempts (preamp_current, ss_hot, 2026-12-26):
+- thirteen sink units a side in place of fifteen (fixed pull at cm = 1 from about 10.7 to 8.5 uA, at cm = 0.5 from
+  6.8 to 4.6 uA): cm = 0.5 now 0.25 ns after the split, cm = 1 still 0.20 and 0.27 ns before it; preamp_off 5.98 to
+  6.46 %; kept (every EN fall after the split at tt, ss_cold and ff_hot, by 0.38, 0.62 and 0.27 ns or more, preamp_current;
+  the settling bench's t50 at cm = 0 rose from 1.05 to 1.66 ns, tt).
+- the PMOS tail steered into S1 and S2 through two lvt PMOS (W 1, L 1) gated by NC once the inputs rise above it
+  (N14): cm = 1 0.13 and 0.18 ns before the split, preamp_off 7.26 %; at ss_hot NC plus an lvt threshold leaves the
+  PMOS tail too little headroom for it to carry much. Taken out.
+Open: at cm = 1 only the NMOS tail's half carries gm against about 8.5 uA of fixed pull; steering the idle tail needs
+a gate voltage that leaves that tail headroom at ss_hot, or the detectors' trip further below the trigger's fall.
+
+### preamp_off with the final devices
+
+Not worked on this round beyond measuring it: 4.46 % at tt, 5.34 % at ss_cold, 6.46 % at ss_hot, 4.77 % at ff_hot
+(preamp_current, 2026-12-26, thirteen sink units), VDDA the larger share in every cycle at tt; F1, F2 (tau 1.9 ns in the first cut's study) and SN (0.89 fF/uA) remain the causes named
+above. No attempt aimed at it was made or recorded this round.
