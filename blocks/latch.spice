@@ -1,7 +1,9 @@
 * The cross-coupled NMOS reach VSSD only through the foot XMNF, whose gate is the trigger node TRG. TRG is held at VSSD
-* while CLKI is low and charged from VDDD through two lvt PMOS, one on OP and one on ON, once the common mode of OP and ON
-* has fallen by about an lvt threshold, so that the preamplifier's current integrates on OP and ON until then. The split
-* detectors are equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.
+* while CLK is low and charged from VDDD through two lvt PMOS, one on OP and one on ON, once the common mode of OP and ON
+* has fallen by about an lvt threshold, so that the preamplifier's current integrates on OP and ON until then. The reset
+* is released through one long-L stage after EN, because the preamplifier's cascodes and summing nodes draw their charge
+* from OP and ON when EN rises and would spend the trigger's fall before the pairs conduct. The split detectors are
+* equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.
 .subckt latch VDDD VSSD CLKI OP ON LP LN
 * TRIGGER PHASE
 XMIN CLKN CLKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ the trigger's phase, CLKI inverted; minimum size for its switched charge

@@ -240,8 +240,10 @@ rerun on the drawn core unless the row says so. Handover figures come from
        working level.
      - delay bench (common-mode fall at the trigger and G at each cm); offset
        and function rows
-     - Open. Revision 3 is not built; the present latch opens its foot on a
-       fixed delay.
+     - Open. The latch's foot opens on the trigger; with the revision-2
+       preamplifier the signal-free fraction is 0.08 to 1.2 over the corners
+       and cm (delay bench, schematic, 2026-12-26), and the reset is held
+       through the cascodes' inrush by one long-L stage.
    * - N13
      - Fold and summing nodes pulled to their rails through current sources
        decay with C x Vov / (2 I), not as a switch.
@@ -255,7 +257,9 @@ rerun on the drawn core unless the row says so. Handover figures come from
      - serious
      - Revision 3: G written per cm, latch and trigger sized for the worst G.
      - delay bench (G at 11 cm); offset row at cm 0 and 1
-     - Open. Revision 3 is not built.
+     - Open. G at the trigger is 0.87 to 11 at tt, ss_hot and ff_hot over
+       11 cm (delay bench, schematic, 2026-12-26), lowest at mid-rail, where
+       the revision-2 preamplifier's differential current builds slowest.
    * - N15
      - The common sources' capacitance rule against the power budget.
      - serious
@@ -269,4 +273,6 @@ rerun on the drawn core unless the row says so. Handover figures come from
      - serious
      - N7 extended to lvt devices: L >= 2 um or an off device in series.
      - idle row at ff_hot
-     - Open. Revision 3 is not built; the present core has no trigger device.
+     - Met on the schematic. The trigger's lvt PMOS stand under a pfet_01v8
+       that is off while CLK is low; 18.2 nA at ff_hot (idle bench, schematic,
+       2026-12-26).

@@ -5,10 +5,12 @@ K {}
 V {}
 S {}
 E {}
-T {The cross-coupled NMOS reach VSSD only through the foot XMNF, whose gate is the trigger node TRG. TRG is held at VSSD} 0 -325 0 0 0.5 0.5 {}
-T {while CLKI is low and charged from VDDD through two lvt PMOS, one on OP and one on ON, once the common mode of OP and ON} 0 -295 0 0 0.5 0.5 {}
-T {has fallen by about an lvt threshold, so that the preamplifier's current integrates on OP and ON until then. The split} 0 -265 0 0 0.5 0.5 {}
-T {detectors are equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.} 0 -235 0 0 0.5 0.5 {}
+T {The cross-coupled NMOS reach VSSD only through the foot XMNF, whose gate is the trigger node TRG. TRG is held at VSSD} 0 -385 0 0 0.5 0.5 {}
+T {while CLK is low and charged from VDDD through two lvt PMOS, one on OP and one on ON, once the common mode of OP and ON} 0 -355 0 0 0.5 0.5 {}
+T {has fallen by about an lvt threshold, so that the preamplifier's current integrates on OP and ON until then. The reset} 0 -325 0 0 0.5 0.5 {}
+T {is released through one long-L stage after EN, because the preamplifier's cascodes and summing nodes draw their charge} 0 -295 0 0 0.5 0.5 {}
+T {from OP and ON when EN rises and would spend the trigger's fall before the pairs conduct. The split detectors are} 0 -265 0 0 0.5 0.5 {}
+T {equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/latch.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/latch.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
 T {TRIGGER PHASE} 320 -125 0 0 0.4 0.4 {layer=4}

@@ -61,7 +61,7 @@ The delay across common mode lies between 6.46 ns (ff_hot) and 13.97 ns (ss_cold
 
 ## One cycle
 
-CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from a similar state. The latch stays in reset for 1.1 ns (ff_hot) to 2.3 ns (ss_hot) after EN while the summing nodes settle. The folded currents then pull OP and ON down together while their difference grows, the cross-coupled PMOS regenerate, and the latch's NMOS foot opens on the split or on a delayed phase after the reset release, whichever comes first. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
+CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and joining the folded cascodes to the summing nodes and the latch nodes. The sources and sinks are never switched. While EN is low they hold the fold nodes at VDDA and the summing nodes at VSSA, so every cycle starts from a similar state. The latch's reset is released through one long-L stage after EN, once the cascodes and summing nodes have taken their charge from OP and ON. The folded currents then pull OP and ON down together while their difference grows. Once their common mode has fallen by about an lvt threshold, two lvt PMOS on OP and ON charge the trigger node, which opens the latch's NMOS foot, and the latch regenerates. The trigger's devices have the type and length of the cross-coupled PMOS, so its fall follows their threshold over the corners. The first node to fall below its detector's threshold sets LP or LN low, which ends EN and sets the SR latch. When CLK falls, the reset returns and Q holds.
 
 ## Bias
 

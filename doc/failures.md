@@ -280,3 +280,23 @@ The kit's cell models, read without UNIT_DELAY, only draw a warning from Icarus 
 ### Planted fault: the swapped test pins do not reach the drawn core
 
 The patch of swapped_test_pins changes blocks/testmux.spice, and its build remakes the schematic netlists only. The whole circuit now simulates the drawn core's lumped netlist, which that build does not remake, so the fault would not reach the simulation even once function_tt is met. It stays pending with that reason.
+
+## Latch revision 3
+
+The latch's NMOS foot now opens on a common-mode trigger of OP and ON in place of the delay chains. The notes below were met while it was built against the revision-2 preamplifier, all on the schematic with the estimated wire loads; studies are single decisions at 1 mV either side of zero after a low history, on copies of the delay bench's deck.
+
+### Reset released with the clock: the inrush spent the trigger
+
+With the reset PMOS on CLKI, OP and ON fell from 1.8 V to 0.37 V within 0.2 ns of EN (study, tt, cm = 0.5): the cascode nodes D1 and D2, at VSSA while EN is low, and the summing nodes behind them take their charge from the latch nodes when the switches close. The trigger fired with no signal on OP and ON, both detectors fell, and every decision of the delay bench's search came out high. The reset is now released through one long-L stage (XMDP). At L = 0.8 um OP and ON still fell to 0.66 V, and at L = 1.2 um the trigger fired 1.2 ns after EN with a G of -0.04 at tt, cm = 0.5 and 0.79 at ss_cold, cm = 0. L = 2 um, 2.5 um and 3 um gave a G of 1.35, 4.7 and 8.1 at tt, cm = 0.5, and a split 11.4, 13.4 and 14.6 ns after the edge at ss_cold, cm = 0 (studies). L = 2.5 um is kept. The hold is a fixed delay that a preamplifier with no discharged node meeting OP or ON at the EN edge would not need.
+
+### Integration gain set by the latch PMOS
+
+After the reset release OP and ON fall to about an lvt threshold below VDDD and stay there while the cross-coupled PMOS carry the preamplifier's common current, and the trigger charges TRG from that plateau. At tt, cm = 0.5 the summing nodes carried 0.15 mV per mV of input 3.5 ns after EN, and OP and ON grew from 0.09 to 1.7 mV per mV over the next 1.75 ns with a time constant of about 0.6 ns, which is the PMOS pair regenerating rather than the preamplifier integrating (study, release stage at L = 2 um). The latch's own mismatch then decides: offset sigma at tt, cm = 0.5 was 16.4, 10.1 and 8.3 mV with the release stage at L = 2, 2.5 and 3 um (offset bench, 9 samples each). A trigger of W = 1 um in place of 0.42 um, with L = 3 um, fired no earlier (split 13.8 ns at ss_cold, cm = 0) and gave a G of 3.5 at tt, cm = 0.5 (study). The delay bench's G at ss_cold (27 to 92) counts that regeneration, which starts before the trigger there.
+
+### Signal-free fall against the common sources' drift
+
+The delay bench takes the pairs as conducting once the common source of each pair that carries at least a fifth of the other's current is within 20 mV of its level at the trigger. With the revision-2 preamplifier SP still drifts by about 40 mV through the integration (1.40 to 1.44 V at tt, cm = 0.5), so the fraction jumps from 0.08 to 0.93 between cm = 0.2 and 0.3 at tt as the PMOS pair starts to count, and at ff_hot it exceeds 1 where the inrush's dip before the reset release is deeper than the fall at the trigger. The figure holds the preamplifier to its settling (the architecture, P2) and is not met with the revision-2 preamplifier.
+
+### Bench: a comparison in `let` taken as a redirection
+
+In ngspice's control language `let w = (time > 400.5n) * ...` wrote a file named `400.5n)` and left the vector undefined, so the delay bench's measures found nothing. The comparisons are now written `gt`, `lt` and `ge`. The first transient stopped at 410 ns, before the trigger at ss_cold (9.7 ns after EN at cm = 0), and now runs to 420 ns.
