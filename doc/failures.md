@@ -346,7 +346,11 @@ a gate voltage that leaves that tail headroom at ss_hot, or the detectors' trip 
 
 Not worked on this round beyond measuring it: 4.46 % at tt, 5.34 % at ss_cold, 6.46 % at ss_hot, 4.77 % at ff_hot
 (preamp_current, 2026-12-26, thirteen sink units), VDDA the larger share in every cycle at tt; F1, F2 (tau 1.9 ns in the first cut's study) and SN (0.89 fF/uA) remain the causes named
-above. No attempt aimed at it was made or recorded this round.
+above. One attempt aimed at it (preamp_current, tt, 2026-12-26): sources and PMOS tail units of W 1.12 L 2.24 in place
+of W 1.2 L 2.4 (same W/L, so the same current on PB; the sources' offset share rises to about 1.0 mV a side, the most
+allowed), for F1's and F2's tau of about L^2 / (2 mu Vov): 4.34 % against 4.46 %, EN still 0.38 ns or more after the
+split. Too little for its offset cost, and not run at the other corners; taken out. Still missed, after one
+attempt this round; the next lever is F1's and F2's capacitance and SN's (0.89 fF/uA), not the sources' length.
 
 ## Latch revision 3
 
