@@ -13,9 +13,10 @@
 *
 * WHOLE CIRCUIT (2026-12-26):
 *   memory -0.015 to -0.005 mV and trip point within +-0.003 mV at all 11 cm at tt, ss_cold, ss_hot and ff_hot (delay
-*   bench, with fifteen sink units); with thirteen: the same at tt and ff_hot, cm 0, 0.5, 1 (delay bench, these three
-*   cm only)
-*   delay 8.36 ns worst at tt and 7.03 ns at ff_hot, cm 0 (thirteen units, cm 0, 0.5, 1); with fifteen units 6.59
+*   bench, with fifteen sink units); with thirteen: the same at tt, all 11 cm, and at ff_hot, cm 0, 0.5, 1 only
+*   (delay bench); ss_cold and ss_hot not run again with thirteen
+*   delay 8.36 ns worst at tt (all 11 cm) and 7.03 ns at ff_hot (cm 0, 0.5, 1), both at cm 0, thirteen units; G 12.3
+*   to 27.4 at tt over the 11 cm, and the delay bench's signal-free fraction up to 0.33 at cm 0.6; with fifteen units 6.59
 *   (tt), 8.69 (ss_cold), 8.23 (ss_hot), 5.54 ns (ff_hot), all 11 cm; G 27.3 / 17.8 / 12.4 at cm 0 / 0.5 / 1 (tt) and
 *   12.1 / 12.7 / 9.8 (ff_hot), thirteen units
 *   sink margin over Vdsat 137 / 73 / 44 mV at cm 0 / 0.5 / 1 (delay bench, tt, thirteen units): short of 100 mV above
