@@ -280,3 +280,94 @@ The kit's cell models, read without UNIT_DELAY, only draw a warning from Icarus 
 ### Planted fault: the swapped test pins do not reach the drawn core
 
 The patch of swapped_test_pins changes blocks/testmux.spice, and its build remakes the schematic netlists only. The whole circuit now simulates the drawn core's lumped netlist, which that build does not remake, so the fault would not reach the simulation even once function_tt is met. It stays pending with that reason.
+
+## Preamplifier revision 3
+
+The notes below were met while the first cut of revision 3's preamplifier and bias cell was built, on the schematic with
+the revision-2 latch and power control, unless a note says otherwise.
+
+### Fold and source nodes slower than their rule: the devices' own channel charge
+
+Sinks of W 0.42 L 5.2 and sources of W 1 L 4, sized for a 1 mV offset share at the revision-2 currents (sinks 5.8 uA,
+sources 2.7 uA a side), left F1 and F2 rising towards VDDA for about 10 ns after EN fell, and preamp_off read 8.3 % at
+tt (preamp_current, 2026-12-26): in triode a source's own channel charge sits on its drain, so tau = C x Vov / (2 I)
+becomes about L^2 / (2 mu Vov), 2 ns for a PMOS of L = 4 whatever its width. One PMOS cascode unit in place of two
+made it 9.3 %. Since the offset share at a given current sets L, not the area, every current was raised about 2.4
+times (tails 6 to 7 uA, sources 6.4 uA, sinks 15 uA a side) and L cut to 3.1 (NMOS) and 2.4 um (PMOS), with each
+NMOS unit on a two-unit NB diode: preamp_off 3.3 % at tt, 4.1 % at ss_cold, 5.5 % at ss_hot. F1 and F2 still decay
+with tau 1.9 ns (transient study, tt, cm = 0.5), and SN carries 0.89 fF/uA against 0.6. Not fixed.
+
+### Summing nodes overshooting, or the cascodes pulling OP, at the EN edge
+
+The sinks hold S1 at VSSA while EN is low, so at the edge S1 must rise by its working level, about 0.3 V on some 30 fF.
+Whatever G1, F1 and D1 do not bring, the NMOS cascode takes from OP: with a latch-side switch as wide as the fold
+switch the common-mode charge taken from OP and ON before t50 was 4.3 to 5.3 fC (settling study, tt). A fold switch
+twice as wide and a narrow latch-side switch (W 0.42 L 0.3) cut it to 1.2 to 1.9 fC, but G1 and F1 then overshoot S1
+to 0.55 V and delay t50 to 3.8 ns at cm = 0; one PMOS cascode unit instead gave t50 2.3 ns and 5.4 to 7.7 fC. The
+fold side's charge and S1's have to be sized together; in the first cut they give 0.21 to 1.00 fC and t50 0.67 to
+1.16 ns (settling bench, tt).
+
+### Latch-side switch on the cascode's source side: memory of the last decision
+
+With the switch between the NMOS cascode's source D1 and S1, no node discharged while EN is low meets OP at the edge
+(0.21 to 1.00 fC before t50, settling bench, tt), but the decided latch node pulls its own D to VSSD through the
+cascode until the clock falls, and D then rises into the cascode's cut-off for only the clock-low half, while the
+other side's D has risen since the split. The two sides start the next decision apart, and the memory row read
+-0.77 mV at tt, cm = 0.5 (delay bench, limit 0.1 mV, with NC 70 mV below its present level). With the switch back on
+the drain side, as in revision 2, memory read -0.005 mV but the common-mode charge was 30 to 33 fC (settling bench,
+tt). With the revision-3 latch merged, memory still read -0.112 to -0.044 mV (delay bench, tt, 2026-12-26; three cm
+outside), and a transient study of the delay bench's conditions at vd = 0 showed D1 - D2 = -4.31 mV at the edge after
+a high decision and +4.31 mV after a low one, 0.75 mV apart on OP and ON at the trigger (tt, cm = 0).
+Fix: three minimum switches in series from D1 to D2, gated by OP, ENB and ON. They conduct only while EN is low and
+both latch nodes are high, that is in reset, so the two D nodes rise together into the cascodes' cut-off from the
+clock's fall; while the latch holds a decision one of them is off, so there is no path from ON to OP, and in
+evaluation the ENB switch keeps D1 and D2 apart. D1 - D2 at the edge became 0.000 mV, and memory -0.015 to -0.005 mV at
+tt, ss_cold, ss_hot and ff_hot (delay bench, 2026-12-26); the rest is the inputs' own settling, 6 uV at cm = 0.
+
+### Early EN fall at ss_hot
+
+With 9 to 10 uA of fixed pull on each latch node at balance (sinks less sources), the revision-2 latch's split
+detectors fired on the common-mode fall before OP and ON had split at ss_hot: EN fell up to 0.58 ns before the split
+in three of twelve cycles (preamp_current, ss_hot). With the revision-3 latch and the D-node equaliser it fell up to
+0.72 ns early in four of twelve, at cm = 0.5 and 1 on the +-1 mV decisions (preamp_current, ss_hot, 2026-12-26): the
+common mode keeps falling through the detectors' trip while a small difference regenerates, at the rate the fixed
+pull and the pairs set. Attempts (preamp_current, ss_hot, 2026-12-26):
+- thirteen sink units a side in place of fifteen (fixed pull at cm = 1 from about 10.7 to 8.5 uA, at cm = 0.5 from
+  6.8 to 4.6 uA): cm = 0.5 now 0.25 ns after the split, cm = 1 still 0.20 and 0.27 ns before it; preamp_off 5.98 to
+  6.46 %; kept (every EN fall after the split at tt, ss_cold and ff_hot, by 0.38, 0.62 and 0.27 ns or more, preamp_current;
+  the settling bench's t50 at cm = 0 rose from 1.05 to 1.66 ns, tt).
+- the PMOS tail steered into S1 and S2 through two lvt PMOS (W 1, L 1) gated by NC once the inputs rise above it
+  (N14): cm = 1 0.13 and 0.18 ns before the split, preamp_off 7.26 %; at ss_hot NC plus an lvt threshold leaves the
+  PMOS tail too little headroom for it to carry much. Taken out.
+Open: at cm = 1 only the NMOS tail's half carries gm against about 8.5 uA of fixed pull; steering the idle tail needs
+a gate voltage that leaves that tail headroom at ss_hot, or the detectors' trip further below the trigger's fall.
+
+### preamp_off with the final devices
+
+Not worked on this round beyond measuring it: 4.46 % at tt, 5.34 % at ss_cold, 6.46 % at ss_hot, 4.77 % at ff_hot
+(preamp_current, 2026-12-26, thirteen sink units), VDDA the larger share in every cycle at tt; F1, F2 (tau 1.9 ns in the first cut's study) and SN (0.89 fF/uA) remain the causes named
+above. One attempt aimed at it (preamp_current, tt, 2026-12-26): sources and PMOS tail units of W 1.12 L 2.24 in place
+of W 1.2 L 2.4 (same W/L, so the same current on PB; the sources' offset share rises to about 1.0 mV a side, the most
+allowed), for F1's and F2's tau of about L^2 / (2 mu Vov): 4.34 % against 4.46 %, EN still 0.38 ns or more after the
+split. Too little for its offset cost, and not run at the other corners; taken out. Still missed, after one
+attempt this round; the next lever is F1's and F2's capacitance and SN's (0.89 fF/uA), not the sources' length.
+
+## Latch revision 3
+
+The latch's NMOS foot now opens on a common-mode trigger of OP and ON in place of the delay chains. The notes below were met while it was built against the revision-2 preamplifier, all on the schematic with the estimated wire loads; studies are single decisions at 1 mV either side of zero after a low history, on copies of the delay bench's deck.
+
+### Reset released with the clock: the inrush spent the trigger
+
+With the reset PMOS on CLKI, OP and ON fell from 1.8 V to 0.37 V within 0.2 ns of EN (study, tt, cm = 0.5): the cascode nodes D1 and D2, at VSSA while EN is low, and the summing nodes behind them take their charge from the latch nodes when the switches close. The trigger fired with no signal on OP and ON, both detectors fell, and every decision of the delay bench's search came out high. The reset is now released through one long-L stage (XMDP). At L = 0.8 um OP and ON still fell to 0.66 V, and at L = 1.2 um the trigger fired 1.2 ns after EN with a G of -0.04 at tt, cm = 0.5 and 0.79 at ss_cold, cm = 0. L = 2 um, 2.5 um and 3 um gave a G of 1.35, 4.7 and 8.1 at tt, cm = 0.5, and a split 11.4, 13.4 and 14.6 ns after the edge at ss_cold, cm = 0 (studies). L = 2.5 um is kept. The hold is a fixed delay that a preamplifier with no discharged node meeting OP or ON at the EN edge would not need.
+
+### Integration gain set by the latch PMOS
+
+After the reset release OP and ON fall to about an lvt threshold below VDDD and stay there while the cross-coupled PMOS carry the preamplifier's common current, and the trigger charges TRG from that plateau. At tt, cm = 0.5 the summing nodes carried 0.15 mV per mV of input 3.5 ns after EN, and OP and ON grew from 0.09 to 1.7 mV per mV over the next 1.75 ns with a time constant of about 0.6 ns, which is the PMOS pair regenerating rather than the preamplifier integrating (study, release stage at L = 2 um). The latch's own mismatch then decides: offset sigma at tt, cm = 0.5 was 16.4, 10.1 and 8.3 mV with the release stage at L = 2, 2.5 and 3 um (offset bench, 9 samples each). A trigger of W = 1 um in place of 0.42 um, with L = 3 um, fired no earlier (split 13.8 ns at ss_cold, cm = 0) and gave a G of 3.5 at tt, cm = 0.5 (study). The delay bench's G at ss_cold (27 to 92) counts that regeneration, which starts before the trigger there.
+
+### Signal-free fall against the common sources' drift
+
+The delay bench takes the pairs as conducting once the common source of each pair that carries at least a fifth of the other's current is within 20 mV of its level at the trigger. With the revision-2 preamplifier SP still drifts by about 40 mV through the integration (1.40 to 1.44 V at tt, cm = 0.5), so the fraction jumps from 0.08 to 0.93 between cm = 0.2 and 0.3 at tt as the PMOS pair starts to count, and at ff_hot it exceeds 1 where the inrush's dip before the reset release is deeper than the fall at the trigger. The figure holds the preamplifier to its settling (the architecture, P2) and is not met with the revision-2 preamplifier.
+
+### Bench: a comparison in `let` taken as a redirection
+
+In ngspice's control language `let w = (time > 400.5n) * ...` wrote a file named `400.5n)` and left the vector undefined, so the delay bench's measures found nothing. The comparisons are now written `gt`, `lt` and `ge`. The first transient stopped at 410 ns, before the trigger at ss_cold (9.7 ns after EN at cm = 0), and now runs to 420 ns.
