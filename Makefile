@@ -10,7 +10,8 @@ CORNER ?= tt
 
 CORE_LEAVES := testmux preamp latch apc
 SCHEMATICS := $(BLOCKS:%=xschem/%.sch)
-NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/core.spice build/netlist/bias_srlatch.spice
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/core.spice build/netlist/bias_srlatch.spice \
+	$(CORE_LEAVES:%=build/lvs/%.spice) build/lvs/core.spice
 
 .PHONY: all deps netlists schematics layout sim main test signoff check plots crossings clean
 .DELETE_ON_ERROR:
@@ -48,6 +49,12 @@ build/netlist/core.spice: spice/core.spice $(CORE_LEAVES:%=build/netlist/%.spice
 
 build/netlist/bias_srlatch.spice: build/netlist/bias.spice build/netlist/srlatch.spice
 	$(SUBCKTS) $^ >$@
+
+# The core's leaves for LVS (signoff/core.toml): the schematics without their estimated wire loads,
+# which are capacitors that no layout draws as devices
+build/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p build/lvs
+	sed -e '/^C/d' $< >$@
 
 # LAYOUT OF THE CORE IN MAGIC, AND ITS PICTURE (needs klayout)
 layout: build/layout/core.gds

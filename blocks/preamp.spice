@@ -136,18 +136,14 @@ XMK2K S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
 XMK2L S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
 XMK2M S2 NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=3.1 nf=1 $ unit of XMK2
 * NMOS CASCODES AND LATCH-SIDE SWITCHES
-XMD1A OP NC D1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ lvt, three units sized to its 7 to 10 uA, W/L 12 near weak inversion for gm with 3 um2 on D1
-XMD1B OP NC D1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD1
-XMD1C OP NC D1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD1
-XMDS1 D1 EN S1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 $ APC switch on the cascode's source side: D1 rests near its working level while EN is low, never discharged, and a decided OP stays off S1; narrow, so that S1 is lifted by the fold side before the cascode pulls OP
-XMD2A ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ matched to XMD1
-XMD2B ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD2
-XMD2C ON NC D2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD2
-XMDS2 D2 EN S2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 $ matched to XMDS1
-* D-NODE EQUALISER
-XMQ1 D1 OP QX1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ with XMQS and XMQ2 ties D1 to D2 only while EN is low and both latch nodes are high (reset): the decided side's D, pulled down through its cascode, and the other start the next decision level; no path from OP to ON while the latch holds a decision
-XMQS QX1 ENB QX2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ open in evaluation, so D1 and D2 carry the signal apart
-XMQ2 D2 ON QX2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ matched to XMQ1
+XMD1A D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ lvt, three units sized to its 7 to 10 uA, W/L 12 near weak inversion for gm with 3 um2 on S1
+XMD1B D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD1
+XMD1C D1 NC S1 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD1
+XMDS1 OP EN D1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 $ APC switch on the cascode's drain side, so that a decided OP never reaches the cascode and D1 is pulled to S1's level every cycle, whatever the last decision; narrow, so that S1 is lifted by the fold side before the cascode pulls OP; D1's charge at the edge is taken while the latch's reset still holds OP
+XMD2A D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ matched to XMD1
+XMD2B D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD2
+XMD2C D2 NC S2 VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1 $ unit of XMD2
+XMDS2 ON EN D2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.3 nf=1 $ matched to XMDS1
 * ESTIMATED WIRE LOADS (doc/floorplan.md)
 CSP SP VDDA 1f $ common source inside the PMOS pair, switch abutted
 CSN SN VSSA 1f $ common source inside the NMOS pair, switch abutted
@@ -161,6 +157,4 @@ CD1 D1 VSSA 0.5f $ cascode node, abutted
 CD2 D2 VSSA 0.5f $ matched to CD1
 CTP TP VDDA 0.5f $ tail to switch, abutted (own estimate)
 CTN TN VSSA 0.5f $ tail to switch, abutted (own estimate)
-CQX1 QX1 VSSA 0.5f $ equaliser stack, abutted (own estimate)
-CQX2 QX2 VSSA 0.5f $ matched to CQX1
 .ends
