@@ -11,29 +11,19 @@
 * Fixed pull on each latch node at balance (sinks less what the fold and the pairs bring): about 1.4 uA at cm = 0,
 * 4.6 uA at cm = 0.5, 8.5 uA at cm = 1, from the operating currents above.
 *
-* WHOLE CIRCUIT (2026-12-26):
-*   memory -0.015 to -0.005 mV and trip point within +-0.003 mV at all 11 cm at tt, ss_cold, ss_hot and ff_hot (delay
-*   bench, with fifteen sink units); with thirteen: the same at tt, all 11 cm, and at ff_hot, cm 0, 0.5, 1 only
-*   (delay bench); ss_cold and ss_hot not run again with thirteen
-*   delay 8.36 ns worst at tt (all 11 cm) and 7.03 ns at ff_hot (cm 0, 0.5, 1), both at cm 0, thirteen units; G 12.3
-*   to 27.4 at tt over the 11 cm, and the delay bench's signal-free fraction up to 0.33 at cm 0.6; with fifteen units 6.59
-*   (tt), 8.69 (ss_cold), 8.23 (ss_hot), 5.54 ns (ff_hot), all 11 cm; G 27.3 / 17.8 / 12.4 at cm 0 / 0.5 / 1 (tt) and
-*   12.1 / 12.7 / 9.8 (ff_hot), thirteen units
-*   sink margin over Vdsat 137 / 73 / 44 mV at cm 0 / 0.5 / 1 (delay bench, tt, thirteen units): short of 100 mV above
-*   cm = 0.5; with fifteen units 30 to 104 mV at ss_cold and 11 to 88 mV at ff_hot, and the sources 49 mV into triode
-*   at ss_cold, cm 0 to 0.3
-*   preamp_off 4.46 % at tt, 5.34 % at ss_cold, 6.46 % at ss_hot, 4.77 % at ff_hot (preamp_current; limit 1 %,
-*   missed); EN falls after the split in every cycle at tt (0.38 ns or more), ss_cold (0.62) and ff_hot (0.27), and
-*   at ss_hot in 10 of 12 (0.20 and 0.27 ns before it at cm = 1, +1 mV and -1 mV)
-*   power 7.51 uW at tt, VDDA 2.53 uW, VDDD 4.08 uW, bias 0.90 uW (power bench)
-*   kickback 3.50 mV at tt, 4.14 mV at ff_hot, worst of 8 vcm (kickback bench)
-*   bias-line steps at switch-on 7.9 mV at most at ff_hot and 7.2 mV at tt (delay bench, cm 0, 0.5, 1)
+* WHOLE CIRCUIT (single-bench runs of the final devices, schematic, 2026-12-26): see the README's table for the CI
+* run's figures. Delay 7.06 ns at tt, 9.28 ns at ss_cold, 8.35 ns at ss_hot (worst of 11 cm, delay bench); memory
+* -0.015 to -0.005 mV and trip point within +-0.003 mV at all 11 cm at tt, ss_cold and ss_hot (delay bench); G 10.3
+* to 25.1 over the 11 cm at tt, lowest at cm 0.7 to 1, and the signal-free fraction 0.005 to 0.13 except 0.29 and
+* 0.46 at cm 0.3 and 0.6, where a pair starts to count (delay bench, tt); no wrong decision at tt, ss_cold and
+* ff_hot (function bench); preamp_off 4.48 % at tt (preamp_current; limit 1 %, missed). The figures of the
+* equaliser version this replaced (power 7.51 uW at tt, kickback 3.50 mV at tt and 4.14 mV at ff_hot, bias-line
+* steps 7.9 mV at most at ff_hot) are in doc/failures.md.
 *
-* SETTLING (settling bench, tt, 2026-12-26): differential current t50 1.66 / 1.09 / 0.82 ns and t90 1.86 / 1.25 /
-* 0.92 ns after the EN edge at cm 0 / 0.5 / 1; common-mode charge taken from OP and ON before t50 0.77 / 0.49 / 0.15 fC,
-* against about 1.25 fC (10 % of 0.5 V on 25 fF). With fifteen sink units t50 was 1.05 / 0.85 / 0.61 ns and the charge
-* 2.39 / 2.04 / 1.19 fC: the smaller fixed pull takes less before t50 and reaches t50 later at cm = 0. Other
-* corners not run.
+* SETTLING (settling bench, tt, 2026-12-26, final devices): differential current t50 0.55 to 1.28 ns and t90 0.71 to
+* 1.45 ns after the EN edge over cm 0, 0.5 and 1; the common-mode charge taken from the held OP and ON before t50 is
+* 32 to 35 fC, most of it D1's and D2's at the edge, which the latch takes through its reset while the release stage
+* still holds it (the latch file).
 *
 * OFF-TRANSITION OF EACH NODE (transient study of one +1 mV decision on the preamp_current bench's conditions, tt,
 * cm = 0.5, 2026-12-26, on the first cut: fifteen sink units, revision-2 latch, NC 70 mV below the bias cell's present
@@ -49,17 +39,17 @@
 *   F1, F2  class 2, sources in triode to VDDA, tau 1.9 ns (target 0.8: missed; their channel charge and the PMOS
 *        cascodes' set C, and these nodes carry most of the VDDA tail)
 *   G1, G2  class 2 with F1, F2 through the PMOS cascodes in triode, tau 1.7 to 1.8 ns (missed with F1, F2)
-*   D1, D2  isolated from VDDA and VSSA once EN is low; the decided latch node pulls its own D towards VSSD through the
-*        cascode, and once both latch nodes are reset the equaliser ties D1 to D2, which rise together into the
-*        cascodes' cut-off from OP and ON, that is from VDDD
-*   QX1, QX2  the equaliser's inner nodes, with D1 and D2 in reset, isolated in evaluation
+*   D1, D2  class 2 with S1, S2: once EN is low the cascode pulls D to S's level and the sinks pull S to VSSA; the
+*        latch-side switch keeps a decided OP or ON off D (not run again on the final devices)
 *
 * COMMON SOURCES (N15), capacitance with the pair in subthreshold over the evaluation current of the supply that
 * feeds it: SP 0.54 fF/uA, SN 0.89 fF/uA (target 0.6), from the first-cut study above.
 *
-* LATCH-SIDE SWITCH: on the cascode's source side, so that no node discharged while EN is low meets OP or ON; the
-* fold switch is wider than the latch-side one, so that G1 and F1, parked at VDDA, lift S1 before the cascode pulls
-* OP. The D-node equaliser makes the two D nodes start each decision level (memory above).
+* LATCH-SIDE SWITCH: on the cascode's drain side, between D and the latch node, as in revision 2. D is pulled to
+* S's level every cycle whatever the last decision, so the two sides start each decision alike (memory above); the
+* price is that D, discharged while EN is low, meets OP at the edge, and its charge is taken while the latch's reset
+* still holds OP (N12 by timing, not by topology). The fold switch is wider than the latch-side one, so that G1 and
+* F1, parked at VDDA, lift S1 before the cascode pulls OP.
 .subckt preamp VDDA VSSA INP INN NB PB NC PC EN ENB OP ON
 * PMOS PAIR
 XMP1A S1 INP SP VDDA sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1.4 nf=1 $ as revision 2: lvt keeps the pair on down to cm = 0 at ss_cold; four 3.9 um2 units, set by the kick at the pins

@@ -240,10 +240,15 @@ rerun on the drawn core unless the row says so. Handover figures come from
        working level.
      - delay bench (common-mode fall at the trigger and G at each cm); offset
        and function rows
-     - Open. The latch's foot opens on the trigger; with the revision-2
-       preamplifier the signal-free fraction is 0.08 to 1.2 over the corners
-       and cm (delay bench, schematic, 2026-12-26), and the reset is held
-       through the cascodes' inrush by one long-L stage.
+     - Open by the rule's letter, measured. The latch's foot opens on the
+       trigger. The latch-side switch sits on the cascode's drain side, so
+       D1 and D2, discharged while EN is low, meet OP and ON at the edge; the
+       latch's reset, released through one long-L stage, takes that charge
+       before the integration starts. The delay bench's signal-free fraction
+       is 0.005 to 0.13 at tt except 0.29 and 0.46 at cm 0.3 and 0.6, where a
+       pair starts to count; the first decision after the 50 us hold and the
+       common-mode jump are right at every corner run (function bench,
+       schematic, single-bench runs of 2026-12-26; see the README for CI).
    * - N13
      - Fold and summing nodes pulled to their rails through current sources
        decay with C x Vov / (2 I), not as a switch.
@@ -251,22 +256,27 @@ rerun on the drawn core unless the row says so. Handover figures come from
      - Revision 3: each node's off-transition class and figure from a
        transient in the preamp file, tau at most 0.8 ns.
      - preamp_current row with its VDDA and VSSA shares
-     - Open. Revision 3 is not built; preamp_off misses on the drawn core.
+     - Open. The preamp file lists each node with its class and figure
+       (first-cut transient, tt); F1 and F2 decay with tau 1.9 ns against
+       0.8 ns, and preamp_off is 4.48 % at tt (preamp_current, schematic,
+       2026-12-26), in signoff/pending with its attempts.
    * - N14
      - The integration gain falls at the single-pair ends of the input range.
      - serious
      - Revision 3: G written per cm, latch and trigger sized for the worst G.
      - delay bench (G at 11 cm); offset row at cm 0 and 1
-     - Open. G at the trigger is 0.87 to 11 at tt, ss_hot and ff_hot over
-       11 cm (delay bench, schematic, 2026-12-26), lowest at mid-rail, where
-       the revision-2 preamplifier's differential current builds slowest.
+     - Measured. G at the trigger is 10.3 to 25.1 over the 11 cm at tt,
+       lowest at cm 0.7 to 1 (delay bench, schematic, 2026-12-26); the offset
+       row is the run that judges it (README).
    * - N15
      - The common sources' capacitance rule against the power budget.
      - serious
      - Revision 3: VDDA share of 3 uW, each common source as small as its
        pair allows.
      - power row with its shares; preamp_current row
-     - Open. Revision 3 is not built; power misses on the drawn core.
+     - Open. SP carries 0.54 fF/uA and SN 0.89 fF/uA against 0.6 (first-cut
+       transient, tt); power at tt and preamp_off are in the README's table
+       with the VDDA share printed by the power bench.
    * - N16
      - An lvt trigger device leaks across the full supply while the clock is
        low.

@@ -5,8 +5,10 @@ olocomparator is a rail-to-rail clocked comparator macro for the column-parallel
 ```
  COL ──┐  ┌─────────┐ INP ┌───────────────────────┐ OP ┌──────────────┐ LP ┌─────────┐
  RAMP ─┼─►│ testmux ├────►│ preamp: NMOS and PMOS ├───►│ latch, PMOS  ├───►│ srlatch ├─► Q, QB
- TPA ──┤  │ (TEST)  ├────►│ pairs, folded-cascode ├───►│ reset, split ├───►│ (NAND2) │
- TPB ──┘  └─────────┘ INN │ current sum into OP,ON│ ON │ detectors    │ LN └─────────┘
+ TPA ──┤  │ (TEST)  ├────►│ pairs, folded-cascode ├───►│ reset, foot  ├───►│ (NAND2) │
+ TPB ──┘  └─────────┘ INN │ current sum into OP,ON│ ON │ on a common- │ LN └─────────┘
+                          │                       │    │ mode trigger,│
+                          │                       │    │ detectors    │
                           └──▲────────────▲───────┘    └──▲───────┬───┘
  IBIAS ─► bias: NB, PB, NC, PC│   EN, ENB  │ APC switches │ CLKI  │ LP, LN
  CLK ───────────────────────────────► apc: ENB = NAND3(CLK, LP, LN), EN = not ENB

@@ -324,6 +324,18 @@ clock's fall; while the latch holds a decision one of them is off, so there is n
 evaluation the ENB switch keeps D1 and D2 apart. D1 - D2 at the edge became 0.000 mV, and memory -0.015 to -0.005 mV at
 tt, ss_cold, ss_hot and ff_hot (delay bench, 2026-12-26); the rest is the inputs' own settling, 6 uV at cm = 0.
 
+### The D-node equaliser: a reset switch in the signal path
+
+The equaliser above ties D1 to D2, two nodes that carry the signal current in evaluation, whenever the latch is in
+reset: it is a reset switch in the preamplifier's signal path, which the specification excludes, and it was taken
+out again. With the revision-3 latch the latch-side switch went back to the cascode's drain side (between D1 and OP,
+the cascode's source on S1), as in revision 2: D1 is then pulled to S1's level through the cascode every cycle,
+whatever the last decision, and the charge that D1 takes at the EN edge comes from VDDD through the latch's reset,
+which the long release stage still holds on (Latch revision 3, below). Memory read -0.015 to -0.005 mV and the trip
+point 0.002 mV at all 11 cm at tt and at ss_cold, with delay 7.06 and 9.28 ns (delay bench, 2026-12-26). The cost is
+N12's rule taken literally: a node discharged while EN is low meets OP and ON at the edge, held only by the reset's
+timing; the delay bench's signal-free fraction is the figure that shows how much of it reaches the trigger.
+
 ### Early EN fall at ss_hot
 
 With 9 to 10 uA of fixed pull on each latch node at balance (sinks less sources), the revision-2 latch's split
@@ -351,6 +363,18 @@ of W 1.2 L 2.4 (same W/L, so the same current on PB; the sources' offset share r
 allowed), for F1's and F2's tau of about L^2 / (2 mu Vov): 4.34 % against 4.46 %, EN still 0.38 ns or more after the
 split. Too little for its offset cost, and not run at the other corners; taken out. Still missed, after one
 attempt this round; the next lever is F1's and F2's capacitance and SN's (0.89 fF/uA), not the sources' length.
+
+### Offset at the single-pair ends
+
+With the revision-3 latch and preamplifier together the offset sigma is 5.19, 4.22, 3.33, 4.74 and 5.08 mV at
+cm = 0, 0.25, 0.5, 0.75 and 1 (offset bench, tt, 30 samples each, 2026-12-26), against 10.7 to 19.0 mV on revision 2's
+schematic: the row is met in the middle and missed by 0.08 to 0.19 mV at the ends. There only one pair's gm carries
+the signal, while both the sources' and the sinks' mismatch still reach the summing nodes, and G is lowest at cm 0.7
+to 1 (10.3 to 10.4 at tt, delay bench). By estimate from the kit's mismatch coefficients (not simulated), at cm = 0
+the sources (W 1.2 L 2.4, 9 uA a side) give about 1.8 mV a side through the PMOS pair's 0.11 mS, more than the pair
+itself; longer sources would cut it and slow F1 and F2 further (preamp_off above), and more tail current moves the
+fixed pull that the detectors and the delay at the ends depend on (early EN fall). Not tried on this build; the
+row stays open with the figures above.
 
 ## Latch revision 3
 
