@@ -240,10 +240,10 @@ rerun on the drawn core unless the row says so. Handover figures come from
        working level.
      - delay bench (common-mode fall at the trigger and G at each cm); offset
        and function rows
-     - Open. The latch's foot opens on the trigger; with the revision-2
-       preamplifier the signal-free fraction is 0.08 to 1.2 over the corners
-       and cm (delay bench, schematic, 2026-12-26), and the reset is held
-       through the cascodes' inrush by one long-L stage.
+     - Open. The latch's foot opens on the trigger. The signal-free fraction
+       is at most 0.1 at 35 of the 44 points and up to 0.70 at mid-rail,
+       where a common source still drifts through the integration (delay
+       bench, schematic, four corners, 2026-12-26).
    * - N13
      - Fold and summing nodes pulled to their rails through current sources
        decay with C x Vov / (2 I), not as a switch.
@@ -257,9 +257,10 @@ rerun on the drawn core unless the row says so. Handover figures come from
      - serious
      - Revision 3: G written per cm, latch and trigger sized for the worst G.
      - delay bench (G at 11 cm); offset row at cm 0 and 1
-     - Open. G at the trigger is 0.87 to 11 at tt, ss_hot and ff_hot over
-       11 cm (delay bench, schematic, 2026-12-26), lowest at mid-rail, where
-       the revision-2 preamplifier's differential current builds slowest.
+     - Open. G at the trigger is 6.4 to 32 over four corners and 11 cm,
+       8.7 to 15.9 at tt (delay bench, schematic, 2026-12-26). Offset sigma
+       3.3 to 4.6 mV from cm 0.25 to 1 and 5.5 mV at cm 0 (offset bench, tt,
+       30 samples, schematic, 2026-12-26).
    * - N15
      - The common sources' capacitance rule against the power budget.
      - serious

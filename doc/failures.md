@@ -335,9 +335,19 @@ With the reset PMOS on CLKI, OP and ON fell from 1.8 V to 0.37 V within 0.2 ns o
 
 After the reset release OP and ON fall to about an lvt threshold below VDDD and stay there while the cross-coupled PMOS carry the preamplifier's common current, and the trigger charges TRG from that plateau. At tt, cm = 0.5 the summing nodes carried 0.15 mV per mV of input 3.5 ns after EN, and OP and ON grew from 0.09 to 1.7 mV per mV over the next 1.75 ns with a time constant of about 0.6 ns, which is the PMOS pair regenerating rather than the preamplifier integrating (study, release stage at L = 2 um). The latch's own mismatch then decides: offset sigma at tt, cm = 0.5 was 16.4, 10.1 and 8.3 mV with the release stage at L = 2, 2.5 and 3 um (offset bench, 9 samples each). A trigger of W = 1 um in place of 0.42 um, with L = 3 um, fired no earlier (split 13.8 ns at ss_cold, cm = 0) and gave a G of 3.5 at tt, cm = 0.5 (study). The delay bench's G at ss_cold (27 to 92) counts that regeneration, which starts before the trigger there.
 
+### Trigger stronger than the latch PMOS
+
+A trigger that fires before the cross-coupled PMOS carry the common current leaves the decision to the NMOS pair. With 10 mV on one device's gate (nominal circuit, tt, cm = 0.5, revision-2 preamplifier, offset bench's search), a trigger of W = 0.42 um, L = 1 um moved the trip point by 2.3 mV for the latch PMOS and 0.5 mV for the NMOS; W = 1 um, L = 1 um by 2.1 and 0.9 mV; W = 2 um, L = 0.5 um by 0.7 and 4.0 mV, with TRG rising 0.1 V during the reset hold. Latch PMOS of W = 4 um, L = 2 um took the PMOS share down to 0.5 mV but the split to 22.6 ns after the edge at ss_cold, cm = 0 (studies). The W = 0.42 um trigger is kept.
+
 ### Signal-free fall against the common sources' drift
 
 The delay bench takes the pairs as conducting once the common source of each pair that carries at least a fifth of the other's current is within 20 mV of its level at the trigger. With the revision-2 preamplifier SP still drifts by about 40 mV through the integration (1.40 to 1.44 V at tt, cm = 0.5), so the fraction jumps from 0.08 to 0.93 between cm = 0.2 and 0.3 at tt as the PMOS pair starts to count, and at ff_hot it exceeds 1 where the inrush's dip before the reset release is deeper than the fall at the trigger. The figure holds the preamplifier to its settling (the architecture, P2) and is not met with the revision-2 preamplifier.
+
+### With the revision-3 preamplifier
+
+With the latch-side switch on the cascode's source side, OP and ON stayed within 11 mV of VDDD through the reset hold, the summing nodes carried 0.8 mV per mV 2 ns after the edge (against 0.03 mV with the revision-2 preamplifier), and G at the trigger rose to 12.2 at tt, cm = 0.5 with the split 5.15 ns after the edge, 8.1 ns at ss_cold, cm = 0 (studies). The offset then follows the preamplifier at the ends: 10 mV on the gate of one of the four PMOS pair units moved the trip point by 2.5 mV at cm = 0, on a latch PMOS by 1.4 mV and on a latch NMOS by 0.5 mV (nominal circuit, tt). Offset sigma at cm = 0, 0.5 and 1 was 7.2, 4.2 and 5.2 mV with the release stage at L = 2.5 um, 7.7, 4.8 and 5.9 mV at L = 0.25 um and 7.9, 4.1 and 5.2 mV at L = 4 um (offset bench, tt, 9 samples each). Latch PMOS of W = 2 um, L = 2 um gave 7.9, 4.1 and 4.7 mV, but their lower metastable level let both detectors fall at tt, cm = 0.5 and ss_cold, cm = 1 (study), and were dropped.
+
+With 30 samples the offset sigma is 5.51, 4.63, 3.28, 4.33 and 4.60 mV at cm = 0, 0.25, 0.5, 0.75 and 1 (offset bench, tt, 2026-12-26), so the row is missed at cm = 0 alone, where the PMOS pair works alone and its own units set most of the figure.
 
 ### Bench: a comparison in `let` taken as a redirection
 
