@@ -275,5 +275,5 @@ rerun on the drawn core unless the row says so. Handover figures come from
      - N7 extended to lvt devices: L >= 2 um or an off device in series.
      - idle row at ff_hot
      - Met on the schematic. The trigger's lvt PMOS stand under a pfet_01v8
-       that is off while CLK is low; 18.2 nA at ff_hot (idle bench, schematic,
-       2026-12-26).
+       that is off while CLK is low; 31.0 nA at ff_hot, 1.2 nA of it from VDDD
+       (idle bench, schematic, 2026-12-26).
