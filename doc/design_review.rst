@@ -265,9 +265,12 @@ rerun on the drawn core unless the row says so. Handover figures come from
      - serious
      - Revision 3: G written per cm, latch and trigger sized for the worst G.
      - delay bench (G at 11 cm); offset row at cm 0 and 1
-     - Measured. G at the trigger is 10.3 to 25.1 over the 11 cm at tt,
-       lowest at cm 0.7 to 1 (delay bench, schematic, 2026-12-26); the offset
-       row is the run that judges it (README).
+     - Open. G at the trigger is 10.3 to 25.1 over the 11 cm at tt, lowest
+       at cm 0.7 to 1 (delay bench, schematic, 2026-12-26). Offset sigma
+       5.19, 4.22, 3.33, 4.74 and 5.08 mV at cm 0, 0.25, 0.5, 0.75 and 1
+       (offset bench, tt, 30 samples, schematic, 2026-12-26): met in the
+       middle, missed by 0.08 to 0.19 mV at the single-pair ends; in
+       signoff/pending.
    * - N15
      - The common sources' capacitance rule against the power budget.
      - serious
@@ -284,5 +287,5 @@ rerun on the drawn core unless the row says so. Handover figures come from
      - N7 extended to lvt devices: L >= 2 um or an off device in series.
      - idle row at ff_hot
      - Met on the schematic. The trigger's lvt PMOS stand under a pfet_01v8
-       that is off while CLK is low; 18.2 nA at ff_hot (idle bench, schematic,
-       2026-12-26).
+       that is off while CLK is low; 31.0 nA at ff_hot, 1.2 nA of it from VDDD
+       (idle bench, schematic, 2026-12-26).
