@@ -65,7 +65,7 @@ CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and jo
 
 ## Bias
 
-The bench current on IBIAS sets NB through one unit of the sinks. NC is NB through its own filter, since the wide lvt NMOS cascodes leave the sinks in saturation with their gate on NB. PB and PC come from branches of about 7 nA each, ten-device stacks on NB, so the standing VDDA current is 12 to 16 nA, 0.13 to 0.24 % of the VDDA evaluation current with one pair on. Each line carries a hold capacitor (18, 7, 9 and 3.6 pF on NB, NC, PB and PC) against the channel charge of the switched devices. From power-up PB takes 1.5 ms to come within 10 mV, so the clock must stay low that long.
+The bench current on IBIAS sets NB through a diode of two sink units in series, so each sink and NMOS tail unit carries about twice IBIAS. PB and PC come from branches of about 11 nA, long stacks on NB, and NC from its own branch, a copy of PB's current into a long NMOS diode stack, so that NC stands above NB by more than the sinks' overdrive and moves with it. Each line carries a hold capacitor of 10 um x 10 um units (4.1, 2.5, 2.5 and 1.7 pF on NB, NC, PB and PC, 10.8 pF in all) against the channel charge of the switched devices; the lines step by at most 8.8 mV (NC) at switch-on, against the 10 mV the cell is held to (delay bench, ff_hot, single-bench run of 2026-12-26). From power-up the clock must stay low until PB has settled (1.5 ms on revision 2's bias cell; not run again on this one).
 
 ## Real-number model
 
@@ -105,7 +105,7 @@ With TEST high, INP and INN come from TPA and TPB through the same transmission 
 3. Write each column's steps to a text file, one line a step: the applied TPA - TPB in mV, the count of highs and the clocks tallied (256), with '#' for comments.
 4. Run `python3 -m olocomparator.fit FILE`. It fits P(high) = Phi((v - offset) / noise) to the counts by maximum likelihood and prints offset_mv and noise_uv.
 
-A sweep must reach counts below and above half, and its steps must resolve the transition: steps of half the noise over +-4 noise sigmas about the expected offset serve well. The fit refuses a sweep that does not bracket the transition, counts that fall as the input rises (TPA and TPB swapped), and a sweep whose noise it cannot resolve to half its value. Counts of 0 and 256 are valid points. The drawn core's offset spreads over tens of millivolts (see above), so a coarse sweep first finds each column's transition. On the model at each corner, with the noise of that corner's estimate (680 to 946 uV at cm 0.5), seeded sweeps of 17 steps fitted offsets of -10 to 10 mV within 0.050 mV, and the noise within 6.6 %.
+A sweep must reach counts below and above half, and its steps must resolve the transition: steps of half the noise over +-4 noise sigmas about the expected offset serve well. The fit refuses a sweep that does not bracket the transition, counts that fall as the input rises (TPA and TPB swapped), and a sweep whose noise it cannot resolve to half its value. Counts of 0 and 256 are valid points. The offset spreads over a few millivolts (sigma 3.3 to 5.2 mV over cm at tt), so a sweep of +-20 mV first finds each column's transition. On the model at each corner, with the noise of that corner's estimate (680 to 946 uV at cm 0.5), seeded sweeps of 17 steps fitted offsets of -10 to 10 mV within 0.050 mV, and the noise within 6.6 %.
 
 ## Tally
 
@@ -140,4 +140,4 @@ The plots come from `make plots` on the run folders of the CI run of 2026-12-26.
 
 ## Known limits
 
-On the drawn core the average power, the preamplifier's off-current, the offset sigma, the memory between decisions and the whole-circuit function miss the specification's limits. The function misses on the first decision after a 50 us clock stop, which at tt goes wrong at 15 mV, since the pairs' common sources drift while the clock is low and step unequally into the two sides when it rises. A user who stops the clock should discard the first decision after a restart. Their figures and causes are in signoff/pending and doc/failures.md.
+On the schematic of revision 3 the preamplifier's off-current after the split (4.5 to 6.8 % of its evaluation current, limit 1 %) and the offset sigma at the two ends of the input range (5.19 mV at cm 0 and 5.08 mV at cm 1, limit 5 mV) miss the specification's limits; the middle of the range meets it. Revision 3 is not drawn yet, so no figure here is of an extracted layout; the drawn core of revision 2 missed power, offset, memory and the first decision after a clock stop for causes in its wiring that the next drawing addresses (doc/floorplan.md). Each open item's figures and causes are in signoff/pending and doc/failures.md.
