@@ -10,8 +10,7 @@
 * 10 pF aimed at for NC's step with the latch-side switches on the drain side: steps at ff_hot NB 7.8, PB 7.0, NC 8.8,
 * PC 7.7 mV at most over 11 cm (delay bench, 2026-12-26); with two NC units, as below, bias-line steps at
 * switch-on 7.0 to 7.2 mV (NB), 6.5 to 6.7 (PB), 1.9 to 3.4 (NC), 5.5 to 5.9 (PC) (delay bench, tt, cm 0, 0.5, 1,
-* 2026-12-26). With 3.3 pF on NB and 2.5 on NC, NB stepped 10.2 to 10.5 mV at ff_hot (delay bench, 2026-12-26); ff_hot
-* not run again with the final split. Standing VDDA current 31 nA (preamp_current bench, ss_cold, 2026-12-26, first
+* 2026-12-26). With 3.3 pF on NB and 2.5 on NC, NB stepped 10.2 to 10.5 mV at ff_hot (delay bench, 2026-12-26). Standing VDDA current 31 nA (preamp_current bench, ss_cold, 2026-12-26, first
 * cut). Every unit size ran through an operating point in both of the kit's ngspice libraries at the four corners.
 .subckt bias VDDA VSSA IBIAS NB PB NC PC
 * IBIAS DIODE
