@@ -279,7 +279,7 @@ The kit's cell models, read without UNIT_DELAY, only draw a warning from Icarus 
 
 ### Planted fault: the swapped test pins do not reach the drawn core
 
-The patch of swapped_test_pins changes blocks/testmux.spice, and its build remakes the schematic netlists only. The whole circuit now simulates the drawn core's lumped netlist, which that build does not remake, so the fault would not reach the simulation even once function_tt is met. It stays pending with that reason.
+The patch of swapped_test_pins changes blocks/testmux.spice, and its build remakes the schematic netlists only. The whole circuit now simulates the drawn core's lumped netlist, which that build does not remake, so the fault would not reach the simulation even once function_tt is met. It stays pending with that reason. Fix: with revision 3 on the schematic the whole circuit simulates the leaves' netlists again, which the fault's build remakes, and function_tt is met; the crosswise pins gave 8 wrong decisions at tt (signoff run --only faults, 2026-12-26), so the fault is caught and no longer pending.
 
 ## Preamplifier revision 3
 
