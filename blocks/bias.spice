@@ -6,9 +6,10 @@
 * Operating point (held-preamp deck, tt, first cut): NB 0.82 V, NC 1.00 V, PB 0.52 V, PC 0.89 V. Sink margin over
 * Vdsat with thirteen sink units 137 / 73 / 44 mV at cm 0 / 0.5 / 1 (delay bench, tt, 2026-12-26), short of the 100 mV
 * asked above cm = 0.5; 11 to 88 mV at ff_hot and 30 to 104 mV at ss_cold with fifteen units.
-* Hold capacitors 10.8 pF in all (NB 4.1, NC 2.5, PB 2.5, PC 1.7 pF), each in 10 um x 10 um units, 0.8 pF over the
-* 10 pF aimed at for NC's step with the latch-side switches on the drain side: steps at ff_hot NB 7.8, PB 7.0, NC 8.8,
-* PC 7.7 mV at most over 11 cm (delay bench, 2026-12-26); with two NC units, as below, bias-line steps at
+* Hold capacitors 10 pF in all (NB 4.1, NC 1.7, PB 2.5, PC 1.7 pF), each in 10 um x 10 um units. Steps at switch-on
+* at ff_hot: NB 7.8, PB 7.0, NC 12.0, PC 7.7 mV at most over 11 cm (delay bench, 2026-12-26): NC misses the 10 mV the
+* cell is held to since the latch-side switches went back to the cascodes' drain side; a third NC unit brought it to
+* 8.8 mV but raised the offset sigma at cm 0.5 to 1 (doc/failures.md) and was taken out. At tt, bias-line steps at
 * switch-on 7.0 to 7.2 mV (NB), 6.5 to 6.7 (PB), 1.9 to 3.4 (NC), 5.5 to 5.9 (PC) (delay bench, tt, cm 0, 0.5, 1,
 * 2026-12-26). With 3.3 pF on NB and 2.5 on NC, NB stepped 10.2 to 10.5 mV at ff_hot (delay bench, 2026-12-26). Standing VDDA current 31 nA (preamp_current bench, ss_cold, 2026-12-26, first
 * cut). Every unit size ran through an operating point in both of the kit's ngspice libraries at the four corners.
@@ -23,9 +24,8 @@ XMCNB1 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNB0
 XMCNB2 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNB0
 XMCNB3 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNB0
 XMCNB4 VSSA NB VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNB0
-XMCNC0 VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ 3 units, about 2.5 pF on NC: with the latch-side switches on the cascodes' drain side the cascodes' gates take D1's and D2's charge at the edge, and 2 units left NC stepping 12.0 mV at ff_hot (delay bench, 2026-12-26)
+XMCNC0 VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ 2 units, about 1.7 pF on NC: NC steps 12.0 mV at ff_hot with the latch-side switches on the drain side, over the 10 mV aimed at, but a third unit raised the offset sigma at cm 0.5 to 1 (doc/failures.md)
 XMCNC1 VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNC0
-XMCNC2 VSSA NC VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 $ unit of XMCNC0
 XMCPB0 VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 $ 3 units, about 2.5 pF on PB; lvt stays inverted at ss_cold
 XMCPB1 VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 $ unit of XMCPB0
 XMCPB2 VDDA PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 $ unit of XMCPB0

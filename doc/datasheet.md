@@ -65,7 +65,7 @@ CLK rises and EN follows within about 0.5 ns, turning on the pairs' tails and jo
 
 ## Bias
 
-The bench current on IBIAS sets NB through a diode of two sink units in series, so each sink and NMOS tail unit carries about twice IBIAS. PB and PC come from branches of about 11 nA, long stacks on NB, and NC from its own branch, a copy of PB's current into a long NMOS diode stack, so that NC stands above NB by more than the sinks' overdrive and moves with it. Each line carries a hold capacitor of 10 um x 10 um units (4.1, 2.5, 2.5 and 1.7 pF on NB, NC, PB and PC, 10.8 pF in all) against the channel charge of the switched devices; the lines step by at most 8.8 mV (NC) at switch-on, against the 10 mV the cell is held to (delay bench, ff_hot, single-bench run of 2026-12-26). From power-up the clock must stay low until PB has settled (1.5 ms on revision 2's bias cell; not run again on this one).
+The bench current on IBIAS sets NB through a diode of two sink units in series, so each sink and NMOS tail unit carries about twice IBIAS. PB and PC come from branches of about 11 nA, long stacks on NB, and NC from its own branch, a copy of PB's current into a long NMOS diode stack, so that NC stands above NB by more than the sinks' overdrive and moves with it. Each line carries a hold capacitor of 10 um x 10 um units (4.1, 1.7, 2.5 and 1.7 pF on NB, NC, PB and PC, 10 pF in all) against the channel charge of the switched devices; at switch-on NB, PB and PC step by at most 7.8 mV and NC by 12.0 mV at ff_hot, over the 10 mV the cell is held to (delay bench, ff_hot, single-bench run of 2026-12-26; doc/failures.md). From power-up the clock must stay low until PB has settled (1.5 ms on revision 2's bias cell; not run again on this one).
 
 ## Real-number model
 

@@ -336,6 +336,16 @@ point 0.002 mV at all 11 cm at tt and at ss_cold, with delay 7.06 and 9.28 ns (d
 N12's rule taken literally: a node discharged while EN is low meets OP and ON at the edge, held only by the reset's
 timing; the delay bench's signal-free fraction is the figure that shows how much of it reaches the trigger.
 
+### A third hold unit on NC against the offset
+
+With the latch-side switches on the cascodes' drain side, NC stepped 12.0 mV at switch-on at ff_hot (delay bench,
+2026-12-26), over the 10 mV the bias cell is held to. A third 10 um x 10 um unit on NC brought it to 8.8 mV, and
+every row held, but the offset sigma rose from 5.19, 4.22, 3.33, 4.74 and 5.08 mV to 5.14, 4.67, 4.22, 5.71 and 6.10 mV
+at cm = 0, 0.25, 0.5, 0.75 and 1 (offset bench, tt, 30 samples: the single-bench run with two units, and the CI run of
+2026-12-26 with three). The cascodes' gate takes D1's and D2's charge at the edge, and NC's step seems to help the NMOS
+cascodes settle the summing nodes sooner; not studied further. The offset row weighs more than the step aim, so NC
+keeps two units and its step stays over 10 mV at ff_hot (open).
+
 ### Early EN fall at ss_hot
 
 With 9 to 10 uA of fixed pull on each latch node at balance (sinks less sources), the revision-2 latch's split
