@@ -47,14 +47,14 @@ def delay(spec, source, out):
     left.set_xscale("log")
     left.set_xlabel("overdrive (mV)")
     left.set_ylabel("clock to Q (ns)")
-    left.set_title("cm 0.5: extracted (dots), model (lines)", fontsize=8)
+    left.set_title("cm 0.5: transistors (dots), model (lines)", fontsize=8)
     left.legend(fontsize=7, loc="upper right")
     for corner in CORNERS:
         points = sorted((float(where.split("cm=")[1]), value) for where, value in rows(spec, "delay") if where.split()[0] == corner)
         right.plot(*zip(*points), "o-", ms=3, label=corner)
     right.axhline(15, color="0.5", ls="--", lw=1)
     right.set_xlabel("common mode, share of the input range")
-    right.set_title("1 mV from the trip point, extracted", fontsize=8)
+    right.set_title("1 mV from the trip point, transistors", fontsize=8)
     for axes in (left, right):
         axes.grid(alpha=0.3)
     figure.suptitle(f"Clock-to-output delay, {source}", fontsize=9)
@@ -74,7 +74,7 @@ def offset(spec, source, out):
     axes.set_ylabel("samples")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Offset from mismatch at tt, extracted core, {source}", fontsize=9)
+    axes.set_title(f"Offset from mismatch at tt, {source}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -94,7 +94,7 @@ def cycle(spec, source, out):
     bottom.set_xlabel("time (ns)")
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
-    figure.suptitle(f"Preamplifier supply through one 1 mV decision, tt, cm 0.5, extracted core, {source}", fontsize=8)
+    figure.suptitle(f"Preamplifier supply through one 1 mV decision, tt, cm 0.5, {source}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -113,7 +113,7 @@ def kickback(spec, source, out):
     axes.set_ylabel("pin less its source (mV)")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Kickback, worst point {corner} at {vcm} V: {peak:.2f} mV, extracted core, {source}", fontsize=8)
+    axes.set_title(f"Kickback, worst point {corner} at {vcm} V: {peak:.2f} mV, {source}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -152,7 +152,7 @@ def crossing(spec, source, out):
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left", fontsize=7)
-    figure.suptitle(f"Ramp crossing COL, tt, extracted core, {source}", fontsize=9)
+    figure.suptitle(f"Ramp crossing COL, tt, {source}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -2,7 +2,7 @@
 
 olocomparator is a clocked comparator for the column-parallel single-slope ADC of a low-power image sensor, on SKY130's 1.8 V devices. A complementary preamplifier sums the currents of an NMOS and a PMOS input pair in a folded cascode and pulls the two nodes of a cross-coupled latch with PMOS reset. Adaptive power control turns the preamplifier on at the rising clock edge and off as soon as one of the latch's two split detectors fires, so the preamplifier conducts for a few nanoseconds of each 100 ns cycle. An SR latch holds the decision through reset, and a test mux lets a tester take the comparator's inputs from two shared analog pins. A real-number model of one column and a synthesised tally of its test-mode decisions come with the macro.
 
-Unless a paragraph names another run, every figure here comes from the CI run of 2026-12-26 on a clean clone (`make check`). Transistor figures are of the whole circuit with the drawn core (test mux, preamplifier, latch and power control) as extracted and the bias cell and SR latch from their schematics, simulated in ngspice. Model figures come from the model in Icarus with its parameters from block runs of that circuit in the same CI run. Logic figures come from rtl/tally.sv in Icarus and from the kit's stock OpenROAD flow.
+Unless a paragraph names another run, every figure here comes from the CI run of 2026-12-26 on a clean clone (`make check`). Transistor figures are of the whole circuit of revision 3 on the schematic: the six leaves' netlists with the estimated wire loads of doc/floorplan.md, simulated in ngspice with the kit's libs.tech/combined models. Revision 3 is not drawn yet. Model figures come from the model in Icarus with its parameters from block runs of that circuit in the same CI run. Logic figures come from rtl/tally.sv in Icarus and from the kit's stock OpenROAD flow.
 
 ## Pins
 
@@ -35,16 +35,16 @@ Unless a paragraph names another run, every figure here comes from the CI run of
 
 | row | limit | figure | margin | where | from |
 |---|---|---|---|---|---|
-| average power, 10 MHz, full-scale ramp, bias included | 12 uW | 18.5 uW | -6.5 uW | tt | extracted core |
-| clock to Q at 1 mV from the trip point | 15 ns | 13.97 ns | 1.03 ns | ss_cold, cm 0.5 | extracted core |
-| preamplifier current from split + 5 ns to the falling edge | 1 % | 32.7 % | -31.7 % | ss_cold | extracted core |
-| supply current with the clock low, bias excluded | 200 nA | 20.2 nA | 180 nA | ff_hot | extracted core |
-| offset sigma from mismatch | 5 mV | 34.7, 37.8, 37.3, 19.8 and 14.3 mV at cm 0, 0.25, 0.5, 0.75 and 1 | -32.8 mV | tt | extracted core, 146 of 150 samples |
-| kickback at either input | 5 mV | 2.96 mV | 2.04 mV | ff_hot, 1.6 V | extracted core |
-| wrong decisions, whole circuit, typical | 0 | 1 of 210 | -1 | tt | extracted core |
-| wrong decisions, whole circuit, every corner | 0 | 2 | -2 | ss_hot, ff_hot | extracted core |
-| model against the transistors, delay at 5 mV | 20 % | 1.23 % | 18.8 % | ss_cold, cm 1 | model and extracted core |
-| offset fitted from tallies on the model, -10 to 10 mV | 1 mV | 0.050 mV | 0.95 mV | ss_hot | model, tally RTL |
+| average power, 10 MHz, full-scale ramp, bias included | 12 uW | 7.62 uW | 4.38 uW | tt | schematic |
+| clock to Q at 1 mV from the trip point | 15 ns | 9.28 ns | 5.72 ns | ss_cold, cm 0.1 | schematic |
+| preamplifier current from split + 5 ns to the falling edge | 1 % | 6.84 % | -5.84 % | ss_hot | schematic |
+| supply current with the clock low, bias excluded | 200 nA | 30.4 nA | 170 nA | ff_hot | schematic |
+| offset sigma from mismatch | 5 mV | 5.19, 4.22, 3.33, 4.74 and 5.08 mV at cm 0, 0.25, 0.5, 0.75 and 1 | -0.19 mV | tt | schematic, 30 samples a cm |
+| kickback at either input | 5 mV | 4.06 mV | 0.94 mV | ff_hot, 0.2 V | schematic |
+| wrong decisions, whole circuit, typical | 0 | 0 | | tt | schematic |
+| wrong decisions, whole circuit, every corner | 0 | 0 | | | schematic |
+| model against the transistors, delay at 5 mV | 20 % | 3.17 % | 16.8 % | ss_cold, cm 0.5 | model and schematic |
+| offset fitted from tallies on the model, -10 to 10 mV | 1 mV | 0.025 mV | 0.975 mV | ss_hot | model, tally RTL |
 | tally's self-checking bench, failed checks | 0 | 0 of 114 | | | tally RTL |
 | tally's reset test, unknown outputs | 0 | 0 | | | tally RTL |
 | tally through the stock flow, routing violations | 0 | 0 | | | routed tally |
@@ -52,12 +52,13 @@ Unless a paragraph names another run, every figure here comes from the CI run of
 | tally setup slack, 5 % derate | 0 ns | 27.84 ns slow, 29.09 ns fast | 27.84 ns | | routed tally |
 | tally hold slack, 5 % derate | 0 ns | 0.79 ns slow, 0.17 ns fast | 0.17 ns | | routed tally |
 | routed tally at gate level under its bench (project row) | 0 | 0 of 114 | | | routed tally |
-| trip points after a high and a low history (project row) | +-0.1 mV | -1.16 mV | -1.06 mV | ff_hot, cm 0.5 | extracted core |
-| test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | 0.20 nA | ff_hot | extracted core |
-| power (stretch) | 6 uW | 18.5 uW | -12.5 uW | tt | extracted core |
-| input-referred noise, .noise estimate (stretch) | 300 uV | 946 uV | -646 uV | ss_hot, cm 0.5 | preamplifier schematic |
+| trip points after a high and a low history (project row) | +-0.1 mV | -0.015 mV | 0.085 mV | tt, cm 0 | schematic |
+| nominal trip point (project row) | +-2 mV | 0.0024 mV | 2.0 mV | tt, cm 0 | schematic |
+| test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | 0.20 nA | ff_hot | schematic |
+| power (stretch) | 6 uW | 7.62 uW | -1.62 uW | tt | schematic |
+| input-referred noise, .noise estimate (stretch) | 300 uV | 479 uV | -179 uV | ss_hot, cm 0.5 | preamplifier schematic |
 
-The delay across common mode lies between 6.46 ns (ff_hot) and 13.97 ns (ss_cold). Of the power at tt, VDDD draws 13.8 uW. The drawn core also holds a systematic offset of 1.7 to 11 mV over the corners and common modes, the same in every column.
+The delay across common mode lies between 4.22 ns (ff_hot) and 9.28 ns (ss_cold). Of the power at tt, VDDA draws 2.42 uW, VDDD 4.30 uW and IBIAS 0.90 uW; VDDD's 430 fJ a cycle is the energy of 133 fF swung over the supply. The nominal trip point lies within 0.003 mV of zero at every corner and cm.
 
 ## One cycle
 
@@ -85,16 +86,16 @@ The model bench (`olocomparator/modelbench.py`, bench `model`) takes every figur
 | VN_UV | the noise estimate of benches/noise.inc |
 | E_PJ | supply and bias energy of one 100 ns cycle with a 50 mV decision |
 
-It then runs the model in Icarus at 5 mV, which is not a fit point, and prints the error against the transistors' delay at 5 mV. The error lies between 0.15 % and 1.23 % at the twelve points. The figures at cm 0.5 were:
+It then runs the model in Icarus at 5 mV, which is not a fit point, and prints the error against the transistors' delay at 5 mV. The error lies between 0.16 % and 3.17 % at the twelve points. The figures at cm 0.5 were:
 
 | corner | t0 (ns) | tau (ns) | VOS_MV | SIGMA_VOS_MV | VN_UV | E_PJ | delay at 5 mV, transistors and model (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 8.79 | 0.361 | 9.90 | 7.07 | 694 | 1.90 | 8.17 and 8.21 |
-| ss_cold | 13.78 | 0.703 | 6.19 | 1.82 | 680 | 1.58 | 12.59 and 12.65 |
-| ss_hot | 12.81 | 0.528 | 7.29 | 1.41 | 946 | 1.63 | 11.88 and 11.96 |
-| ff_hot | 6.99 | 0.286 | 11.00 | 17.45 | 715 | 2.39 | 6.51 and 6.53 |
+| tt | 5.26 | 0.215 | -0.02 | 3.01 | 382 | 0.832 | 4.94 and 4.91 |
+| ss_cold | 6.95 | 0.357 | -0.02 | 1.83 | 368 | 0.699 | 6.18 and 6.38 |
+| ss_hot | 7.05 | 0.334 | -0.02 | 1.43 | 479 | 0.778 | 6.50 and 6.51 |
+| ff_hot | 4.35 | 0.145 | -0.02 | 2.88 | 449 | 0.994 | 4.11 and 4.11 |
 
-Three samples give only a rough sigma: at tt and cm 0.5 they give 7.07 mV, against 37.3 mV from the offset row's 30 samples. For a sensor-level run, take SIGMA_VOS_MV from the offset row. The noise at the single-pair ends is larger than at mid-rail (1.03 to 2.06 mV at cm 0 and 1 against 0.68 to 0.95 mV at cm 0.5), since one pair's gm carries the signal there. E_PJ times the clock frequency gives the average power of a cycle that decides once, 19.0 uW at tt, beside the power row's 18.5 uW over a ramp.
+Three samples give only a rough sigma: at tt and cm 0.5 they give 3.01 mV, against 3.33 mV from the offset row's 30 samples. For a sensor-level run, take SIGMA_VOS_MV from the offset row. The noise at the single-pair ends is larger than at mid-rail (435 to 1116 uV at cm 0 and 1 against 368 to 479 uV at cm 0.5), since one pair's gm carries the signal there. E_PJ times the clock frequency gives the average power of a cycle that decides once, 8.3 uW at tt, beside the power row's 7.62 uW over a ramp.
 
 ## Test mode
 
@@ -105,7 +106,7 @@ With TEST high, INP and INN come from TPA and TPB through the same transmission 
 3. Write each column's steps to a text file, one line a step: the applied TPA - TPB in mV, the count of highs and the clocks tallied (256), with '#' for comments.
 4. Run `python3 -m olocomparator.fit FILE`. It fits P(high) = Phi((v - offset) / noise) to the counts by maximum likelihood and prints offset_mv and noise_uv.
 
-A sweep must reach counts below and above half, and its steps must resolve the transition: steps of half the noise over +-4 noise sigmas about the expected offset serve well. The fit refuses a sweep that does not bracket the transition, counts that fall as the input rises (TPA and TPB swapped), and a sweep whose noise it cannot resolve to half its value. Counts of 0 and 256 are valid points. The offset spreads over a few millivolts (sigma 3.3 to 5.2 mV over cm at tt), so a sweep of +-20 mV first finds each column's transition. On the model at each corner, with the noise of that corner's estimate (680 to 946 uV at cm 0.5), seeded sweeps of 17 steps fitted offsets of -10 to 10 mV within 0.050 mV, and the noise within 6.6 %.
+A sweep must reach counts below and above half, and its steps must resolve the transition: steps of half the noise over +-4 noise sigmas about the expected offset serve well. The fit refuses a sweep that does not bracket the transition, counts that fall as the input rises (TPA and TPB swapped), and a sweep whose noise it cannot resolve to half its value. Counts of 0 and 256 are valid points. The offset spreads over a few millivolts (sigma 3.3 to 5.2 mV over cm at tt), so a sweep of +-20 mV first finds each column's transition. On the model at each corner, with the noise of that corner's estimate (368 to 479 uV at cm 0.5), seeded sweeps of 17 steps fitted offsets of -10 to 10 mV within 0.025 mV.
 
 ## Tally
 
