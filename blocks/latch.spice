@@ -1,7 +1,9 @@
 * The cross-coupled NMOS reach VSSD only through the foot XMNF, whose gate is the trigger node TRG. TRG is held at VSSD
 * while CLK is low and charged from VDDD through two lvt PMOS, one on OP and one on ON, once the common mode of OP and ON
 * has fallen by about an lvt threshold, so that the preamplifier's current integrates on OP and ON until then. The reset
-* is released through one long-L stage after EN, so that OP and ON start to fall once the preamplifier has settled. The
+* is released through one long-L stage after EN, so that the charge that the preamplifier's cascode nodes D1 and D2
+* (discharged while EN is low) take at the edge comes through the reset, and OP and ON start to fall once the
+* preamplifier has settled. The
 * split detectors are equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.
 .subckt latch VDDD VSSD CLKI OP ON LP LN
 * TRIGGER PHASE
@@ -9,7 +11,7 @@ XMIN CLKN CLKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ the trigge
 XMIP CLKN CLKI VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 $ L = 0.25 for its leakage at ff_hot
 * RESET RELEASE
 XMDN RD CLKN VSSD VSSD sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 $ returns the reset at once when CLK falls, after the foot is off
-XMDP RD CLKN VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 nf=1 $ long, so that the reset holds OP and ON while the preamplifier settles after EN; L = 0.25 and 4 gave no better offset (offset bench, tt, 9 samples)
+XMDP RD CLKN VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 nf=1 $ long, so that the reset holds OP and ON while the preamplifier settles after EN; L = 0.25 and 4 gave no better offset (with the preamplifier's D-node equaliser, since removed; offset bench, tt, 9 samples)
 * PMOS RESET
 XMR1 OP RD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 $ on while CLK is low, so minimum L
 XMR2 ON RD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 $ matched to XMR1

@@ -11,14 +11,13 @@
 * Fixed pull on each latch node at balance (sinks less what the fold and the pairs bring): about 1.4 uA at cm = 0,
 * 4.6 uA at cm = 0.5, 8.5 uA at cm = 1, from the operating currents above.
 *
-* WHOLE CIRCUIT (single-bench runs of the final devices, schematic, 2026-12-26): see the README's table for the CI
-* run's figures. Delay 7.06 ns at tt, 9.28 ns at ss_cold, 8.35 ns at ss_hot (worst of 11 cm, delay bench); memory
-* -0.015 to -0.005 mV and trip point within +-0.003 mV at all 11 cm at tt, ss_cold and ss_hot (delay bench); G 10.3
-* to 25.1 over the 11 cm at tt, lowest at cm 0.7 to 1, and the signal-free fraction 0.005 to 0.13 except 0.29 and
-* 0.46 at cm 0.3 and 0.6, where a pair starts to count (delay bench, tt); no wrong decision at tt, ss_cold and
-* ff_hot (function bench); preamp_off 4.48 % at tt (preamp_current; limit 1 %, missed). The figures of the
-* equaliser version this replaced (power 7.51 uW at tt, kickback 3.50 mV at tt and 4.14 mV at ff_hot, bias-line
-* steps 7.9 mV at most at ff_hot) are in doc/failures.md.
+* WHOLE CIRCUIT (CI run of 2026-12-26, schematic): delay 7.06 ns at tt, 9.28 ns at ss_cold, 8.35 ns at ss_hot and
+* 5.82 ns at ff_hot (worst of 11 cm); memory -0.015 to -0.005 mV and trip point within +-0.003 mV at all 44 points; no
+* wrong decision at any corner (function); preamp_off 4.48 % at tt to 6.84 % at ss_hot (limit 1 %, missed); offset
+* sigma 3.33 to 5.19 mV over cm at tt (limit 5 mV, missed at cm 0 and 1); power 7.62 uW at tt, VDDA 2.42 uW; kickback
+* 4.06 mV at most (ff_hot). G 10.3 to 25.1 over the 11 cm at tt, lowest at cm 0.7 to 1, and the signal-free fraction
+* 0.005 to 0.13 except 0.29 and 0.46 at cm 0.3 and 0.6, where a pair starts to count (delay bench, tt, single-bench
+* run of 2026-12-26). Bias-line steps at switch-on: the bias cell's file.
 *
 * SETTLING (settling bench, tt, 2026-12-26, final devices): differential current t50 0.55 to 1.28 ns and t90 0.71 to
 * 1.45 ns after the EN edge over cm 0, 0.5 and 1; the common-mode charge taken from the held OP and ON before t50 is

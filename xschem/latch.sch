@@ -5,10 +5,12 @@ K {}
 V {}
 S {}
 E {}
-T {The cross-coupled NMOS reach VSSD only through the foot XMNF, whose gate is the trigger node TRG. TRG is held at VSSD} 0 -355 0 0 0.5 0.5 {}
-T {while CLK is low and charged from VDDD through two lvt PMOS, one on OP and one on ON, once the common mode of OP and ON} 0 -325 0 0 0.5 0.5 {}
-T {has fallen by about an lvt threshold, so that the preamplifier's current integrates on OP and ON until then. The reset} 0 -295 0 0 0.5 0.5 {}
-T {is released through one long-L stage after EN, so that OP and ON start to fall once the preamplifier has settled. The} 0 -265 0 0 0.5 0.5 {}
+T {The cross-coupled NMOS reach VSSD only through the foot XMNF, whose gate is the trigger node TRG. TRG is held at VSSD} 0 -415 0 0 0.5 0.5 {}
+T {while CLK is low and charged from VDDD through two lvt PMOS, one on OP and one on ON, once the common mode of OP and ON} 0 -385 0 0 0.5 0.5 {}
+T {has fallen by about an lvt threshold, so that the preamplifier's current integrates on OP and ON until then. The reset} 0 -355 0 0 0.5 0.5 {}
+T {is released through one long-L stage after EN, so that the charge that the preamplifier's cascode nodes D1 and D2} 0 -325 0 0 0.5 0.5 {}
+T {(discharged while EN is low) take at the edge comes through the reset, and OP and ON start to fall once the} 0 -295 0 0 0.5 0.5 {}
+T {preamplifier has settled. The} 0 -265 0 0 0.5 0.5 {}
 T {split detectors are equal inverters with a weak PMOS, tripping under the latch's metastable level, buffered to LP and LN.} 0 -235 0 0 0.5 0.5 {}
 T {Typed out by scripts/typeout_xschem.py from blocks/latch.spice.} 0 -205 0 0 0.3 0.3 {layer=8}
 T {Generated file: edit blocks/latch.spice and type out again.} 0 -185 0 0 0.3 0.3 {layer=8}
@@ -24,8 +26,10 @@ T {CLK falls, after the foot is off} 1170 -10 0 0 0.3 0.3 {}
 T {long, so that the reset holds OP} 1170 150 0 0 0.3 0.3 {}
 T {and ON while the preamplifier} 1170 170 0 0 0.3 0.3 {}
 T {settles after EN; L = 0.25 and 4} 1170 190 0 0 0.3 0.3 {}
-T {gave no better offset (offset} 1170 210 0 0 0.3 0.3 {}
-T {bench, tt, 9 samples)} 1170 230 0 0 0.3 0.3 {}
+T {gave no better offset (with the} 1170 210 0 0 0.3 0.3 {}
+T {preamplifier's D-node equaliser,} 1170 230 0 0 0.3 0.3 {}
+T {since removed; offset bench, tt,} 1170 250 0 0 0.3 0.3 {}
+T {9 samples)} 1170 270 0 0 0.3 0.3 {}
 T {PMOS RESET} 1540 -125 0 0 0.4 0.4 {layer=4}
 T {on while CLK is low, so minimum} 1780 -30 0 0 0.3 0.3 {}
 T {L} 1780 -10 0 0 0.3 0.3 {}
