@@ -26,7 +26,7 @@ Figures from the CI run of 2026-12-26 on a clean clone (`make check`, which runs
 |---|---|---|---|---|---|---|
 | Average power, 10 MHz, full-scale ramp, bias included | 12 uW | 7.62 uW | tt | schematic | met | 18.5 uW |
 | Clock-to-output delay at 1 mV from the trip point, cm 0 to 1 | 15 ns | 9.28 ns | ss_cold, cm = 0.1 | schematic | met | 13.97 ns |
-| Preamplifier current 5 ns after the split, share of evaluation | 1 % | 6.84 % | ss_hot | schematic | missed | 32.7 % |
+| Preamplifier current 5 ns after the split, share of evaluation, at the VDDA and VSSA pins | 1 % | 6.84 % | ss_hot | schematic | missed | 32.7 % |
 | Supply current with the clock low, bias excluded | 200 nA | 30.4 nA | ff_hot | schematic | met | 20.2 nA |
 | Offset sigma from mismatch, 30 samples | 5 mV | 5.19 mV (3.33 at cm = 0.5) | tt, cm = 0 | schematic | missed | 37.8 mV |
 | Kickback at either input, 20 kOhm and 1 pF | 5 mV | 4.06 mV | ff_hot, 0.2 V | schematic | met | 2.96 mV |
@@ -44,11 +44,11 @@ Figures from the CI run of 2026-12-26 on a clean clone (`make check`, which runs
 | Nominal trip point at 11 cm (project row) | 2 mV | 0.0024 mV | tt, cm = 0 | schematic | met | |
 | Test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | ff_hot | schematic | met | 0.30 nA |
 | Power (stretch) | 6 uW | 7.62 uW | tt | schematic | missed | 18.5 uW |
-| Input-referred noise, .noise estimate (stretch) | 300 uV | 479 uV | ss_hot | preamplifier schematic | missed | 946 uV |
+| Input-referred noise, .noise estimate (stretch) | 300 uV | 1116 uV (479 at ss_hot, cm = 0.5) | ff_hot, cm = 0 | preamplifier schematic | missed | 946 uV (cm = 0.5) |
 
 The power bench splits the 7.62 uW at tt into VDDA 2.42 uW (32 %), VDDD 4.30 uW (56 %) and IBIAS 0.90 uW (12 %); VDDD's share is 430 fJ a cycle, the energy of 133 fF swung over the supply each cycle (P5 of the architecture aims at 110 fF for the core; this figure holds the SR latch and the output loads as well).
 
-The offset is the trip point of the second of two decisions at 10 MHz with the input held, 30 mismatch samples at each of five common modes: it is met in the middle of the range and missed by 0.08 to 0.19 mV at the single-pair ends. The preamplifier's off-current 5 ns after the split is 4.5 to 6.8 % of its evaluation current against 1 %: the fold nodes are pulled into VDDA by the current sources' own channel charge. The noise estimate runs on the preamplifier's schematic alone (its bench holds the latch nodes). The stretch rows gate nothing. The planted circuit faults are caught: the crosswise test pins by function_tt, the SR latch's PMOS gate on its drain by the idle row; the planted logic fault in the tally by its self-checking bench. The flow's LVS, which the stock flow cannot run as installed, stands in signoff/pending.
+The offset is the trip point of the second of two decisions at 10 MHz with the input held, 30 mismatch samples at each of five common modes: it is met in the middle of the range and missed by 0.08 to 0.19 mV at the single-pair ends. The preamplifier's off-current 5 ns after the split is 4.5 to 6.8 % of its evaluation current against 1 %, both taken at the macro's VDDA and VSSA pins with the bias cell included and IBIAS's return excluded, the evaluation current as the mean from the rising edge to the split (switch-on inrush included); the fold nodes are pulled into VDDA by the current sources' own channel charge. The noise estimate runs on the preamplifier's schematic alone (its bench holds the latch nodes); the noise row takes it at cm = 0.5, and the model bench's block runs of the same estimate give the worst, 1116 uV at ff_hot and cm = 0, where one pair's gm carries the signal. The stretch rows gate nothing. The planted circuit faults are caught: the crosswise test pins by function_tt, the SR latch's PMOS gate on its drain by the idle row; the planted logic fault in the tally by its self-checking bench. The flow's LVS, which the stock flow cannot run as installed, stands in signoff/pending.
 
 The core drawn by layout/core.tcl is still revision 2's (5,465 um2), so `signoff run signoff/core.toml` is SIGNOFF OPEN: DRC is clean and the core's own row (six decisions at +-5 mV about mid-rail on its extraction, with the present bias cell and SR latch) holds at the four corners, but LVS against revision 3's schematic fails for the preamplifier, latch, power control and core, and the planted layout fault (a sink's drain on the other summing node), which LVS catches, cannot show while LVS already fails. Both stand in signoff/pending as items of the redraw. The picture below is revision 2's drawing.
 

@@ -37,7 +37,7 @@ Unless a paragraph names another run, every figure here comes from the CI run of
 |---|---|---|---|---|---|
 | average power, 10 MHz, full-scale ramp, bias included | 12 uW | 7.62 uW | 4.38 uW | tt | schematic |
 | clock to Q at 1 mV from the trip point | 15 ns | 9.28 ns | 5.72 ns | ss_cold, cm 0.1 | schematic |
-| preamplifier current from split + 5 ns to the falling edge | 1 % | 6.84 % | -5.84 % | ss_hot | schematic |
+| preamplifier current from split + 5 ns to the falling edge, over its mean from the rising edge to the split (switch-on inrush included); VDDA and VSSA pins, bias cell included, IBIAS's return excluded | 1 % | 6.84 % | -5.84 % | ss_hot | schematic |
 | supply current with the clock low, bias excluded | 200 nA | 30.4 nA | 170 nA | ff_hot | schematic |
 | offset sigma from mismatch | 5 mV | 5.19, 4.22, 3.33, 4.74 and 5.08 mV at cm 0, 0.25, 0.5, 0.75 and 1 | -0.19 mV | tt | schematic, 30 samples a cm |
 | kickback at either input | 5 mV | 4.06 mV | 0.94 mV | ff_hot, 0.2 V | schematic |
@@ -56,7 +56,7 @@ Unless a paragraph names another run, every figure here comes from the CI run of
 | nominal trip point (project row) | +-2 mV | 0.0024 mV | 2.0 mV | tt, cm 0 | schematic |
 | test-pin leakage, either TEST state (project row) | 0.5 nA | 0.30 nA | 0.20 nA | ff_hot | schematic |
 | power (stretch) | 6 uW | 7.62 uW | -1.62 uW | tt | schematic |
-| input-referred noise, .noise estimate (stretch) | 300 uV | 479 uV | -179 uV | ss_hot, cm 0.5 | preamplifier schematic |
+| input-referred noise, .noise estimate (stretch) | 300 uV | 1116 uV; 479 uV at ss_hot, cm 0.5 | -816 uV | ff_hot, cm 0 | preamplifier schematic |
 
 The delay across common mode lies between 4.22 ns (ff_hot) and 9.28 ns (ss_cold). Of the power at tt, VDDA draws 2.42 uW, VDDD 4.30 uW and IBIAS 0.90 uW; VDDD's 430 fJ a cycle is the energy of 133 fF swung over the supply. The nominal trip point lies within 0.003 mV of zero at every corner and cm.
 
@@ -95,7 +95,7 @@ It then runs the model in Icarus at 5 mV, which is not a fit point, and prints t
 | ss_hot | 7.05 | 0.334 | -0.02 | 1.43 | 479 | 0.778 | 6.50 and 6.51 |
 | ff_hot | 4.35 | 0.145 | -0.02 | 2.88 | 449 | 0.994 | 4.11 and 4.11 |
 
-Three samples give only a rough sigma: at tt and cm 0.5 they give 3.01 mV, against 3.33 mV from the offset row's 30 samples. For a sensor-level run, take SIGMA_VOS_MV from the offset row. The noise at the single-pair ends is larger than at mid-rail (435 to 1116 uV at cm 0 and 1 against 368 to 479 uV at cm 0.5), since one pair's gm carries the signal there. E_PJ times the clock frequency gives the average power of a cycle that decides once, 8.3 uW at tt, beside the power row's 7.62 uW over a ramp.
+Three samples give only a rough sigma: at tt and cm 0.5 they give 3.01 mV, against 3.33 mV from the offset row's 30 samples. For a sensor-level run, take SIGMA_VOS_MV from the offset row. The noise at the single-pair ends is larger than at mid-rail (435 to 1116 uV at cm 0 and 1, the most at ff_hot and cm 0, against 368 to 479 uV at cm 0.5), since one pair's gm carries the signal there. E_PJ times the clock frequency gives the average power of a cycle that decides once, 8.3 uW at tt, beside the power row's 7.62 uW over a ramp.
 
 ## Test mode
 
@@ -125,7 +125,7 @@ Through the kit's stock OpenROAD flow on sky130hd (flow/tally.sh, about 85 cells
 
 ## Curves
 
-The plots come from `make plots` on the run folders of the CI run of 2026-12-26. The delay plot shows the clock-to-output delay at cm 0.5 against overdrive at each corner, the transistors' points at 1, 5 and 50 mV with the model's fitted law, and the delay row against common mode. The histogram shows the offset row's samples at tt. The cycle plot shows the preamplifier's VDDA current through a 1 mV decision at tt: the current falls steeply when EN falls, and the few microamperes that remain over the following tens of nanoseconds are the off-current that the preamp_off row measures. The kickback plot shows both pins at the row's worst point over two cycles. The tally plot shows the fit bench's sweeps on the model at tt with their fitted curves. The last plot shows a ramp crossing of the function bench at tt.
+The plots come from `make plots` on the run folders of the CI run of 2026-12-26. The delay plot shows the clock-to-output delay at cm 0.5 against overdrive at each corner, the transistors' points at 1, 5 and 50 mV with the model's fitted law, and the delay row against common mode. The histogram shows the offset row's samples at tt. The cycle plot shows the macro's VDDA current (preamplifier and bias cell) through a 1 mV decision at tt: the current falls steeply when EN falls, and the few microamperes that remain over the following tens of nanoseconds are the off-current that the preamp_off row measures. The kickback plot shows both pins at the row's worst point over two cycles. The tally plot shows the fit bench's sweeps on the model at tt with their fitted curves. The last plot shows a ramp crossing of the function bench at tt.
 
 ![Delay](delay.png)
 
@@ -141,4 +141,4 @@ The plots come from `make plots` on the run folders of the CI run of 2026-12-26.
 
 ## Known limits
 
-On the schematic of revision 3 the preamplifier's off-current after the split (4.5 to 6.8 % of its evaluation current, limit 1 %) and the offset sigma at the two ends of the input range (5.19 mV at cm 0 and 5.08 mV at cm 1, limit 5 mV) miss the specification's limits; the middle of the range meets it. Revision 3 is not drawn yet, so no figure here is of an extracted layout; the drawn core of revision 2 missed power, offset, memory and the first decision after a clock stop for causes in its wiring that the next drawing addresses (doc/floorplan.md). Each open item's figures and causes are in signoff/pending and doc/failures.md.
+On the schematic of revision 3 the preamplifier's off-current after the split (4.5 to 6.8 % of its evaluation current, the mean from the rising edge to the split with the switch-on inrush, both at the macro's VDDA and VSSA pins with the bias cell included and IBIAS's return excluded; limit 1 %) and the offset sigma at the two ends of the input range (5.19 mV at cm 0 and 5.08 mV at cm 1, limit 5 mV) miss the specification's limits; the middle of the range meets it. Revision 3 is not drawn yet, so no figure here is of an extracted layout; the drawn core of revision 2 missed power, offset, memory and the first decision after a clock stop for causes in its wiring that the next drawing addresses (doc/floorplan.md). Each open item's figures and causes are in signoff/pending and doc/failures.md.
